@@ -1,0 +1,81 @@
+* bias_core start-up bench: supply ramp, power-down release, release after a 1 ms power-down
+.include $ROOT/benches/digital/trim_decoder.sp
+.include $ROOT/benches/digital/pd_control.sp
+
+.csparam settle_band=0.05
+.csparam run_length=100e-6
+
+* Four copies start from zero together (uic). Copy ramp sees the supply ramp, copy release leaves
+* a settled power-down, and copy pulse leaves a 1 ms power-down after running. Copy kicked has its
+* pg pulled down by the bench for 5 us, so it runs whatever the start-up does, and its current is
+* the running value that the others must reach.
+vramp vdd_ramp 0 pwl(0 0 10u {vdd})
+vrelease vdd_release 0 pwl(0 0 10u {vdd})
+vpulse vdd_pulse 0 pwl(0 0 10u {vdd})
+vkicked vdd_kicked 0 pwl(0 0 10u {vdd})
+ikick pg_kicked 0 pwl(0 0 12u 0 12.1u 20u 17u 20u 17.1u 0)
+
+vsr_ramp vsr_ramp 0 0
+vsr_release vsr_release 0 0
+vsr_pulse vsr_pulse 0 0
+vsr_kicked vsr_kicked 0 0
+
+vrequest_low request_low 0 0
+vrequest_release request_release 0 pwl(0 {vdd} 210u {vdd} 210.01u 0)
+vrequest_pulse request_pulse 0 pwl(0 0 50u 0 50.01u {vdd} 1050u {vdd} 1050.01u 0)
+xcontrol_ramp request_low pd_ramp pd_control
+xcontrol_release request_release pd_release pd_control
+xcontrol_pulse request_pulse pd_pulse pd_control
+xcontrol_kicked request_low pd_kicked pd_control
+
+* Code 0 puts every segment in, so the core starts at its least current.
+vb b 0 0
+xdecoder b b b t1 t2 t3 t4 t5 t6 t7 trim_decoder
+
+xramp vdd_ramp 0 vsr_ramp pd_ramp t1 t2 t3 t4 t5 t6 t7 ng_ramp pg_ramp vcn_ramp vcp_ramp bias_core
+xrelease vdd_release 0 vsr_release pd_release t1 t2 t3 t4 t5 t6 t7 ng_release pg_release vcn_release vcp_release bias_core
+xpulse vdd_pulse 0 vsr_pulse pd_pulse t1 t2 t3 t4 t5 t6 t7 ng_pulse pg_pulse vcn_pulse vcp_pulse bias_core
+xkicked vdd_kicked 0 vsr_kicked pd_kicked t1 t2 t3 t4 t5 t6 t7 ng_kicked pg_kicked vcn_kicked vcp_kicked bias_core
+
+.control
+tran 0.1u 1150u 0 0.5u uic
+
+* RUNNING VALUE
+meas tran running find i(vsr_kicked) at=1150u
+let running_ua = running*1e6
+echo "running_ua = $&running_ua"
+
+* SETTLING AFTER EACH EVENT
+* The time is the last sample outside the band after the event. A copy that ends outside the
+* band has not started, and reads the run length.
+let index = vector(length(time))
+let event_ramp = 10e-6
+let event_release = 210e-6
+let event_pulse = 1050e-6
+let worst = 0
+foreach copy ramp release pulse
+  let event = event_$copy
+  let finish = event + run_length
+  let current = i(vsr_$copy)
+  let outside = (abs(current - running) gt settle_band*abs(running)) * (time ge event) * (time le finish)
+  let last = vecmax(outside*index)
+  let settle = time[last] - event
+  if settle < 0
+    let settle = 0
+  end
+  meas tran final_$copy find i(vsr_$copy) at=$&finish
+  let final = final_$copy
+  if abs(final - running) gt settle_band*abs(running)
+    let settle = run_length
+  end
+  let settle_us = settle*1e6
+  let final_ua = final*1e6
+  echo final_ua_$copy = $&final_ua
+  echo time_us_$copy = $&settle_us
+  if settle_us > worst
+    let worst = settle_us
+  end
+end
+echo "time_us = $&worst"
+.endc
+.end

@@ -1,0 +1,349 @@
+package require Tcl 8.6
+package provide isabias 0.1
+
+namespace eval isabias {
+    variable home [file dirname [file normalize [info script]]]
+    variable kits_dir [file join $home kits]
+}
+
+# ERRORS
+
+proc isabias::fail {message} {
+    return -code error -errorcode {ISABIAS} $message
+}
+
+# KIT TABLES
+
+proc isabias::kit_names {} {
+    variable kits_dir
+    lmap path [lsort [glob -nocomplain -directory $kits_dir *.tcl]] {
+        set name [file rootname [file tail $path]]
+        if {[string match *_fit $name]} continue
+        set name
+    }
+}
+
+proc isabias::load_kit {name} {
+    variable kits_dir
+    if {$name ni [kit_names]} {
+        fail "unknown kit '$name' (known: [join [kit_names] {, }])"
+    }
+    set reader [interp create -safe]
+    set table {}
+    interp alias $reader kit {} isabias::read_kit table
+    try {
+        $reader eval [read_file [file join $kits_dir $name.tcl]]
+    } on error {message} {
+        fail "kit table $name: $message"
+    } finally {
+        interp delete $reader
+    }
+    if {[dict size $table] == 0} {
+        fail "kit table $name defines no kit"
+    }
+    return $table
+}
+
+proc isabias::read_kit {var name body} {
+    upvar 1 $var table
+    set devices {}
+    set fields {}
+    foreach line [split $body \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[catch {llength $line} count] || $count < 2} {
+            fail "kit $name: cannot read line '$line'"
+        }
+        if {[lindex $line 0] eq "device"} {
+            lassign $line - kind spec
+            foreach key {model pins params} {
+                if {![dict exists $spec $key]} {
+                    fail "kit $name: device $kind has no $key"
+                }
+            }
+            dict set devices $kind $spec
+        } else {
+            dict set fields [lindex $line 0] [lrange $line 1 end]
+        }
+    }
+    dict set fields name $name
+    dict set fields devices $devices
+    set table $fields
+}
+
+proc isabias::read_file {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set handle [open $path r]
+    try {
+        return [read $handle]
+    } finally {
+        close $handle
+    }
+}
+
+# DESCRIPTION
+
+# A description is Tcl run in a safe interpreter that knows only the commands below, so a
+# design file cannot reach the file system.
+proc isabias::load_design {path sizes_path} {
+    set sizes [load_sizes $sizes_path]
+    set text [read_file $path]
+    set reader [interp create -safe]
+    set design [dict create name "" cells {} sizes $sizes]
+    foreach command {design cell} {
+        interp alias $reader $command {} isabias::describe_$command design
+    }
+    try {
+        $reader eval $text
+    } on error {message} {
+        fail "$path: $message"
+    } finally {
+        interp delete $reader
+    }
+    if {[dict get $design name] eq ""} {
+        fail "$path: no design command"
+    }
+    if {[dict size [dict get $design cells]] == 0} {
+        fail "$path: no cell"
+    }
+    return $design
+}
+
+proc isabias::describe_design {var name} {
+    upvar 1 $var design
+    dict set design name $name
+}
+
+proc isabias::describe_cell {var name body} {
+    upvar 1 $var design
+    set sizes [dict get $design sizes]
+    set reader [interp create -safe]
+    set cell [dict create ports {} devices {}]
+    foreach command {ports mos res} {
+        interp alias $reader $command {} isabias::describe_$command cell $sizes
+    }
+    foreach {key value} [dict get $sizes values] {
+        $reader eval [list set $key $value]
+    }
+    try {
+        $reader eval $body
+    } on error {message} {
+        fail "cell $name: $message"
+    } finally {
+        interp delete $reader
+    }
+    if {[llength [dict get $cell ports]] == 0} {
+        fail "cell $name has no ports"
+    }
+    dict set design cells $name $cell
+}
+
+proc isabias::describe_ports {var sizes args} {
+    upvar 1 $var cell
+    dict lappend cell ports {*}$args
+}
+
+proc isabias::describe_mos {var sizes name kind size d g s b args} {
+    upvar 1 $var cell
+    if {$kind ni {nmos pmos}} {
+        fail "device $name: kind '$kind' is not nmos or pmos"
+    }
+    add_device cell $sizes $name $kind $size [list $d $g $s $b] $args
+}
+
+proc isabias::describe_res {var sizes name kind size a b sub args} {
+    upvar 1 $var cell
+    if {$kind ne "rhigh"} {
+        fail "device $name: kind '$kind' is not rhigh"
+    }
+    add_device cell $sizes $name $kind $size [list $a $b $sub] $args
+}
+
+proc isabias::add_device {var sizes name kind size nets options} {
+    upvar 1 $var cell
+    if {![dict exists $sizes devices $size]} {
+        fail "device $name: no size '$size' in the sizes file"
+    }
+    set repeat 1
+    foreach {option value} $options {
+        switch -- $option {
+            -repeat {set repeat $value}
+            default {fail "device $name: unknown option '$option'"}
+        }
+    }
+    if {![string is integer -strict $repeat] || $repeat < 1} {
+        fail "device $name: -repeat takes a whole number of 1 or more, not '$repeat'"
+    }
+    if {[dict exists $cell devices $name]} {
+        fail "device $name is described twice"
+    }
+    dict set cell devices $name [dict create kind $kind size $size nets $nets repeat $repeat]
+}
+
+# SIZES
+
+proc isabias::load_sizes {path} {
+    set text [read_file $path]
+    set reader [interp create -safe]
+    set sizes [dict create values {} devices {}]
+    interp alias $reader size {} isabias::read_size sizes
+    interp alias $reader value {} isabias::read_value sizes
+    try {
+        $reader eval $text
+    } on error {message} {
+        fail "$path: $message"
+    } finally {
+        interp delete $reader
+    }
+    if {[dict size [dict get $sizes devices]] == 0} {
+        fail "$path: no sizes"
+    }
+    return $sizes
+}
+
+proc isabias::read_value {var name number} {
+    upvar 1 $var sizes
+    if {![string is double -strict $number]} {
+        fail "value $name: '$number' is not a number"
+    }
+    dict set sizes values $name $number
+}
+
+proc isabias::read_size {var name args} {
+    upvar 1 $var sizes
+    if {[llength $args] % 2 != 0 || [llength $args] == 0} {
+        fail "size $name: give pairs of parameter and value"
+    }
+    foreach {key number} $args {
+        if {![string is double -strict $number] || $number <= 0} {
+            fail "size $name: $key = '$number' is not a positive number"
+        }
+    }
+    dict set sizes devices $name $args
+}
+
+# NETLIST
+
+# A kit whose model name follows a fixed width (the SKY130 poly resistors) lists one model
+# for each width and names the size key that picks it.
+proc isabias::device_model {spec size name} {
+    if {![dict exists $spec by]} {
+        return [dict get $spec model]
+    }
+    set key [dict get $spec by]
+    if {![dict exists $size $key]} {
+        fail "device $name: its size has no $key, which picks the model"
+    }
+    set wanted [dict get $size $key]
+    dict for {width model} [dict get $spec model] {
+        if {abs($width - $wanted) < 1e-6} {
+            return $model
+        }
+    }
+    fail "device $name: no model for $key = $wanted (the kit has [join [dict keys [dict get $spec model]] {, }])"
+}
+
+proc isabias::netlist {design kit cell {title ""}} {
+    if {![dict exists $design cells $cell]} {
+        fail "no cell '$cell' in design [dict get $design name]"
+    }
+    set body [dict get $design cells $cell]
+    set lines [list $title ".subckt $cell [join [dict get $body ports]]"]
+    dict for {name device} [dict get $body devices] {
+        set kind [dict get $device kind]
+        if {![dict exists $kit devices $kind]} {
+            fail "kit [dict get $kit name] has no device kind '$kind' (device $name)"
+        }
+        set spec [dict get $kit devices $kind]
+        set size [dict get $design sizes devices [dict get $device size]]
+        set model [device_model $spec $size $name]
+        set parameters {}
+        foreach key [dict get $spec params] {
+            if {![dict exists $size $key]} {
+                fail "device $name: size [dict get $device size] has no $key"
+            }
+            lappend parameters "$key=[dict get $size $key]"
+        }
+        set repeat [dict get $device repeat]
+        for {set index 1} {$index <= $repeat} {incr index} {
+            set instance [expr {$repeat == 1 ? "X$name" : "X${name}_$index"}]
+            lappend lines "$instance [join [dict get $device nets]] $model [join $parameters]"
+        }
+    }
+    lappend lines ".ends $cell"
+    return [join $lines \n]\n
+}
+
+# COMMAND LINE
+
+namespace eval isabias::cli {}
+
+proc isabias::cli::options {arguments known} {
+    set positional {}
+    set options {}
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word]
+        if {[string match -* $word]} {
+            if {$word ni $known} {
+                isabias::fail "unknown option '$word'"
+            }
+            if {[llength $arguments] == 0} {
+                isabias::fail "option $word needs a value"
+            }
+            set arguments [lassign $arguments value]
+            dict set options $word $value
+        } else {
+            lappend positional $word
+        }
+    }
+    return [list $positional $options]
+}
+
+proc isabias::cli::netlist {arguments} {
+    lassign [options $arguments {--kit --cell --sizes -o}] positional options
+    lassign [design_from $positional $options] design kit origin
+    set cell [expr {[dict exists $options --cell] ? [dict get $options --cell] : "bias_core"}]
+    write $options [isabias::netlist $design $kit $cell "* $cell for [dict get $kit name], $origin"]
+}
+
+proc isabias::parameters {design title} {
+    set lines [list $title]
+    dict for {name number} [dict get $design sizes values] {
+        lappend lines ".param $name=$number"
+    }
+    return [join $lines \n]\n
+}
+
+proc isabias::cli::design_from {positional options} {
+    if {[llength $positional] != 1} {
+        isabias::fail "give one design file"
+    }
+    set design_path [lindex $positional 0]
+    if {![dict exists $options --kit]} {
+        isabias::fail "give the kit with --kit"
+    }
+    set kit_name [dict get $options --kit]
+    set kit [isabias::load_kit $kit_name]
+    set sizes [expr {[dict exists $options --sizes] ? [dict get $options --sizes]
+        : "[file rootname $design_path]_$kit_name.sizes.tcl"}]
+    set design [isabias::load_design $design_path $sizes]
+    return [list $design $kit "generated by bin/isabias from $design_path and $sizes; do not edit"]
+}
+
+proc isabias::cli::write {options text} {
+    if {![dict exists $options -o]} {
+        puts -nonewline $text
+        return
+    }
+    set handle [open [dict get $options -o] w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc isabias::cli::params {arguments} {
+    lassign [options $arguments {--kit --sizes -o}] positional options
+    lassign [design_from $positional $options] design kit origin
+    write $options [isabias::parameters $design "* bias_core parameters for [dict get $kit name], $origin"]
+}

@@ -1,0 +1,1 @@
+package ifneeded isabias 0.1 [list source [file join $dir isabias.tcl]]

@@ -1,0 +1,6 @@
+design garbled
+
+cell pair {
+    ports a b vss
+    mos MA nmos unit a a vss
+}

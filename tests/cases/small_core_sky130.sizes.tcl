@@ -1,0 +1,3 @@
+value K 3
+size unit w 2 l 0.5
+size leg  w 0.69 l 4

@@ -1,0 +1,47 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+lappend auto_path $root
+package require isabias
+
+proc isabias_cli {args} {
+    global root
+    set status 0
+    if {[catch {exec sh -c {cd "$0" && exec tclsh bin/isabias "$@"} $root {*}$args 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] end]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    return [list $status $output]
+}
+
+proc scratch_dir {name} {
+    set folder [file join [temporaryDirectory] isabias_$name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# One ngspice thread per run, in a folder of its own.
+proc run_ngspice {folder deck} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on the PATH"
+    }
+    set path [file join $folder deck.sp]
+    set handle [open $path w]
+    puts -nonewline $handle $deck
+    close $handle
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set num_threads=1"
+    close $handle
+    set status [catch {exec sh -c "cd '$folder' && ngspice -b deck.sp" 2>@1} output]
+    if {$status} {
+        error "ngspice failed: [string range $output end-400 end]"
+    }
+    return $output
+}
+
+proc figures {output name} {
+    lmap {- value} [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)" $output] {set value}
+}
