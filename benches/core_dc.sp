@@ -17,8 +17,8 @@ vrequest request 0 0
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
-xcontrol request pd pd_control
-xdecoder b0 b1 b2 trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 trim_t6 trim_t7 trim_decoder
+xcontrol request pd vdd pd_control
+xdecoder b0 b1 b2 trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 trim_t6 trim_t7 vdd trim_decoder
 xdut vdd 0 vsr pd trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 trim_t6 trim_t7 ng pg vcn vcp bias_core
 btemperature temperature 0 v=temper
 
@@ -118,6 +118,10 @@ meas tran corner_analysis find v(temperature) at=70u
 meas tran icore_low find i(vsr) at=30u
 meas tran icore_nominal find i(vsr) at=50u
 meas tran icore_high find i(vsr) at=70u
+meas tran early_low find i(vsr) at=29u
+meas tran early_nominal find i(vsr) at=49u
+meas tran early_high find i(vsr) at=69u
+meas tran startup_node find v(xdut.su) at=50u
 meas tran idd_low find i(vdd) at=30u
 meas tran idd_nominal find i(vdd) at=50u
 meas tran idd_high find i(vdd) at=70u
@@ -136,6 +140,18 @@ let idd = -idd_high*1e6
 echo "idd_ua = $&idd"
 let change = 100*(icore_high - icore_low)/icore_nominal
 echo "change_pct = $&change"
+
+* Each hold must have settled, or the readings above are not running values.
+let drift_pct = 0
+foreach hold low nominal high
+  let moved = 100*abs(icore_$hold - early_$hold)/icore_nominal
+  if moved > drift_pct
+    let drift_pct = moved
+  end
+end
+let su_mv = startup_node*1e3
+echo "hold_drift_pct = $&drift_pct"
+echo "su_mv = $&su_mv"
 
 * POWER-DOWN
 alter vrequest dc = $&vdd_top

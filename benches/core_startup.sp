@@ -23,14 +23,14 @@ vsr_kicked vsr_kicked 0 0
 vrequest_low request_low 0 0
 vrequest_release request_release 0 pwl(0 {vdd} 210u {vdd} 210.01u 0)
 vrequest_pulse request_pulse 0 pwl(0 0 50u 0 50.01u {vdd} 1050u {vdd} 1050.01u 0)
-xcontrol_ramp request_low pd_ramp pd_control
-xcontrol_release request_release pd_release pd_control
-xcontrol_pulse request_pulse pd_pulse pd_control
-xcontrol_kicked request_low pd_kicked pd_control
+xcontrol_ramp request_low pd_ramp vdd_ramp pd_control
+xcontrol_release request_release pd_release vdd_release pd_control
+xcontrol_pulse request_pulse pd_pulse vdd_pulse pd_control
+xcontrol_kicked request_low pd_kicked vdd_kicked pd_control
 
 * Code 0 puts every segment in, so the core starts at its least current.
 vb b 0 0
-xdecoder b b b t1 t2 t3 t4 t5 t6 t7 trim_decoder
+xdecoder b b b t1 t2 t3 t4 t5 t6 t7 vdd_kicked trim_decoder
 
 xramp vdd_ramp 0 vsr_ramp pd_ramp t1 t2 t3 t4 t5 t6 t7 ng_ramp pg_ramp vcn_ramp vcp_ramp bias_core
 xrelease vdd_release 0 vsr_release pd_release t1 t2 t3 t4 t5 t6 t7 ng_release pg_release vcn_release vcp_release bias_core
@@ -77,5 +77,10 @@ foreach copy ramp release pulse
   end
 end
 echo "time_us = $&worst"
+
+* POWER-DOWN OF A RUNNING CORE
+meas tran pd_supply find i(vpulse) at=1000u
+let leakage = -pd_supply*1e9
+echo "pd_na = $&leakage"
 .endc
 .end

@@ -17,7 +17,8 @@ proc isabias_cli {args} {
 }
 
 proc scratch_dir {name} {
-    set folder [file join [temporaryDirectory] isabias_$name]
+    global root
+    set folder [file join $root build test_runs $name]
     file delete -force $folder
     file mkdir $folder
     return $folder
@@ -44,4 +45,22 @@ proc run_ngspice {folder deck} {
 
 proc figures {output name} {
     lmap {- value} [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)" $output] {set value}
+}
+
+# A bench's measurement, taken from the bench itself, run on a circuit that stands in for the
+# core and gives known currents.
+proc bench_on {bench circuit parameters temperature} {
+    global root
+    set handle [open [file join $root benches $bench]]
+    set text [read $handle]
+    close $handle
+    if {![regexp {(?s)\n(\.control\n.*\n\.endc)\n} $text - control]} {
+        error "$bench has no control section"
+    }
+    set lines [list "* $bench measurement on a stand-in circuit" ".temp $temperature"]
+    dict for {name value} $parameters {
+        lappend lines ".param $name=$value"
+    }
+    lappend lines {*}[regexp -all -inline -line {^\.csparam .*$} $text] $circuit $control .end
+    return [join $lines \n]\n
 }

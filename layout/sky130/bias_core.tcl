@@ -11,15 +11,89 @@ proc value {name number} {
     dict set values $name $number
 }
 
+set values [dict create]
 source [file join $root designs bias_generator_sky130.sizes.tcl]
 
-proc width {name} {
-    return [dict get $::sizes $name w]
+proc width {sizing} {
+    return [dict get $::sizes $sizing w]
 }
 
-proc length {name} {
-    return [dict get $::sizes $name l]
+proc length {sizing} {
+    return [dict get $::sizes $sizing l]
 }
+
+# DESCRIPTION
+# The description is read as isabias reads it, in a safe interpreter, so that the layout draws the
+# devices and the nets of the netlist. Each device is placed by its name below.
+set parts [dict create]
+set port_names {}
+
+proc describe_ports {args} {
+    lappend ::port_names {*}$args
+}
+
+proc describe_device {name kind sizing nets options} {
+    set repeat 1
+    foreach {option number} $options {
+        if {$option eq "-repeat"} {
+            set repeat $number
+        }
+    }
+    dict set ::parts $name [dict create kind $kind sizing $sizing nets $nets repeat $repeat]
+}
+
+proc describe_mos {name kind sizing d g s b args} {
+    describe_device $name $kind $sizing [dict create d $d g $g s $s b $b] $args
+}
+
+proc describe_res {name kind sizing a b sub args} {
+    describe_device $name $kind $sizing [dict create a $a b $b sub $sub] $args
+}
+
+proc describe_cell {name body} {
+    if {$name ne "bias_core"} {
+        return
+    }
+    set reader [interp create -safe]
+    foreach command {ports mos res} {
+        interp alias $reader $command {} describe_$command
+    }
+    dict for {key number} $::values {
+        $reader eval [list set $key $number]
+    }
+    $reader eval $body
+    interp delete $reader
+}
+
+set reader [interp create -safe]
+interp alias $reader design {} apply {{name} {}}
+interp alias $reader cell {} describe_cell
+set handle [open [file join $root designs bias_generator.tcl]]
+$reader eval [read $handle]
+close $handle
+interp delete $reader
+
+proc present {name} {
+    return [dict exists $::parts $name]
+}
+
+proc part {name} {
+    if {![present $name]} {
+        error "the description has no $name, which the layout needs"
+    }
+    dict set ::drawn $name 1
+    return [dict get $::parts $name]
+}
+
+proc net {name pin} {
+    return [dict get [part $name] nets $pin]
+}
+
+proc sizing {name} {
+    return [dict get [part $name] sizing]
+}
+
+set drawn [dict create]
 
 # GRID AND PAINT
 units internal
@@ -29,8 +103,8 @@ drc off
 set top bias_core_parts
 load $top
 
-# Coordinates are integers of the 5 nm internal grid.
-proc u {microns} {
+# Coordinates are integers on the 5 nm internal grid.
+proc grid {microns} {
     return [expr {int(round($microns * 200.0))}]
 }
 
@@ -41,8 +115,8 @@ proc rect {layer x1 y1 x2 y2} {
 
 # Each metal reaches 0.03 um further along one axis (h or v), as via.5a and met2.5 ask.
 proc via {x y {lower v} {upper v}} {
-    set half [u 0.13]
-    set long [u 0.16]
+    set half [grid 0.13]
+    set long [grid 0.16]
     foreach layer {m1 m2} direction [list $lower $upper] {
         if {$direction eq "v"} {
             rect $layer [expr {$x - $half}] [expr {$y - $long}] [expr {$x + $half}] [expr {$y + $long}]
@@ -53,20 +127,20 @@ proc via {x y {lower v} {upper v}} {
     rect m2c [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc m2_wire {x y1 y2} {
-    rect m2 [expr {$x - [u 0.07]}] $y1 [expr {$x + [u 0.07]}] $y2
+proc drop {x y1 y2} {
+    rect m2 [expr {$x - [grid 0.07]}] $y1 [expr {$x + [grid 0.07]}] $y2
 }
 
-# A bar of tap 0.29 um thick; contacts stop short of the ends by inset.
+# A tap bar is 0.29 um thick; its contacts stop short of the ends by inset.
 proc tap {well x1 y1 x2 y2 {inset 0.12}} {
     if {$well eq "psub"} {
         lassign {psd psc} diffusion contact
     } else {
         lassign {nsd nsc} diffusion contact
     }
-    set half [u 0.085]
-    set in [u $inset]
-    set more [expr {$in + [u 0.08]}]
+    set half [grid 0.085]
+    set in [grid $inset]
+    set more [expr {$in + [grid 0.08]}]
     rect $diffusion $x1 $y1 $x2 $y2
     if {$x2 - $x1 >= $y2 - $y1} {
         set middle [expr {($y1 + $y2) / 2}]
@@ -89,18 +163,19 @@ set generated [dict create]
 proc generate {model args} {
     global generated top
     set parameters [sky130::${model}_check [magic::gencell_defaults $model sky130 $args]]
-    if {![dict exists $generated $parameters]} {
-        dict set generated $parameters [magic::gencell_makecell sky130::$model {*}$parameters]
+    set key [list $model $parameters]
+    if {![dict exists $generated $key]} {
+        dict set generated $key [magic::gencell_makecell sky130::$model {*}$parameters]
         load $top
     }
-    return [dict get $generated $parameters]
+    return [dict get $generated $key]
 }
 
-# An empty selection reports the box 0 0 1 1, so callers ask only for layers that exist.
+# An empty selection reports the box 0 0 1 1, so ask only for layers that the cell has.
 proc extent {cell layer} {
     global top
     load $cell
-    box values [u -1000] [u -1000] [u 1000] [u 1000]
+    box values [grid -1000] [grid -1000] [grid 1000] [grid 1000]
     select clear
     if {$layer eq "all"} {
         select top cell
@@ -113,28 +188,41 @@ proc extent {cell layer} {
     return $found
 }
 
+# Contact columns are spaced evenly from the first to the last; the metal 1 strip on each is 0.06 um
+# longer than the contact at both ends.
 proc mos {model w l fingers gate} {
     set cell [generate $model w $w l $l nf $fingers guard 0 \
         topc [expr {$gate eq "top"}] botc [expr {$gate eq "bottom"}]]
     set contact [expr {[string match *pfet* $model] ? "pdc" : "ndc"}]
     lassign [extent $cell $contact] x1 y1 x2 y2
     lassign [extent $cell pc] gx1 gy1 gx2 gy2
-    set pitch [expr {($x2 - $x1 - [u 0.17]) / $fingers}]
+    set pitch [expr {($x2 - $x1 - [grid 0.17]) / $fingers}]
     set columns {}
     for {set k 0} {$k <= $fingers} {incr k} {
-        lappend columns [expr {$x1 + [u 0.085] + $k * $pitch}]
+        lappend columns [expr {$x1 + [grid 0.085] + $k * $pitch}]
     }
     return [dict create cell $cell bounds [extent $cell all] columns $columns pitch $pitch \
-        fingers $fingers low [expr {$y1 - [u 0.06]}] high [expr {$y2 + [u 0.06]}] \
-        gate [expr {($gy1 + $gy2) / 2}] gate_left [expr {$gx1 - [u 0.06]}] \
-        gate_right [expr {$gx2 + [u 0.06]}] x 0 y 0]
+        fingers $fingers low [expr {$y1 - [grid 0.06]}] high [expr {$y2 + [grid 0.06]}] \
+        gate [expr {($gy1 + $gy2) / 2}] gate_left [expr {$gx1 - [grid 0.06]}] \
+        gate_right [expr {$gx2 + [grid 0.06]}] x 0 y 0]
 }
 
-proc resistor {l} {
-    set cell [generate sky130_fd_pr__res_xhigh_po_0p69 l $l guard 0]
+# The model follows the width, as in the kit table: 0.69 um is res_xhigh_po_0p69.
+proc resistor {w l} {
+    set model sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f $w]]
+    set cell [generate $model w $w l $l guard 0]
     lassign [extent $cell xpc] x1 y1 x2 y2
     return [dict create cell $cell bounds [extent $cell all] center [expr {($x1 + $x2) / 2}] \
         half [expr {($x2 - $x1) / 2}] bottom $y1 top $y2 x 0 y 0]
+}
+
+# Fingers are at most 10 um wide.
+proc fingers {w} {
+    return [expr {max(1, int(ceil($w / 10.0 - 1e-9)))}]
+}
+
+proc finger_width {w count} {
+    return [expr {round($w / $count * 200.0) / 200.0}]
 }
 
 # PLACEMENT
@@ -153,15 +241,20 @@ proc arrange_below {device left top} {
 }
 
 proc place {device} {
-    getcell [dict get $device cell] child 0 0 parent [dict get $device x] [dict get $device y]
+    set orientation [expr {[dict exists $device orientation] ? [dict get $device orientation] : 0}]
+    getcell [dict get $device cell] $orientation child 0 0 parent [dict get $device x] [dict get $device y]
 }
 
 proc edge {device side} {
     lassign [dict get $device bounds] x1 y1 x2 y2
     set x [dict get $device x]
     set y [dict get $device y]
-    return [dict get [dict create left [expr {$x + $x1}] bottom [expr {$y + $y1}] \
-        right [expr {$x + $x2}] top [expr {$y + $y2}]] $side]
+    switch $side {
+        left {return [expr {$x + $x1}]}
+        bottom {return [expr {$y + $y1}]}
+        right {return [expr {$x + $x2}]}
+        top {return [expr {$y + $y2}]}
+    }
 }
 
 proc column {device k} {
@@ -176,14 +269,12 @@ proc finger {device k} {
     return [expr {([column $device $k] + [column $device [expr {$k + 1}]]) / 2}]
 }
 
-# Join a transistor to its row: strips on the row's tap net run to the tap bar, every other strip and the
-# gate get a via where a channel wire can reach them. With dry set, only the channel terminals are returned.
+# Strips on the row's tap net run to the tap bar; every other strip and the gate get a via that a drop
+# from the channel can reach. With dry set, only the channel terminals {net x y m1 m2} are returned.
 proc hookup {device nets gate toward tap_net tap_y {gate_via middle} {dry 0}} {
     set terminals {}
-    set half [u 0.115]
-    set k 0
-    foreach net $nets {
-        set x [column $device $k]
+    set half [grid 0.115]
+    foreach net $nets x [lmap k [lsearch -all $nets *] {column $device $k}] {
         if {$net eq $tap_net} {
             if {!$dry} {
                 if {$toward eq "up"} {
@@ -192,37 +283,42 @@ proc hookup {device nets gate toward tap_net tap_y {gate_via middle} {dry 0}} {
                     rect m1 [expr {$x - $half}] [level $device high] [expr {$x + $half}] $tap_y
                 }
             }
+        } elseif {$toward eq "up"} {
+            lappend terminals [list $net $x [expr {[level $device high] - [grid 0.16]}] v v]
         } else {
-            if {$toward eq "up"} {
-                set y [expr {[level $device high] - [u 0.16]}]
-            } else {
-                set y [expr {[level $device low] + [u 0.16]}]
-            }
-            lappend terminals [list $net $x $y v v]
+            lappend terminals [list $net $x [expr {[level $device low] + [grid 0.16]}] v v]
         }
-        incr k
     }
 
-    set fingers [dict get $device fingers]
+    # A gate under 0.3 um long has its via beside the device, clear of the drops from the strips.
+    set count [dict get $device fingers]
     switch $gate_via {
-        middle {set x [finger $device [expr {$fingers / 2}]]}
-        west {set x [expr {[column $device 0] - [u 0.45]}]}
-        east {set x [expr {[column $device $fingers] + [u 0.45]}]}
+        middle {set x [finger $device [expr {$count / 2}]]}
+        west {set x [expr {[column $device 0] - [grid 0.45]}]}
+        east {set x [expr {[column $device $count] + [grid 0.45]}]}
     }
     set y [level $device gate]
-    set left [expr {min([dict get $device x] + [dict get $device gate_left], $x - [u 0.16])}]
-    set right [expr {max([dict get $device x] + [dict get $device gate_right], $x + [u 0.16])}]
+    set left [expr {min([dict get $device x] + [dict get $device gate_left], $x - [grid 0.16])}]
+    set right [expr {max([dict get $device x] + [dict get $device gate_right], $x + [grid 0.16])}]
     if {!$dry} {
-        rect m1 $left [expr {$y - [u 0.13]}] $right [expr {$y + [u 0.13]}]
+        rect m1 $left [expr {$y - [grid 0.13]}] $right [expr {$y + [grid 0.13]}]
     }
     lappend terminals [list $gate $x $y h h]
     return $terminals
 }
 
+proc contacts {name count} {
+    set nets {}
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend nets [net $name [expr {$k % 2 ? "d" : "s"}]]
+    }
+    return $nets
+}
+
 # CHANNEL ROUTER
-# Tracks run on metal 1 and drops on metal 2. Where a drop from above and one from below would meet, the
-# upper net must take a higher track; tracks are filled from the top by the constrained left-edge rule.
-set track_pitch [u 0.48]
+# Tracks run on metal 1 and drops on metal 2. Where a drop from above and one from below would meet,
+# the upper net takes the higher track; tracks are filled from the top by the constrained left-edge rule.
+set track_pitch [grid 0.48]
 
 proc plan {upper lower} {
     set spans [dict create]
@@ -241,7 +337,7 @@ proc plan {upper lower} {
         foreach low $lower {
             lassign $high high_net high_x
             lassign $low low_net low_x
-            if {$high_net ne $low_net && abs($high_x - $low_x) < [u 0.46]} {
+            if {$high_net ne $low_net && abs($high_x - $low_x) < [grid 0.46]} {
                 dict lappend above $low_net $high_net
             }
         }
@@ -265,13 +361,13 @@ proc plan {upper lower} {
                 }
             }
             lassign [dict get $spans $net] a b
-            if {$ready && ($end eq "" || $a - $end >= [u 0.46])} {
+            if {$ready && ($end eq "" || $a - $end >= [grid 0.46])} {
                 lappend track $net
                 set end $b
             }
         }
         if {![llength $track]} {
-            error "channel drops form a cycle among: $waiting"
+            error "the channel drops form a cycle among $waiting"
         }
         lappend tracks $track
         lappend placed {*}$track
@@ -282,96 +378,138 @@ proc plan {upper lower} {
 
 proc ceiling {plan floor} {
     set count [llength [lindex $plan 0]]
-    return [expr {$floor + [u 0.6] + [u 0.26] + ($count - 1) * $::track_pitch}]
+    return [expr {$floor + [grid 0.86] + ($count - 1) * $::track_pitch}]
 }
 
 # Returns {net {y left right}} for every track.
 proc route {plan floor upper lower} {
     lassign $plan tracks spans
-    set y [expr {[ceiling $plan $floor] - [u 0.43]}]
+    set y [expr {[ceiling $plan $floor] - [grid 0.43]}]
     set wires [dict create]
+    set landings [dict create]
     foreach track $tracks {
         foreach net $track {
             lassign [dict get $spans $net] a b
-            set left [expr {$a - [u 0.16]}]
-            set right [expr {$b + [u 0.16]}]
-            rect m1 $left [expr {$y - [u 0.13]}] $right [expr {$y + [u 0.13]}]
+            set left [expr {$a - [grid 0.16]}]
+            set right [expr {$b + [grid 0.16]}]
+            rect m1 $left [expr {$y - [grid 0.13]}] $right [expr {$y + [grid 0.13]}]
             dict set wires $net [list $y $left $right]
         }
         set y [expr {$y - $::track_pitch}]
     }
     foreach terminal [concat $upper $lower] {
-        lassign $terminal net x start lower_direction upper_direction
+        lassign $terminal net x start lower_metal upper_metal
+        drop $x $start [lindex [dict get $wires $net] 0]
+        via $x $start $lower_metal $upper_metal
+        dict lappend landings $net $x
+    }
+
+    # Drops of one net that land too close for two vias share one, joined on metal 2.
+    dict for {net xs} $landings {
         set track_y [lindex [dict get $wires $net] 0]
-        m2_wire $x $start $track_y
-        via $x $start $lower_direction $upper_direction
-        via $x $track_y h v
+        set last ""
+        foreach x [lsort -integer -unique $xs] {
+            if {$last ne "" && $x - $last < [grid 0.46]} {
+                rect m2 $last [expr {$track_y - [grid 0.16]}] $x [expr {$track_y + [grid 0.16]}]
+            } else {
+                via $x $track_y h v
+                set last $x
+            }
+        }
     }
     return $wires
 }
 
 # NMOS ROW
+# The row stands on its substrate tap bar, centred on y = 0, and faces the channel above it.
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
-set gap [u 0.6]
-set floor [u 0.5]
-set tap_half [u 0.145]
+set ground [net MN1 b]
+set gap [grid 0.6]
+set floor [grid 0.5]
+set tap_half [grid 0.145]
+set strip [grid 0.115]
 set lower {}
 set devices {}
-set cursor 0
+set places [dict create]
 
-foreach {name sizing nets gate} {
-    MPD1 pulldown  {ng vss}  pd
-    MPD2 pulldown  {vcn vss} pd
-    MNC1 cascode_n {ng x1}   vcn
-    MNC2 cascode_n {pg x2}   vcn
-} {
-    set device [arrange [mos $nfet [width $sizing] [length $sizing] 1 top] $cursor $floor]
-    lappend devices $device
-    lappend lower {*}[hookup $device $nets $gate up vss 0]
-    set cursor [expr {[edge $device right] + $gap}]
+# RF stands first in the row: its upper end meets the channel and its lower end drops to the bank below.
+set fixed [resistor [width [sizing RF]] [length [sizing RF]]]
+set fixed_center [grid 0.4]
+set fixed [arrange $fixed [expr {$fixed_center - [dict get $fixed half]}] [expr {$tap_half + [grid 0.6]}]]
+dict set fixed x [expr {$fixed_center - [dict get $fixed center]}]
+lappend devices $fixed
+set fixed_low [expr {[dict get $fixed y] + [dict get $fixed bottom] + [grid 0.4]}]
+lappend lower [list [net RF a] $fixed_center [expr {[dict get $fixed y] + [dict get $fixed top] - [grid 0.4]}] v v]
+set cursor [expr {$fixed_center + [dict get $fixed half] + [grid 0.7]}]
+
+proc nmos_group {names} {
+    global nfet floor gap cursor devices lower ground
+    foreach name $names {
+        if {![present $name]} {
+            continue
+        }
+        set w [width [sizing $name]]
+        set count [fingers $w]
+        set device [mos $nfet [finger_width $w $count] [length [sizing $name]] $count top]
+        set device [arrange $device $cursor $floor]
+        lappend devices $device
+        lappend lower {*}[hookup $device [contacts $name $count] [net $name g] up $ground 0]
+        set cursor [expr {[edge $device right] + $gap}]
+    }
 }
+
+nmos_group {MPD1 MPD2 MNC1 MNC2}
 
 # MATCHED ARRAY
-# Dummy, K/2 units of MN2, MN1, K/2 units of MN2, dummy, inside a ring of substrate tap. The ring's lower
-# side is the row's tap bar.
-set K [dict get $values K]
-if {$K % 2} {
-    error "the common-centroid array needs an even K, not $K"
+# Dummy, K/2 units of MN2, MN1, K/2 units of MN2, dummy, in a ring of substrate tap whose lower side is
+# the row's tap bar. MN2 units left of MN1 have their source on the left, those right of it on the right.
+set repeat [dict get [part MN2] repeat]
+if {$repeat % 2} {
+    error "the common-centroid array needs an even number of MN2 units, not $repeat"
 }
-set unit [mos $nfet [width unit_n] [length unit_n] 1 top]
-set count [expr {$K + 3}]
-set middle [expr {$K / 2 + 1}]
+if {[sizing MN1] ne [sizing MN2]} {
+    error "MN1 and MN2 must share one unit size"
+}
+foreach {pin variable} {d unit_drain s unit_source g unit_gate} {
+    set $variable [net MN2 $pin]
+}
+set reference_drain [net MN1 d]
+if {[net MN1 g] ne $unit_gate || [net MN1 s] ne $ground} {
+    error "the array expects MN1 to share the gate of MN2 and to have its source on $ground"
+}
+set unit [mos $nfet [width [sizing MN2]] [length [sizing MN2]] 1 top]
+set count [expr {$repeat + 3}]
+set middle [expr {$repeat / 2 + 1}]
 lassign [dict get $unit bounds] ux1 uy1 ux2 uy2
-set unit_pitch [expr {$ux2 - $ux1 + [u 0.61]}]
+set unit_pitch [expr {$ux2 - $ux1 + [grid 0.61]}]
 set ring_left $cursor
-set ring_bar [u 0.29]
-set rs_y [expr {$tap_half + [u 0.43]}]
-set strip_bottom [expr {$rs_y + [u 0.33]}]
-set unit_y [expr {$strip_bottom - [dict get $unit low]}]
+set ring_bar [grid 0.29]
+set source_y [expr {$tap_half + [grid 0.43]}]
+set strip_bottom [expr {$source_y + [grid 0.33]}]
 
 set units {}
 for {set i 0} {$i < $count} {incr i} {
-    set left [expr {$ring_left + $ring_bar + [u 0.35] + $i * $unit_pitch}]
+    set left [expr {$ring_left + $ring_bar + [grid 0.35] + $i * $unit_pitch}]
     dict set unit x [expr {$left - $ux1}]
-    dict set unit y $unit_y
+    dict set unit y [expr {$strip_bottom - [dict get $unit low]}]
     lappend units $unit
     lappend devices $unit
 }
 set gate_y [level $unit gate]
-set ring_top [expr {$gate_y + [u 0.13] + [u 0.5] + $tap_half}]
-set ring_right [expr {[edge [lindex $units end] right] + [u 0.35] + $ring_bar}]
+set ring_top [expr {$gate_y + [grid 0.63] + $tap_half}]
+set ring_right [expr {[edge [lindex $units end] right] + [grid 0.35] + $ring_bar}]
 
+# The ring's sides overlap its top and bottom; their contacts keep clear of the corners.
 tap psub $ring_left [expr {$ring_top - $tap_half}] $ring_right [expr {$ring_top + $tap_half}]
-tap psub $ring_left $tap_half [expr {$ring_left + $ring_bar}] [expr {$ring_top - $tap_half}] 0.25
-tap psub [expr {$ring_right - $ring_bar}] $tap_half $ring_right [expr {$ring_top - $tap_half}] 0.25
+tap psub $ring_left [expr {-$tap_half}] [expr {$ring_left + $ring_bar}] [expr {$ring_top + $tap_half}] 0.55
+tap psub [expr {$ring_right - $ring_bar}] [expr {-$tap_half}] $ring_right [expr {$ring_top + $tap_half}] 0.55
 
-set strip [u 0.115]
 set drains_left {}
 set drains_right {}
 set sources_left {}
 set sources_right {}
-set high [expr {[level $unit high] - [u 0.16]}]
+set drain_y [expr {[level $unit high] - [grid 0.16]}]
 for {set i 0} {$i < $count} {incr i} {
     set device [lindex $units $i]
     set c0 [column $device 0]
@@ -380,12 +518,12 @@ for {set i 0} {$i < $count} {incr i} {
         foreach x [list $c0 $c1] {
             rect m1 [expr {$x - $strip}] 0 [expr {$x + $strip}] $strip_bottom
         }
-        rect m1 [expr {[dict get $device x] + [dict get $device gate_left]}] [expr {$gate_y - [u 0.115]}] \
+        rect m1 [expr {[dict get $device x] + [dict get $device gate_left]}] [expr {$gate_y - [grid 0.115]}] \
             [expr {[dict get $device x] + [dict get $device gate_right]}] $ring_top
     } elseif {$i == $middle} {
-        lappend lower [list x1 $c0 $high v v]
+        lappend lower [list $reference_drain $c0 $drain_y v v]
         rect m1 [expr {$c1 - $strip}] 0 [expr {$c1 + $strip}] $strip_bottom
-        lappend lower [list ng [finger $device 0] $gate_y h h]
+        lappend lower [list $unit_gate [finger $device 0] $gate_y h h]
     } elseif {$i < $middle} {
         lappend sources_left $c0
         lappend drains_left $c1
@@ -395,190 +533,288 @@ for {set i 0} {$i < $count} {incr i} {
     }
 }
 
-# Sources of each half join on a metal 1 bar under the array, and leave through the gap beside the dummy.
+# Sources of each half join on a metal 1 bar under the array and leave through the gap beside the dummy.
 set gap_left [expr {([column [lindex $units 0] 1] + [column [lindex $units 1] 0]) / 2}]
 set gap_right [expr {([column [lindex $units end-1] 1] + [column [lindex $units end] 0]) / 2}]
 foreach sources [list $sources_left $sources_right] exit [list $gap_left $gap_right] {
     foreach x $sources {
-        rect m1 [expr {$x - $strip}] [expr {$rs_y - [u 0.13]}] [expr {$x + $strip}] $strip_bottom
+        rect m1 [expr {$x - $strip}] [expr {$source_y - [grid 0.13]}] [expr {$x + $strip}] $strip_bottom
     }
     set xs [concat $sources $exit]
-    rect m1 [expr {min(0, [tcl::mathfunc::min {*}$xs] - [u 0.16])}] 0 0 0
-    rect m1 [expr {[tcl::mathfunc::min {*}$xs] - [u 0.16]}] [expr {$rs_y - [u 0.13]}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + [u 0.16]}] [expr {$rs_y + [u 0.13]}]
-    lappend lower [list rs $exit $rs_y h v]
+    rect m1 [expr {[tcl::mathfunc::min {*}$xs] - [grid 0.16]}] [expr {$source_y - [grid 0.13]}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + [grid 0.16]}] [expr {$source_y + [grid 0.13]}]
+    lappend lower [list $unit_source $exit $source_y h v]
 }
 
-# Drains of each half join on metal 2 over the strips.
+# Drains of each half join on metal 2 across the strips.
 foreach drains [list $drains_left $drains_right] exit [list [lindex $drains_left 0] [lindex $drains_right end]] {
     foreach x $drains {
-        via $x $high v v
+        via $x $drain_y v v
     }
-    rect m2 [expr {[lindex $drains 0] - [u 0.13]}] [expr {$high - [u 0.13]}] \
-        [expr {[lindex $drains end] + [u 0.13]}] [expr {$high + [u 0.13]}]
-    lappend lower [list x2 $exit $high v v]
+    rect m2 [expr {[lindex $drains 0] - [grid 0.13]}] [expr {$drain_y - [grid 0.13]}] \
+        [expr {[lindex $drains end] + [grid 0.13]}] [expr {$drain_y + [grid 0.13]}]
+    lappend lower [list $unit_drain $exit $drain_y v v]
 }
 
-rect m1 [expr {[dict get [lindex $units 1] x] + [dict get $unit gate_left]}] [expr {$gate_y - [u 0.13]}] \
-    [expr {[dict get [lindex $units end-1] x] + [dict get $unit gate_right]}] [expr {$gate_y + [u 0.13]}]
-lappend lower [list vss [finger [lindex $units 0] 0] $ring_top h v]
+rect m1 [expr {[dict get [lindex $units 1] x] + [dict get $unit gate_left]}] [expr {$gate_y - [grid 0.13]}] \
+    [expr {[dict get [lindex $units end-1] x] + [dict get $unit gate_right]}] [expr {$gate_y + [grid 0.13]}]
+lappend lower [list $ground [finger [lindex $units 0] 0] $ring_top h v]
 set cursor [expr {$ring_right + $gap}]
 
-foreach {name sizing nets gate} {
-    MBN diode_n        {vcn vss} vcn
-    MVN feed_n         {vcp vss} ng
-    MS3 unit_n         {su vss}  ng
-    MS2 startup_inject {pg vss}  su
-} {
-    set device [arrange [mos $nfet [width $sizing] [length $sizing] 1 top] $cursor $floor]
-    lappend devices $device
-    lappend lower {*}[hookup $device $nets $gate up vss 0]
-    set cursor [expr {[edge $device right] + $gap}]
-}
+nmos_group {MVN MS3 MS2}
+set nmos_right [expr {$cursor - $gap}]
+set nmos_top [tcl::mathfunc::max [expr {$ring_top + $tap_half}] {*}[lmap device $devices {edge $device top}]]
 
 # DEGENERATION RESISTOR AND TRIM
-# RF stands at the left; R1 to R7 stand over their switches MT1 to MT7, one column each. Junction r(k)
-# drops from between R(k-1) and R(k) onto a bar that joins the switch strips on r(k).
-set fixed [resistor [length res_fixed]]
-set segment [resistor [length res_segment]]
-set switch [mos $nfet [width trim_switch] [length trim_switch] 1 bottom]
-lassign [dict get $switch bounds] sx1 sy1 sx2 sy2
-set pitch [expr {max(2 * [dict get $segment half] + [u 0.48], $sx2 - $sx1 + [u 0.4])}]
-set fixed_x [expr {$cursor + [dict get $fixed half] - [dict get $fixed center]}]
-set first_x [expr {$fixed_x + [dict get $fixed center] + max($pitch, [u 1.4])}]
+# The bank hangs below the row's tap bar: switches MT1 to MTn lying on their side, one metal 1 bar for
+# each junction, then R1 to Rn in columns under their switches. Junction k drops on metal 2 from the gap
+# left of R(k) onto its bar; RF's lower end drops from above onto the first. Consecutive segments are
+# linked at alternate ends.
+set segment_names [lsort -dictionary [lsearch -all -inline -regexp [dict keys $parts] {^R[0-9]+$}]]
+set segment_count [llength $segment_names]
+set junctions [list [net RF b]]
+for {set k 1} {$k <= $segment_count} {incr k} {
+    if {[net R$k a] ne [lindex $junctions end] || [sizing R$k] ne [sizing R1]} {
+        error "R$k does not continue the resistor chain with the size of R1"
+    }
+    lappend junctions [net R$k b]
+    if {[lsort [list [net MT$k d] [net MT$k s]]] ne [lsort [list [net R$k a] [net R$k b]]]} {
+        error "MT$k does not short R$k"
+    }
+}
 
-set switches {}
-for {set k 1} {$k <= 7} {incr k} {
+set segment [resistor [width [sizing R1]] [length [sizing R1]]]
+set switch [mos $nfet [width [sizing MT1]] [length [sizing MT1]] 1 top]
+dict set switch orientation 90
+set low [dict get $switch low]
+set high [dict get $switch high]
+set pitch [expr {max(2 * [dict get $segment half] + [grid 0.48], $high - $low + [grid 1.0])}]
+set centers {}
+set gaps [list $fixed_center]
+for {set k 1} {$k <= $segment_count} {incr k} {
+    lappend centers [expr {$fixed_center + $k * $pitch - $pitch / 2}]
+    lappend gaps [expr {$fixed_center + $k * $pitch}]
+}
+
+# Rotated a quarter turn, a switch's strips lie along x, the first above the second, with the gate
+# contact beyond their right ends. The first strip leaves past the left end, the second at its right.
+set switch_y [expr {-$tap_half - [grid 0.35] - [lindex [dict get $switch bounds] 2]}]
+set bar_y [expr {$switch_y - [grid 0.65]}]
+set exits {}
+for {set k 1} {$k <= $segment_count} {incr k} {
     set device $switch
-    dict set device x [expr {$first_x + ($k - 1) * $pitch - [lindex [dict get $switch columns] 0] - [dict get $switch pitch] / 2}]
-    dict set device y [expr {$floor - $sy1}]
-    lappend switches $device
+    set x [expr {[lindex $centers [expr {$k - 1}]] - ($low + $high) / 2}]
+    dict set device x $x
+    dict set device y $switch_y
+    part MT$k
     lappend devices $device
-}
-set bar_y [expr {[level $switch high] + [dict get $switches 0 y] - [dict get $switch y] + [u 0.4]}]
-set bar_y [expr {[dict get [lindex $switches 0] y] + [dict get $switch high] + [u 0.4]}]
+    set first_y [expr {$switch_y - [lindex [dict get $switch columns] 0]}]
+    set second_y [expr {$switch_y - [lindex [dict get $switch columns] 1]}]
+    set first_exit [expr {$x + $low - [grid 0.35]}]
+    set second_exit [expr {$x + $high - $strip}]
+    rect m1 [expr {$first_exit - $strip}] [expr {$first_y - $strip}] [expr {$x + $low}] [expr {$first_y + $strip}]
+    rect m1 [expr {$first_exit - $strip}] $bar_y [expr {$first_exit + $strip}] [expr {$first_y + $strip}]
+    rect m1 [expr {$second_exit - $strip}] $bar_y [expr {$second_exit + $strip}] $second_y
+    lappend exits $first_exit $second_exit
 
-set fixed_height [expr {[dict get $fixed top] - [dict get $fixed bottom]}]
+    # A single gate contact is under the metal 1 minimum area, so its pad grows to the right.
+    set pad_x [expr {$x + [dict get $switch gate]}]
+    rect m1 [expr {$pad_x - $strip}] [expr {$switch_y - [grid 0.145]}] \
+        [expr {$pad_x + [grid 0.43]}] [expr {$switch_y + [grid 0.145]}]
+    dict set places [net MT$k g] [list [expr {$pad_x + [grid 0.3]}] $switch_y]
+}
+
 set segment_height [expr {[dict get $segment top] - [dict get $segment bottom]}]
-set block_top [expr {max($floor + [u 0.2] + $fixed_height, $bar_y + [u 0.43] + $segment_height)}]
-dict set fixed x $fixed_x
-dict set fixed y [expr {$block_top - [dict get $fixed top]}]
-lappend devices $fixed
-set segments {}
-for {set k 1} {$k <= 7} {incr k} {
+set segment_top [expr {$bar_y - [grid 0.48]}]
+set segment_bottom [expr {$segment_top - $segment_height}]
+foreach name $segment_names center $centers {
     set device $segment
-    dict set device x [expr {$first_x + ($k - 1) * $pitch - [dict get $segment center]}]
-    dict set device y [expr {$block_top - [dict get $segment top]}]
-    lappend segments $device
+    dict set device x [expr {$center - [dict get $segment center]}]
+    dict set device y [expr {$segment_bottom - [dict get $segment bottom]}]
     lappend devices $device
 }
 
-set top_via [expr {$block_top - [u 0.4]}]
-set bottom_via [expr {[dict get [lindex $segments 0] y] + [dict get $segment bottom] + [u 0.4]}]
-set centers [list [expr {$fixed_x + [dict get $fixed center]}]]
-for {set k 1} {$k <= 7} {incr k} {
-    lappend centers [expr {$first_x + ($k - 1) * $pitch}]
-}
+set near [expr {$segment_top - [grid 0.4]}]
+set far [expr {$segment_bottom + [grid 0.4]}]
+set link [grid 0.2]
+for {set k 1} {$k <= $segment_count + 1} {incr k} {
+    set y [expr {$k > $segment_count ? ($segment_count % 2 ? $near : $far) : ($k % 2 ? $far : $near)}]
+    set left [expr {$k == 1 ? [lindex $gaps 0] - [grid 0.16] : [lindex $centers [expr {$k - 2}]]}]
+    set right [expr {$k > $segment_count ? [lindex $gaps end] + [grid 0.16] : [lindex $centers [expr {$k - 1}]]}]
+    rect m1 $left [expr {$y - $link}] $right [expr {$y + $link}]
 
-# Links between resistor ends: r1, r3, r5, r7 on top, r2, r4, r6 and vsr below.
-set link [u 0.2]
-for {set k 1} {$k <= 7} {incr k} {
-    set y [expr {$k % 2 ? $top_via : $bottom_via}]
-    rect m1 [lindex $centers [expr {$k - 1}]] [expr {$y - $link}] [lindex $centers $k] [expr {$y + $link}]
-}
-set vsr_x [expr {[lindex $centers 7] + $pitch / 2}]
-rect m1 [lindex $centers 7] [expr {$bottom_via - $link}] [expr {$vsr_x + [u 0.16]}] [expr {$bottom_via + $link}]
-
-set junctions {r1 r2 r3 r4 r5 r6 r7 vsr}
-for {set k 1} {$k <= 8} {incr k} {
-    set net [lindex $junctions [expr {$k - 1}]]
-    set x [expr {$first_x + ($k - 1) * $pitch - $pitch / 2}]
-    set y [expr {$k % 2 && $k < 8 ? $top_via : $bottom_via}]
+    set x [lindex $gaps [expr {$k - 1}]]
     via $x $y h v
-    m2_wire $x $bar_y $y
+    drop $x $y $bar_y
     via $x $bar_y h v
-    set xs [list [expr {$x - [u 0.16]}] [expr {$x + [u 0.16]}]]
+    set xs [list [expr {$x - [grid 0.16]}] [expr {$x + [grid 0.16]}]]
     if {$k > 1} {
-        set x [column [lindex $switches [expr {$k - 2}]] 1]
-        rect m1 [expr {$x - $strip}] [level [lindex $switches 0] high] [expr {$x + $strip}] $bar_y
-        lappend xs [expr {$x - $strip}]
+        lappend xs [expr {[lindex $exits [expr {2 * $k - 3}]] - $strip}]
+        dict set places [lindex $junctions [expr {$k - 1}]] [list [lindex $exits [expr {2 * $k - 3}]] $bar_y]
     }
-    if {$k < 8} {
-        set x [column [lindex $switches [expr {$k - 1}]] 0]
-        rect m1 [expr {$x - $strip}] [level [lindex $switches 0] high] [expr {$x + $strip}] $bar_y
-        lappend xs [expr {$x + $strip}]
+    if {$k <= $segment_count} {
+        lappend xs [expr {[lindex $exits [expr {2 * $k - 2}]] + $strip}]
     }
-    rect m1 [tcl::mathfunc::min {*}$xs] [expr {$bar_y - [u 0.13]}] [tcl::mathfunc::max {*}$xs] [expr {$bar_y + [u 0.13]}]
+    rect m1 [tcl::mathfunc::min {*}$xs] [expr {$bar_y - [grid 0.13]}] [tcl::mathfunc::max {*}$xs] [expr {$bar_y + [grid 0.13]}]
 }
-set vsr_label [list $vsr_x $bar_y]
+via $fixed_center $fixed_low v v
+drop $fixed_center $bar_y $fixed_low
+set bank_right [expr {[lindex $gaps end] + [grid 0.6]}]
 
-lappend lower [list rs [lindex $centers 0] [expr {[dict get $fixed y] + [dict get $fixed bottom] + [u 0.4]}] v v]
-set nmos_right [expr {$vsr_x + [u 0.6]}]
-set nmos_top [tcl::mathfunc::max {*}[lmap device $devices {edge $device top}]]
-set nmos_top [expr {max($nmos_top, $ring_top + $tap_half)}]
-tap psub [u -0.3] [expr {-$tap_half}] $nmos_right $tap_half
+set tap_right [expr {max($nmos_right, $bank_right)}]
+tap psub 0 [expr {-$tap_half}] $tap_right $tap_half
+dict set places $ground [list [expr {$tap_right / 2}] [grid 0.115]]
 
-# PMOS ROW
-set pmos_plan {
-    MH    header       1 {vdd vsw}            pd   west
-    MP12  mirror_p     4 {ng vsw pg vsw ng}   pg   middle
-    MBP   feed_p       1 {vcn vsw}            pg   middle
-    MVP   diode_p      1 {vcp vsw}            vcp  middle
-    MS1   startup_pull 1 {su vsw}             vss  middle
+# TOP ROW
+# MP1 and MP2 share one diffusion as fingers A B B A, each finger half of their size. MBN, as thin as
+# MS1, stands under it in a pocket of the n-well, on a substrate tap that its source ties to the channel;
+# it sits 0.6 um to the right so that the drops of the two pass each other. The row hangs from its n-well
+# tap bar and faces the channel below it; it is placed once the channel is planned.
+set supply [net MP1 b]
+if {[net MP1 s] ne [net MP2 s] || [net MP1 g] ne [net MP2 g] || [sizing MP1] ne [sizing MP2]} {
+    error "the mirror pair expects MP1 and MP2 to share source, gate and size"
 }
-# MP1 and MP2 share one diffusion as fingers A B B A, each finger half of mirror_p.
-set pmos {}
+set top_row {}
 set upper {}
-set cursor [u 0.3]
-foreach {name sizing fingers nets gate gate_via} $pmos_plan {
-    set w [expr {[width $sizing] / ($fingers == 4 ? 2.0 : 1.0)}]
-    set device [arrange_below [mos $pfet $w [length $sizing] $fingers bottom] $cursor 0]
-    lappend pmos [list $device $nets $gate $gate_via]
-    lappend upper {*}[hookup $device $nets $gate down vdd 0 $gate_via 1]
-    set cursor [expr {[edge $device right] + $gap}]
+set cursor [grid 0.3]
+foreach {name gate_via} {MH west MP1 middle MBP middle MVP middle MS1 middle MBN middle} {
+    if {![present $name]} {
+        continue
+    }
+    if {$name eq "MP1"} {
+        part MP2
+        set count 4
+        set w [finger_width [width [sizing MP1]] 2]
+        set nets [list [net MP1 d] [net MP1 s] [net MP2 d] [net MP1 s] [net MP1 d]]
+    } else {
+        set count [fingers [width [sizing $name]]]
+        set w [finger_width [width [sizing $name]] $count]
+        set nets [contacts $name $count]
+    }
+    if {$name ne "MBN"} {
+        set device [arrange_below [mos $pfet $w [length [sizing $name]] $count bottom] $cursor 0]
+        lappend top_row [list $device $nets [net $name g] $gate_via $supply]
+        set cursor [expr {[edge $device right] + $gap}]
+        continue
+    }
+
+    if {![present MS1]} {
+        error "MBN stands under MS1, which the description lacks"
+    }
+    set host [lindex $top_row end 0]
+    set pocket_top [edge $host bottom]
+    set ground_tap_y [expr {$pocket_top - [grid 0.8] - $tap_half}]
+    set device [mos $nfet $w [length [sizing MBN]] $count bottom]
+    set device [arrange_below $device [expr {[edge $host left] + [grid 0.6]}] [expr {$ground_tap_y - $tap_half - [grid 0.35]}]]
+    lappend top_row [list $device $nets [net MBN g] $gate_via $ground]
+    set pocket_left [expr {[edge $device left] - [grid 0.6]}]
+    set ground_tap [list [edge $device left] [edge $device right]]
+    set cursor [expr {max($cursor, [edge $device right] + $gap)}]
 }
-set pmos_right [expr {$cursor - $gap + [u 0.3]}]
+set row_right [expr {$cursor - $gap + [grid 0.3]}]
+
+proc top_terminals {device nets gate gate_via tap_net tap_y dry} {
+    global ground
+    set terminals [hookup $device $nets $gate down $tap_net $tap_y $gate_via $dry]
+    if {$tap_net eq $ground} {
+        lappend terminals [list $ground [column $device [lsearch $nets $ground]] [expr {[level $device low] + [grid 0.16]}] v v]
+    }
+    return $terminals
+}
+
+foreach item $top_row {
+    lappend upper {*}[top_terminals {*}$item 0 1]
+}
 
 # CHANNEL
-set pmos_height [tcl::mathfunc::max {*}[lmap item $pmos {expr {[edge [lindex $item 0] top] - [edge [lindex $item 0] bottom]}}]]
-set channel_floor [expr {$nmos_top + [u 0.3]}]
-set plan [plan $upper $lower]
-set channel_top [expr {[ceiling $plan $channel_floor] + [u 0.3]}]
-set pmos_top [expr {$channel_top + $pmos_height}]
-set ntap_y [expr {$pmos_top + [u 0.35] + $tap_half}]
+# The PMOS row slides right to the offset that leaves no cycle of drops and needs the fewest tracks.
+set channel_floor [expr {$nmos_top + [grid 0.3]}]
+set best {}
+for {set shift 0} {$shift <= [grid 4]} {incr shift [grid 0.05]} {
+    set shifted [lmap terminal $upper {lreplace $terminal 1 1 [expr {[lindex $terminal 1] + $shift}]}]
+    if {[catch {plan $shifted $lower} found]} {
+        continue
+    }
+    if {$best eq "" || [llength [lindex $found 0]] < [llength [lindex $best 1 0]]} {
+        set best [list $shift $found]
+    }
+}
+if {$best eq ""} {
+    error "no offset of the PMOS row gives a routable channel"
+}
+lassign $best shift plan
+set row_left $shift
+set row_right [expr {$row_right + $shift}]
+
+set top_height [tcl::mathfunc::max {*}[lmap item $top_row {expr {-[edge [lindex $item 0] bottom]}}]]
+set channel_top [expr {[ceiling $plan $channel_floor] + [grid 0.3]}]
+set row_top [expr {$channel_top + $top_height}]
+set well_tap_y [expr {$row_top + [grid 0.35] + $tap_half}]
 
 set upper {}
-foreach item $pmos {
-    lassign $item device nets gate gate_via
-    dict set device y [expr {[dict get $device y] + $pmos_top}]
+foreach item $top_row {
+    lassign $item device nets gate gate_via tap_net
+    dict set device x [expr {[dict get $device x] + $shift}]
+    dict set device y [expr {[dict get $device y] + $row_top}]
     lappend devices $device
-    lappend upper {*}[hookup $device $nets $gate down vdd [expr {$ntap_y - $tap_half}] $gate_via]
+    set tap_y [expr {$tap_net eq $ground ? $row_top + $ground_tap_y - $tap_half : $well_tap_y - $tap_half}]
+    lappend upper {*}[top_terminals $device $nets $gate $gate_via $tap_net $tap_y 0]
 }
 set wires [route $plan $channel_floor $upper $lower]
 
-tap nwell [u 0.1] [expr {$ntap_y - $tap_half}] [expr {$pmos_right - [u 0.1]}] [expr {$ntap_y + $tap_half}]
-rect nwell [u -0.3] $channel_top [expr {$pmos_right + [u 0.2]}] [expr {$ntap_y + $tap_half + [u 0.3]}]
+tap nwell [expr {$row_left + [grid 0.1]}] [expr {$well_tap_y - $tap_half}] \
+    [expr {$row_right - [grid 0.1]}] [expr {$well_tap_y + $tap_half}]
+rect nwell [expr {$row_left - [grid 0.3]}] $channel_top \
+    [expr {$row_right + [grid 0.2]}] [expr {$well_tap_y + $tap_half + [grid 0.3]}]
+if {[info exists ground_tap]} {
+    lassign $ground_tap left right
+    box values [expr {$pocket_left + $shift}] [expr {$channel_top - [grid 0.3]}] \
+        [expr {$row_right + [grid 0.3]}] [expr {$row_top + $pocket_top}]
+    erase nwell
+    tap psub [expr {$left + $shift}] [expr {$row_top + $ground_tap_y - $tap_half}] \
+        [expr {$right + $shift}] [expr {$row_top + $ground_tap_y + $tap_half}]
+}
+dict set places $supply [list [expr {($row_left + $row_right) / 2}] [expr {$well_tap_y + [grid 0.115]}]]
 
 foreach device $devices {
     place $device
 }
 
+set missing [lmap name [dict keys $parts] {expr {[dict exists $drawn $name] ? [continue] : $name}}]
+if {[llength $missing]} {
+    error "the layout has no place for [join $missing {, }]"
+}
+
 # PORTS
+# A label on a track sits between two of its vias, since Magic moves a label onto a contact under it.
+dict for {name wire} $wires {
+    lassign $wire y
+    set xs [lsort -integer -unique [lmap terminal [concat $upper $lower] {
+        expr {[lindex $terminal 0] eq $name ? [lindex $terminal 1] : [continue]}
+    }]]
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a >= [grid 0.6] && ![dict exists $places $name]} {
+            dict set places $name [list [expr {($a + $b) / 2}] $y]
+        }
+    }
+}
+
 flatten bias_core
 load bias_core
-
-proc port_label {name x y} {
+foreach name $port_names {
+    if {![dict exists $places $name]} {
+        error "port $name has no metal to carry its label"
+    }
+    lassign [dict get $places $name] x y
     box values $x $y $x $y
     label $name c m1
     port make
 }
 
-port_label vdd [expr {$pmos_right / 2}] $ntap_y
-port_label vss [expr {$nmos_right / 2}] 0
-port_label vsr {*}$vsr_label
-foreach net {pd} {
-}
-set index 0
-set switch_gate [level $switch gate]
-foreach net {vdd vss vsr pd trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 trim_t6 trim_t7 ng pg vcn vcp} {
-}
+# OUTPUT
+select top cell
+lassign [select bbox] x1 y1 x2 y2
+puts [format "bias_core bounding box %.3f x %.3f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+file mkdir [file join $root build gds sky130]
+gds write [file join $root build gds sky130 bias_core.gds]
+quit -noprompt

@@ -1,0 +1,153 @@
+Design review
+=============
+
+The plan was reviewed once before design work. The first table keeps those findings, R1 to R8,
+with the test or run that covers each and where it stands. The second keeps the cases of the
+second review of the plan (issue 6), which were found by reading and checked here by the shortest
+simulation that shows them. The third keeps findings made while building.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 6 25 25 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - An uncascoded core moves 4 to 5% over the supply range on SKY130 and 9 to 11% on SG13G2,
+       because MN2's drain follows ``vdd`` and the loop holds only ``n UT ln K``.
+     - high
+     - NMOS cascodes MNC1 and MNC2 on ``vcn``; a long PMOS mirror on SKY130, PMOS cascodes where
+       the stack has room (SG13G2).
+     - ``spec:core_supply_change`` (1.5%) at every corner on SKY130; ``dc.change_pct`` of the
+       block.
+     - Core row runs in sign-off on SKY130. Block row waits for the bank; SG13G2 not built.
+   * - R2
+     - With rhigh's ``tc1`` a trim to 5.00 uA at 27 C gives about 7.0 uA at ``fast_85c`` on
+       SG13G2, over 6.75 uA.
+     - high
+     - Trim target centred on the window, 4.32 uA at the output and 2.16 uA in the core.
+     - ``spec:core_current_low`` and ``spec:core_current_high`` at ``typical``, ``slow_0c`` and
+       ``fast_85c`` on SKY130; ``dc.iout_*`` on SG13G2 against a hand figure.
+     - Core rows run on SKY130. SG13G2 not built.
+   * - R3
+     - ``option temp=27`` followed by ``alterparam`` and ``reset`` analyses at the deck's
+       ``.temp`` again, so a trim loop built that way trims at the corner temperature.
+     - high
+     - Codes stepped with ``alter``, ``option temp=`` before every analysis, and the analysis
+       temperature printed (``trim_temp_c``).
+     - tcltest ``revert-1`` and ``revert-2`` (a short deck that shows the revert), ``dc-6`` (the
+       core_dc measurement on a stand-in chooses the 27 C code at a ``.temp`` of 85 and -40).
+     - Exist and pass.
+   * - R4
+     - A quarter-size cascode bias diode at half current leaves the bank mirrors in triode.
+     - high
+     - Bias diodes at five times the unit's density or more; every device on a bank gate behind a
+       cascode.
+     - ``isabias check`` printing ``VDS - VDSAT``, a tcltest where the quarter ratio is rejected,
+       ``dc.compliance_pct``.
+     - Not built (bank and sizing search).
+   * - R5
+     - With MS2 removed the core stays off, and a start-up time measured against its own final
+       value reads near zero.
+     - high
+     - Each event runs 100 us; a copy that misses its running value reads the run length.
+     - Fault ``startup_removed`` (``spec:core_startup``) and a clean run under 20 us.
+     - Exist and run in sign-off on SKY130.
+   * - R6
+     - With ``pg`` pulled to ``vdd`` in power-down MN2 alone leaks 1 to 2.7 uA at the fast, hot
+       SG13G2 corner.
+     - high
+     - PMOS header MH feeds the core, bias branches and start-up, and is off in power-down.
+     - ``spec:core_powerdown_current`` at every corner on SKY130; ``dc.pd_na`` at ``fast_hot`` on
+       SG13G2 against a hand figure of the header leakage.
+     - Core row runs on SKY130. SG13G2 and its hand figure not built.
+   * - R7
+     - Deviation from the mean of one bank reads copy mismatch low.
+     - medium
+     - Deviation from the mean of all eight outputs.
+     - A Pelgrom hand figure against the 30-sample ``mc`` result.
+     - Not built (bank).
+   * - R8
+     - The least-area search can size away a fault and ignores current and sample margins.
+     - medium
+     - Bank ratio in whole units, rejection on supply current and predicted 3 sigma, committed
+       sizes that the build never re-sizes.
+     - Fault ``resistor_halved`` on the committed sizes (``spec:core_current_high``); tcltest
+       cases of the search.
+     - Fault exists and runs in sign-off on SKY130. Search not built.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 25 20 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - On SG13G2, after a long power-down at ``slow_cold``, ``vcp`` sits high and the PMOS
+       cascodes stay off when MS2 pulls ``pg`` low, so start-up waits on leakage.
+     - high
+     - A second injector, driven by ``su``, pulls ``vcp`` down; the start-up bench adds a release
+       after a 1 ms power-down.
+     - The release after 1 ms is in ``benches/core_startup.sp`` (``spec:core_startup``).
+     - Not built for SG13G2, whose core is the one with PMOS cascodes; SKY130 has none in the
+       core. Listed under ``roadmap:sg13g2_configuration``.
+   * - 2
+     - A trim range centred on the untrimmed current cannot reach the 4.3 uA target at the low
+       resistor corner, and silicon then ends over 6.75 uA at 85 C.
+     - high
+     - RF and the segments sized around the core target of 2.16 uA; the dc bench reports whether
+       the target was reached within half a step.
+     - ``spec:core_trim_reach`` at every corner; tcltest ``dc-3`` to ``dc-5``.
+     - Fixed on SKY130 (``doc/core_sizing.md``). SG13G2 not built.
+   * - 3
+     - Judging start-up against 3.25 uA fails a healthy SG13G2 core at -40 C, where the trimmed
+       current is about 2.9 uA.
+     - medium
+     - Each copy is judged against the running value of a copy at the same corner, code and
+       supply, which the bench kicks into running.
+     - ``spec:core_startup``; tcltest ``startup-1`` to ``startup-6``.
+     - Fixed in the core start-up bench.
+
+Findings while building
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 25 20 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - B1
+     - The kit's res_xhigh_po model turns negative at a few volts across a short, narrow device.
+       A plain operating point of the core landed on false states of 0.5 to 19 mA that a segment
+       holds up with its own switch, even from a sweep of the supply up from zero.
+     - high
+     - Trim segments 5.73 um wide. Every running figure of the core benches comes from a
+       transient that starts from zero (``uic``), never from an operating point.
+     - ``core_dc`` at every corner in sign-off; the stand-in cases ``dc-1`` to ``dc-6``.
+     - Fixed in the SKY130 core and its benches.
+   * - B2
+     - At ``slow_cold`` and 1.98 V the start-up pull-up MS1 overcame a one-unit MS3, ``su`` rose
+       to 0.63 V, and MS2 injected while the core ran (1.8% supply change).
+     - medium
+     - MS3 of four units.
+     - ``spec:core_supply_change`` at ``slow_cold``.
+     - Fixed.

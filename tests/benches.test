@@ -1,0 +1,133 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set supply {vdd 1.8 vdd_min 1.62 vdd_nom 1.8 vdd_max 1.98 trim_temp 27 core_target_ua 2.16}
+
+# TRIM DECODER
+
+proc decoded_lines {code} {
+    global root
+    set levels [lmap bit {0 1 2} {expr {($code >> $bit) & 1 ? 1.8 : 0}}]
+    set deck [join [list "* trim decoder at code $code" ".param vdd=1.8" \
+        ".include [file join $root benches digital trim_decoder.sp]" \
+        "vb0 b0 0 [lindex $levels 0]" "vb1 b1 0 [lindex $levels 1]" "vb2 b2 0 [lindex $levels 2]" \
+        "vsupply supply 0 1.5" "xdecoder b0 b1 b2 t1 t2 t3 t4 t5 t6 t7 supply trim_decoder" \
+        ".control" "op" {echo "lines = $&v(t1) $&v(t2) $&v(t3) $&v(t4) $&v(t5) $&v(t6) $&v(t7)"} ".endc" ".end"] \n]
+    set output [run_ngspice [scratch_dir decoder_$code] $deck\n]
+    if {![regexp -line {^lines = (.*)$} $output - values]} {
+        error "no decoder lines in the output"
+    }
+    join [lmap value $values {expr {abs($value - 1.5) < 1e-6 ? 1 : abs($value) < 1e-6 ? 0 : "?"}}] ""
+}
+
+test decoder-1 {every code raises that many lines from t1 up, each at the decoder's supply} -body {
+    lmap code {0 1 2 3 4 5 6 7} {decoded_lines $code}
+} -result {0000000 1000000 1100000 1110000 1111000 1111100 1111110 1111111}
+
+# START-UP MEASUREMENT
+
+# Each copy's current is a step to its final value at a chosen delay after its event; the kicked
+# copy gives the running value of 2 uA.
+proc startup_figures {ramp release pulse} {
+    set lines {}
+    foreach copy {ramp release pulse} event {10e-6 210e-6 1050e-6} shape [list $ramp $release $pulse] {
+        lassign $shape delay final
+        set before [expr {$event + $delay*1e-6 - 10e-9}]
+        set after [expr {$event + $delay*1e-6}]
+        lappend lines "vsr_$copy vsr_$copy 0 0" \
+            "i$copy 0 vsr_$copy pwl(0 0 $before 0 $after ${final}u)"
+    }
+    lappend lines "vsr_kicked vsr_kicked 0 0" "ikicked 0 vsr_kicked dc 2u" \
+        "vpulse vdd_pulse 0 1.8" "ileak vdd_pulse 0 pwl(0 0 50u 0 50.1u 300n 1050u 300n 1050.1u 0)"
+    set deck [bench_on core_startup.sp [join $lines \n] {vdd 1.8} 27]
+    set output [run_ngspice [scratch_dir startup] $deck]
+    lmap name {time_us_ramp time_us_release time_us_pulse time_us pd_na} {
+        format %.2f [lindex [figures $output $name] 0]
+    }
+}
+
+test startup-1 {each copy settles at its delay and the worst is the largest} -body {
+    startup_figures {5 2} {7 2} {3 2}
+} -result {5.00 7.00 3.00 7.00 300.00}
+
+test startup-2 {the worst is the largest in the other order too} -body {
+    startup_figures {7 2} {3 2} {5 2}
+} -result {7.00 3.00 5.00 7.00 300.00}
+
+test startup-3 {a copy that settles just past 20 us reads just past 20 us} -body {
+    lindex [startup_figures {20.5 2} {1 2} {1 2}] 3
+} -result 20.50
+
+test startup-4 {a copy that ends below the running value has not started} -body {
+    startup_figures {1 1} {1 2} {1 2}
+} -result {100.00 1.00 1.00 100.00 300.00}
+
+test startup-5 {a copy that ends just outside the band has not started} -body {
+    lindex [startup_figures {1 2} {1 2.11} {1 2}] 1
+} -result 100.00
+
+test startup-6 {a copy that ends just inside the band settles at its delay} -body {
+    lindex [startup_figures {1 2} {4 2.09} {1 2}] 1
+} -result 4.00
+
+# DC MEASUREMENT
+
+# The stand-in core gives base + step times the code in uA at nominal supply, with extra added at
+# the codes listed, a slope of one percent a volt with supply, and a temperature slope, so a trim
+# at the wrong temperature picks another code.
+proc dc_figures {base step {extra {}} {target 2.16} {temperature 27} {creep 0}} {
+    global supply
+    set code_expression "(v(b0)/1.8 + 2*v(b1)/1.8 + 4*v(b2)/1.8)"
+    set bump 0
+    foreach {code amount} $extra {
+        set bump "$bump + $amount*(abs($code_expression - $code) < 0.5)"
+    }
+    set lines [list "vdd vdd 0 dc 1.98 pwl(0 0 10u 1.62 30u 1.62 31u 1.8 50u 1.8 51u 1.98 70u 1.98)" \
+        "vsr vsr 0 0" "vrequest request 0 0" "vb0 b0 0 0" "vb1 b1 0 0" "vb2 b2 0 0" \
+        "btemperature temperature 0 v=temper" ".subckt standin_core node" "vsu su 0 5m" "rnode node su 1k" ".ends" \
+        "xdut standin standin_core" \
+        "bcore 0 vsr i = 1e-6*($base + $step*$code_expression + $bump)*(1 + 0.01*(v(vdd) - 1.8))*(1 + 0.005*(temper - 27))*(1 + $creep*time)" \
+        "bsupply vdd 0 i = 3*i(vsr)*(1 - v(request)/1.98) + 500e-9*v(request)/1.98"]
+    set deck [bench_on core_dc.sp [join $lines \n] [dict replace $supply core_target_ua $target] $temperature]
+    set output [run_ngspice [scratch_dir dc] $deck]
+    set result {}
+    foreach name {trim_code trim_reached trim_monotonic change_pct pd_na su_mv hold_drift_pct} {
+        dict set result $name [format %.3g [lindex [figures $output $name] 0]]
+    }
+    dict set result trim_temp_c [lsort -unique [figures $output trim_temp_c]]
+    return $result
+}
+
+test dc-1 {nearest code, reached, monotonic, supply change, power-down} -body {
+    dc_figures 1.80 0.10
+} -result {trim_code 4 trim_reached 1 trim_monotonic 1 change_pct 0.36 pd_na 500 su_mv 5 hold_drift_pct 0 trim_temp_c 27}
+
+test dc-2 {a code that falls back is not monotonic} -body {
+    dict get [dc_figures 1.80 0.10 {5 -0.15}] trim_monotonic
+} -result 0
+
+test dc-3 {a target just inside half a step past the top code is reached} -body {
+    dict get [dc_figures 1.80 0.10 {} 2.549] trim_reached
+} -result 1
+
+test dc-4 {a target just past half a step above the top code is not reached} -body {
+    lmap name {trim_code trim_reached} {dict get [dc_figures 1.80 0.10 {} 2.551] $name}
+} -result {7 0}
+
+test dc-5 {a target just past half a step below code 0 is not reached} -body {
+    lmap name {trim_code trim_reached} {dict get [dc_figures 1.80 0.10 {} 1.749] $name}
+} -result {0 0}
+
+test dc-6 {the trim runs at trim_temp whatever the corner's .temp} -body {
+    lmap temperature {27 85 -40} {
+        set figures [dc_figures 1.80 0.10 {} 2.16 $temperature]
+        list [dict get $figures trim_code] [dict get $figures trim_temp_c]
+    }
+} -result {{4 27} {4 27} {4 27}}
+
+test dc-7 {a current creeping just past 0.02% a microsecond reads as drift} -body {
+    # At code 4 and 1.98 V the stand-in gives 2.2 x 1.0018 uA x (1 + 210 t), so its last
+    # microsecond moves it by 4.628e-4 uA against 2.2231 uA at the nominal hold: 0.0208%.
+    dict get [dc_figures 1.80 0.10 {} 2.16 27 210] hold_drift_pct
+} -result 0.0208
+
+cleanupTests

@@ -1,0 +1,102 @@
+# Reference core sizing, SKY130
+
+The sizes in `designs/bias_generator_sky130.sizes.tcl` were chosen by the analysis below and a
+few schematic runs, not by the least-area search, which will write that file once it exists.
+
+## Topology
+
+The core is a beta multiplier. MN1 is a diode-connected unit NMOS, MN2 is K = 8 repeated units with
+its source on the degeneration resistor R, and the 1:1 PMOS mirror MP1 and MP2 closes the loop.
+Both NMOS branches are cascoded by MNC1 and MNC2 on `vcn`, so that MN2's drain no longer follows
+`vdd` (review finding R1). The PMOS side is not cascoded, because the full stack
+`|VGS(MP2)| + VDSAT(MPC2) + VDSAT(MNC2) + VDSAT(MN2) + I R` needs about 1.64 V at 1.62 V. MP1 and
+MP2 are 16/4 instead, long enough that their share of the supply change stays well under 0.5%.
+
+The core and its bias branches run from `vsw`, behind the header MH. With `pd` high MH is off and
+MPD1 and MPD2 pull `ng` and `vcn` to `vss`, so no NMOS holds the supply (R6). The resistor's
+bottom end is the port `vsr`. The block ties it to `vss`, and the core benches measure the core
+branch current in it.
+
+| Device | Role | Size (um) |
+| --- | --- | --- |
+| MN1, MN2 x 8 | core pair, unit | 10/1 |
+| MNC1, MNC2 | NMOS cascodes on `vcn` | 5/0.5 |
+| MP1, MP2 | PMOS mirror | 16/4 |
+| MH | header switch, gate `pd` | 4/0.15 |
+| MPD1, MPD2 | power-down pull-downs on `ng` and `vcn` | 0.42/0.5 |
+| MBP, MBN | `vcn` feed (half of MP) and diode | 8/4, 0.42/8 |
+| MVN, MVP | `vcp` feed (half of MN1) and diode | 5/1, 2/2.5 |
+| MS1 | start-up pull-up on `su`, gate at `vss` | 0.42/8 |
+| MS2 | start-up injector on `pg`, gate `su` | 0.42/1 |
+| MS3 | start-up sense, gate `ng` | 40/1 |
+| RF | fixed resistor, res_xhigh_po 0.69 wide | l = 8.3 |
+| R1 ... R7 | trim segments, res_xhigh_po 5.73 wide | l = 5.3 |
+| MT1 ... MT7 | segment switches on `trim_t1` ... `trim_t7` | 4/0.15 |
+
+## Current and resistor
+
+In weak inversion the core current is `n UT ln(K) / R`. With K = 8 the loop holds about 72 mV
+across R at 27 C, so the core target of 2.16 uA needs about 33 kOhm. The target is the output
+trim target of 4.32 uA divided by the bank ratio of 2. The output target centres the 0 to 85 C
+span on the geometric centre of the output window, 4.68 uA, using the factors 0.85 and 1.38 of the
+model card's resistor coefficients (review finding R2): 4.68 / sqrt(0.85 x 1.38) = 4.32 uA.
+
+## Trim range
+
+The trim is sized around the target, not around the untrimmed 2.5 uA (case 2 of the second
+review). The fixed part RF is about 0.8 of the resistance that gives the target at `tt`, and
+the seven segments add about 0.4 of it, so the target is reached from the high-sheet to the
+low-sheet corner with the trim switches' on resistance included. The segments are 5.73 um wide
+because the kit's res_xhigh_po model turns negative once the voltage across a device passes about
+9 / (1.3 Efac), where Efac grows as the device gets short and narrow. A 0.69 um wide segment
+0.64 um long turned negative at about 7 V, and operating points landed on false states of
+hundreds of microamperes that such a segment holds up with its own switch. At 5.73 um the
+threshold is about 39 V.
+
+The core currents at 27 C and nominal supply for each code, from `signoff sim
+signoff/bias_generator_sky130.toml core_dc --schematic` (run on 2026-12-25):
+
+| Corner (process, passives) | Code 0 | Code 7 | Chosen code | Error from 2.16 uA |
+| --- | --- | --- | --- | --- |
+| typical (tt, typical) | 1.804 uA | 2.660 uA | 4 | +2.4% |
+| slow_0c, slow_cold (ss, high) | 1.558 uA | 2.288 uA | 6 | -0.7% |
+| fast_85c, fast_hot (ff, low) | 2.140 uA | 3.161 uA | 0 | -0.9% |
+
+The steps run from 4.5% to 6.1%, and every passive extreme is reached within half a step.
+
+## Own rows
+
+The configuration holds the core to these rows at every corner unless a row says otherwise.
+
+| Row | Limit | Where it comes from |
+| --- | --- | --- |
+| `core_current_low`, `core_current_high` | 1.71 to 3.21 uA at `typical`, `slow_0c`, `fast_85c` | the output window of 3.25 to 6.75 uA divided by the bank ratio of 2, narrowed by 5% on each side for the bank's own copy error (3% copy mismatch and 2% compliance) |
+| `core_trim_reach` | 1 | the chosen code within half a step of the target at 27 C (case 2 of the second review) |
+| `core_trim_monotonic` | 1 | every code step raises the current |
+| `core_supply_change` | within 1.5% | half of the block's 3%, the figure that the sizing search holds each point to |
+| `core_powerdown_current` | 1000 nA | the block's limit, which the core alone must meet |
+| `core_startup` | 20 us | the block's limit |
+
+## Schematic figures
+
+From the same run and from `signoff sim signoff/bias_generator_sky130.toml core_startup
+--schematic`. The signed-off figures, after extraction, are in `doc/core_operating_point.md`.
+
+| Corner | Core current over the supply range | Supply change | Supply current | Power-down | Start-up |
+| --- | --- | --- | --- | --- | --- |
+| typical | 2.209 to 2.213 uA | 0.17% | 7.5 to 8.7 uA | 2.4 nA | 0.15 us |
+| slow_0c | 1.988 to 1.992 uA | 0.19% | 6.7 to 7.8 uA | 1.8 nA | 0.19 us |
+| fast_85c | 2.503 to 2.507 uA | 0.15% | 8.6 to 9.8 uA | 21.9 nA | 0.13 us |
+| slow_cold | 1.777 to 1.781 uA | 0.21% | 6.0 to 7.4 uA | 18.3 nA | 0.19 us |
+| fast_hot | 2.769 to 2.773 uA | 0.15% | 9.4 to 10.6 uA | 102.3 nA | 0.12 us |
+
+The power-down figure is read 70 us after a power-up from zero with `pd` high, before `vsw` has
+settled at the cold corners, so it is an upper bound of the leakage there.
+
+## Start-up sizing
+
+MS1 must stay weaker than MS3 at every corner, or `su` rises with the supply and MS2 injects into
+`pg` while the core runs. A first MS3 of one unit lost to MS1 at `slow_cold` and 1.98 V (`su` at
+0.63 V), and the current moved by 1.5% over the supply range. MS3 of four units holds `su` under
+10 mV there. MS1 is 0.42/8, because the kit's 0.42/20 PMOS bin has a negative `pclm` at -40 C in
+the `ss` corner, which ngspice refuses.
