@@ -151,3 +151,79 @@ Findings while building
      - MS3 of four units.
      - ``spec:core_supply_change`` at ``slow_cold``.
      - Fixed.
+
+Review of the changes to the plan
+---------------------------------
+
+The changes above (the ``vsr`` port, figures from transients instead of operating points, the
+kicked copy of the start-up bench, the trim range and the start-up sizes) were put to one reviewer
+who had no part in them, with only the requirements, the plan and a description of the changes.
+The reviewer ran proxy decks of the core from that description.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 25 20 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - C1
+     - The 5.73 um segments raise the threshold of the false state to about 39 V but do not
+       remove it: 2 of 48 proxy operating points still landed on 11 and 17 mA.
+     - medium
+     - Every figure of the core benches comes from a transient from zero. Benches to come (``mc``,
+       ``isabias check``, the block's dc points) must do the same or reject a solution with a node
+       outside the rails.
+     - ``core_dc``, ``core_startup``, ``core_op``.
+     - Core benches fixed. The rule stands for the benches not built yet.
+   * - C2
+     - Code sources at a fixed level hold the switches' gates still while ``vdd`` moves, which
+       hid about 0.45% of the supply change.
+     - medium
+     - The decoder and the power-down control drive their outputs from their own ``vdd``. The
+       change then read 0.93% at ``slow_0c``, and the switches were widened from 4 to 16 um,
+       which brought the worst back to 0.39%.
+     - ``spec:core_supply_change``; tcltest ``decoder-1``.
+     - Fixed.
+   * - C3
+     - Power-down read only from zero never raises ``pd`` on a running core.
+     - low
+     - The pulse copy of the start-up bench reads its supply current 950 us into its power-down.
+     - ``spec:core_powerdown_after_run``; tcltest ``startup-1``.
+     - Fixed.
+   * - C4
+     - The 0.42/8 ``vcn`` diode left MNC2 47 mV over its ``VDSAT`` at ``slow_cold``, under the
+       plan's 50 mV.
+     - low
+     - Diode widened to 0.84/8.
+     - ``isabias check`` (not built).
+     - Size changed; the margin is to be printed by ``isabias check``.
+   * - C5
+     - At the low-resistance corner only code 0 reached the target, with no spare code.
+     - low
+     - RF lengthened from 8.3 to 8.55 um; both passive extremes now have a spare code.
+     - ``spec:core_trim_reach``; tcltest ``dc-4`` and ``dc-5`` for the end codes.
+     - Fixed.
+   * - C6
+     - MS1 0.42/8 draws 0.75 to 2.1 uA against the plan's 0.1 uA.
+     - low
+     - Kept, because longer PMOS bins fail ngspice's checks at -40 C; the supply budget of
+       ``doc/core_sizing.md`` counts it.
+     - ``dc.idd_ua`` of the block (not built).
+     - Accepted; stays a budget item.
+   * - C7
+     - A slow but legal start-up could bias the first supply hold of the dc bench.
+     - low
+     - The bench reads each hold 1 us before its end too and reports the change.
+     - ``spec:core_hold_settled`` (0.02%); tcltest ``dc-7``.
+     - Fixed.
+   * - C8
+     - ``vsr`` carries only the MN2 branch, so a start-up left half on shows in ``pg`` but not
+       in ``vsr``.
+     - low
+     - The dc bench reads ``su`` at the running point.
+     - ``spec:core_startup_off`` (100 mV).
+     - Fixed.

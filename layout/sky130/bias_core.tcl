@@ -96,6 +96,9 @@ proc sizing {name} {
 set drawn [dict create]
 
 # GRID AND PAINT
+# A run that stops early must leave no GDS behind for make to take as built.
+set gds [file join $root build gds sky130 bias_core.gds]
+file delete $gds
 units internal
 snap internal
 drc off
@@ -131,7 +134,7 @@ proc drop {x y1 y2} {
     rect m2 [expr {$x - [grid 0.07]}] $y1 [expr {$x + [grid 0.07]}] $y2
 }
 
-# A tap bar is 0.29 um thick; its contacts stop short of the ends by inset.
+# Tap bar 0.29 um thick
 proc tap {well x1 y1 x2 y2 {inset 0.12}} {
     if {$well eq "psub"} {
         lassign {psd psc} diffusion contact
@@ -172,10 +175,13 @@ proc generate {model args} {
 }
 
 # An empty selection reports the box 0 0 1 1, so ask only for layers that the cell has.
-proc extent {cell layer} {
+proc extent {cell layer {region {}}} {
     global top
     load $cell
-    box values [grid -1000] [grid -1000] [grid 1000] [grid 1000]
+    if {$region eq ""} {
+        set region [list [grid -1000] [grid -1000] [grid 1000] [grid 1000]]
+    }
+    box values {*}$region
     select clear
     if {$layer eq "all"} {
         select top cell
@@ -188,8 +194,7 @@ proc extent {cell layer} {
     return $found
 }
 
-# Contact columns are spaced evenly from the first to the last; the metal 1 strip on each is 0.06 um
-# longer than the contact at both ends.
+# The metal 1 strip on a contact column is 0.06 um longer than the contact at each end.
 proc mos {model w l fingers gate} {
     set cell [generate $model w $w l $l nf $fingers guard 0 \
         topc [expr {$gate eq "top"}] botc [expr {$gate eq "bottom"}]]
@@ -197,6 +202,17 @@ proc mos {model w l fingers gate} {
     lassign [extent $cell $contact] x1 y1 x2 y2
     lassign [extent $cell pc] gx1 gy1 gx2 gy2
     set pitch [expr {($x2 - $x1 - [grid 0.17]) / $fingers}]
+
+    # Gate pads above and below
+    set middle [expr {($y1 + $y2) / 2}]
+    set sides [dict create]
+    foreach side {top bottom} region [list [list [grid -1000] $middle [grid 1000] [grid 1000]] \
+            [list [grid -1000] [grid -1000] [grid 1000] $middle]] {
+        lassign [extent $cell pc $region] px1 py1 px2 py2
+        if {$py2 - $py1 > 1} {
+            dict set sides $side [list [expr {($py1 + $py2) / 2}] [expr {$px1 - [grid 0.06]}] [expr {$px2 + [grid 0.06]}]]
+        }
+    }
     set columns {}
     for {set k 0} {$k <= $fingers} {incr k} {
         lappend columns [expr {$x1 + [grid 0.085] + $k * $pitch}]
@@ -204,7 +220,7 @@ proc mos {model w l fingers gate} {
     return [dict create cell $cell bounds [extent $cell all] columns $columns pitch $pitch \
         fingers $fingers low [expr {$y1 - [grid 0.06]}] high [expr {$y2 + [grid 0.06]}] \
         gate [expr {($gy1 + $gy2) / 2}] gate_left [expr {$gx1 - [grid 0.06]}] \
-        gate_right [expr {$gx2 + [grid 0.06]}] x 0 y 0]
+        gate_right [expr {$gx2 + [grid 0.06]}] sides $sides x 0 y 0]
 }
 
 # The model follows the width, as in the kit table: 0.69 um is res_xhigh_po_0p69.
@@ -216,7 +232,7 @@ proc resistor {w l} {
         half [expr {($x2 - $x1) / 2}] bottom $y1 top $y2 x 0 y 0]
 }
 
-# Fingers are at most 10 um wide.
+# Fingers at most 10 um wide
 proc fingers {w} {
     return [expr {max(1, int(ceil($w / 10.0 - 1e-9)))}]
 }
@@ -241,8 +257,7 @@ proc arrange_below {device left top} {
 }
 
 proc place {device} {
-    set orientation [expr {[dict exists $device orientation] ? [dict get $device orientation] : 0}]
-    getcell [dict get $device cell] $orientation child 0 0 parent [dict get $device x] [dict get $device y]
+    getcell [dict get $device cell] child 0 0 parent [dict get $device x] [dict get $device y]
 }
 
 proc edge {device side} {
@@ -269,12 +284,16 @@ proc finger {device k} {
     return [expr {([column $device $k] + [column $device [expr {$k + 1}]]) / 2}]
 }
 
-# Strips on the row's tap net run to the tap bar; every other strip and the gate get a via that a drop
-# from the channel can reach. With dry set, only the channel terminals {net x y m1 m2} are returned.
+# Strips on the tap net run to the tap bar, the rest and the gate get vias for channel drops. The
+# terminals are {net x y m1 m2}; dry only lists them. A gate too short to take its via between the
+# drops of its strips takes it beside the device (west or east).
 proc hookup {device nets gate toward tap_net tap_y {gate_via middle} {dry 0}} {
     set terminals {}
     set half [grid 0.115]
-    foreach net $nets x [lmap k [lsearch -all $nets *] {column $device $k}] {
+    set k 0
+    foreach net $nets {
+        set x [column $device $k]
+        incr k
         if {$net eq $tap_net} {
             if {!$dry} {
                 if {$toward eq "up"} {
@@ -290,7 +309,8 @@ proc hookup {device nets gate toward tap_net tap_y {gate_via middle} {dry 0}} {
         }
     }
 
-    # A gate under 0.3 um long has its via beside the device, clear of the drops from the strips.
+
+    # Gate bar and via
     set count [dict get $device fingers]
     switch $gate_via {
         middle {set x [finger $device [expr {$count / 2}]]}
@@ -321,6 +341,8 @@ proc contacts {name count} {
 set track_pitch [grid 0.48]
 
 proc plan {upper lower} {
+
+    # Net spans
     set spans [dict create]
     foreach terminal [concat $upper $lower] {
         lassign $terminal net x
@@ -332,6 +354,7 @@ proc plan {upper lower} {
         }
     }
 
+    # Vertical constraints
     set above [dict create]
     foreach high $upper {
         foreach low $lower {
@@ -343,6 +366,7 @@ proc plan {upper lower} {
         }
     }
 
+    # Tracks from the top
     set waiting [lsort -command [list apply {{spans a b} {
         expr {[lindex [dict get $spans $a] 0] - [lindex [dict get $spans $b] 0]}
     }} $spans] [dict keys $spans]]
@@ -387,6 +411,8 @@ proc route {plan floor upper lower} {
     set y [expr {[ceiling $plan $floor] - [grid 0.43]}]
     set wires [dict create]
     set landings [dict create]
+
+    # Tracks
     foreach track $tracks {
         foreach net $track {
             lassign [dict get $spans $net] a b
@@ -397,6 +423,8 @@ proc route {plan floor upper lower} {
         }
         set y [expr {$y - $::track_pitch}]
     }
+
+    # Drops
     foreach terminal [concat $upper $lower] {
         lassign $terminal net x start lower_metal upper_metal
         drop $x $start [lindex [dict get $wires $net] 0]
@@ -421,7 +449,7 @@ proc route {plan floor upper lower} {
 }
 
 # NMOS ROW
-# The row stands on its substrate tap bar, centred on y = 0, and faces the channel above it.
+# The row stands on its substrate tap bar at y = 0 and faces the channel above.
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set ground [net MN1 b]
@@ -436,8 +464,8 @@ set places [dict create]
 # RF stands first in the row: its upper end meets the channel and its lower end drops to the bank below.
 set fixed [resistor [width [sizing RF]] [length [sizing RF]]]
 set fixed_center [grid 0.4]
-set fixed [arrange $fixed [expr {$fixed_center - [dict get $fixed half]}] [expr {$tap_half + [grid 0.6]}]]
 dict set fixed x [expr {$fixed_center - [dict get $fixed center]}]
+dict set fixed y [expr {$tap_half + [grid 0.6] - [dict get $fixed bottom]}]
 lappend devices $fixed
 set fixed_low [expr {[dict get $fixed y] + [dict get $fixed bottom] + [grid 0.4]}]
 lappend lower [list [net RF a] $fixed_center [expr {[dict get $fixed y] + [dict get $fixed top] - [grid 0.4]}] v v]
@@ -459,6 +487,7 @@ proc nmos_group {names} {
     }
 }
 
+# Pull-downs and cascodes
 nmos_group {MPD1 MPD2 MNC1 MNC2}
 
 # MATCHED ARRAY
@@ -471,13 +500,15 @@ if {$repeat % 2} {
 if {[sizing MN1] ne [sizing MN2]} {
     error "MN1 and MN2 must share one unit size"
 }
-foreach {pin variable} {d unit_drain s unit_source g unit_gate} {
-    set $variable [net MN2 $pin]
-}
+set unit_drain [net MN2 d]
+set unit_source [net MN2 s]
+set unit_gate [net MN2 g]
 set reference_drain [net MN1 d]
 if {[net MN1 g] ne $unit_gate || [net MN1 s] ne $ground} {
     error "the array expects MN1 to share the gate of MN2 and to have its source on $ground"
 }
+
+# Units
 set unit [mos $nfet [width [sizing MN2]] [length [sizing MN2]] 1 top]
 set count [expr {$repeat + 3}]
 set middle [expr {$repeat / 2 + 1}]
@@ -500,11 +531,13 @@ set gate_y [level $unit gate]
 set ring_top [expr {$gate_y + [grid 0.63] + $tap_half}]
 set ring_right [expr {[edge [lindex $units end] right] + [grid 0.35] + $ring_bar}]
 
-# The ring's sides overlap its top and bottom; their contacts keep clear of the corners.
+# Guard ring
+# Its sides overlap its top and bottom, with their contacts clear of the corners.
 tap psub $ring_left [expr {$ring_top - $tap_half}] $ring_right [expr {$ring_top + $tap_half}]
 tap psub $ring_left [expr {-$tap_half}] [expr {$ring_left + $ring_bar}] [expr {$ring_top + $tap_half}] 0.55
 tap psub [expr {$ring_right - $ring_bar}] [expr {-$tap_half}] $ring_right [expr {$ring_top + $tap_half}] 0.55
 
+# Dummies and MN1
 set drains_left {}
 set drains_right {}
 set sources_left {}
@@ -533,7 +566,8 @@ for {set i 0} {$i < $count} {incr i} {
     }
 }
 
-# Sources of each half join on a metal 1 bar under the array and leave through the gap beside the dummy.
+# Sources of each half
+# They join on a metal 1 bar under the array and leave through the gap beside the dummy.
 set gap_left [expr {([column [lindex $units 0] 1] + [column [lindex $units 1] 0]) / 2}]
 set gap_right [expr {([column [lindex $units end-1] 1] + [column [lindex $units end] 0]) / 2}]
 foreach sources [list $sources_left $sources_right] exit [list $gap_left $gap_right] {
@@ -546,7 +580,7 @@ foreach sources [list $sources_left $sources_right] exit [list $gap_left $gap_ri
     lappend lower [list $unit_source $exit $source_y h v]
 }
 
-# Drains of each half join on metal 2 across the strips.
+# Drains of each half
 foreach drains [list $drains_left $drains_right] exit [list [lindex $drains_left 0] [lindex $drains_right end]] {
     foreach x $drains {
         via $x $drain_y v v
@@ -556,26 +590,30 @@ foreach drains [list $drains_left $drains_right] exit [list [lindex $drains_left
     lappend lower [list $unit_drain $exit $drain_y v v]
 }
 
+# Gate bar and ring tie
 rect m1 [expr {[dict get [lindex $units 1] x] + [dict get $unit gate_left]}] [expr {$gate_y - [grid 0.13]}] \
     [expr {[dict get [lindex $units end-1] x] + [dict get $unit gate_right]}] [expr {$gate_y + [grid 0.13]}]
 lappend lower [list $ground [finger [lindex $units 0] 0] $ring_top h v]
 set cursor [expr {$ring_right + $gap}]
 
+# Bias and start-up
 nmos_group {MVN MS3 MS2}
 set nmos_right [expr {$cursor - $gap}]
 set nmos_top [tcl::mathfunc::max [expr {$ring_top + $tap_half}] {*}[lmap device $devices {edge $device top}]]
 
 # DEGENERATION RESISTOR AND TRIM
-# The bank hangs below the row's tap bar: switches MT1 to MTn lying on their side, one metal 1 bar for
-# each junction, then R1 to Rn in columns under their switches. Junction k drops on metal 2 from the gap
-# left of R(k) onto its bar; RF's lower end drops from above onto the first. Consecutive segments are
-# linked at alternate ends.
+# The bank hangs below the row's tap bar: switches MT1 to MTn, a second channel, then R1 to Rn side by
+# side, each switch over its segment. Consecutive segments are linked at alternate ends; a junction
+# reaches the channel from a near end directly and from a far end up the gap between segments. RF's
+# lower end drops into the same channel.
+
+# Chain from the description
 set segment_names [lsort -dictionary [lsearch -all -inline -regexp [dict keys $parts] {^R[0-9]+$}]]
 set segment_count [llength $segment_names]
 set junctions [list [net RF b]]
 for {set k 1} {$k <= $segment_count} {incr k} {
-    if {[net R$k a] ne [lindex $junctions end] || [sizing R$k] ne [sizing R1]} {
-        error "R$k does not continue the resistor chain with the size of R1"
+    if {[net R$k a] ne [lindex $junctions end] || [sizing R$k] ne [sizing R1] || [sizing MT$k] ne [sizing MT1]} {
+        error "R$k and MT$k do not continue the trimmed chain with the sizes of R1 and MT1"
     }
     lappend junctions [net R$k b]
     if {[lsort [list [net MT$k d] [net MT$k s]]] ne [lsort [list [net R$k a] [net R$k b]]]} {
@@ -583,12 +621,14 @@ for {set k 1} {$k <= $segment_count} {incr k} {
     }
 }
 
+# Columns
+# Switch fingers are at most 4 um wide, to keep the bank low.
 set segment [resistor [width [sizing R1]] [length [sizing R1]]]
-set switch [mos $nfet [width [sizing MT1]] [length [sizing MT1]] 1 top]
-dict set switch orientation 90
-set low [dict get $switch low]
-set high [dict get $switch high]
-set pitch [expr {max(2 * [dict get $segment half] + [grid 0.48], $high - $low + [grid 1.0])}]
+set w [width [sizing MT1]]
+set count [expr {max(1, int(ceil($w / 4.0 - 1e-9)))}]
+set switch [mos $nfet [finger_width $w $count] [length [sizing MT1]] $count top]
+lassign [dict get $switch bounds] sx1 sy1 sx2 sy2
+set pitch [expr {max(2 * [dict get $segment half] + [grid 0.48], $sx2 - $sx1 + [grid 1.2])}]
 set centers {}
 set gaps [list $fixed_center]
 for {set k 1} {$k <= $segment_count} {incr k} {
@@ -596,71 +636,71 @@ for {set k 1} {$k <= $segment_count} {incr k} {
     lappend gaps [expr {$fixed_center + $k * $pitch}]
 }
 
-# Rotated a quarter turn, a switch's strips lie along x, the first above the second, with the gate
-# contact beyond their right ends. The first strip leaves past the left end, the second at its right.
-set switch_y [expr {-$tap_half - [grid 0.35] - [lindex [dict get $switch bounds] 2]}]
-set bar_y [expr {$switch_y - [grid 0.65]}]
-set exits {}
+# Switches
+# Gates under 0.26 um long take their contacts on alternate sides; the two gate bars then meet round the
+# left end of the switch.
+set trim_upper [list [list [lindex $junctions 0] $fixed_center $fixed_low v v]]
+set trim_lower {}
+set switch_bottom 0
 for {set k 1} {$k <= $segment_count} {incr k} {
-    set device $switch
-    set x [expr {[lindex $centers [expr {$k - 1}]] - ($low + $high) / 2}]
-    dict set device x $x
-    dict set device y $switch_y
-    part MT$k
+    set device [arrange_below $switch [expr {[lindex $centers [expr {$k - 1}]] - ($sx2 - $sx1) / 2}] [grid -0.5]]
     lappend devices $device
-    set first_y [expr {$switch_y - [lindex [dict get $switch columns] 0]}]
-    set second_y [expr {$switch_y - [lindex [dict get $switch columns] 1]}]
-    set first_exit [expr {$x + $low - [grid 0.35]}]
-    set second_exit [expr {$x + $high - $strip}]
-    rect m1 [expr {$first_exit - $strip}] [expr {$first_y - $strip}] [expr {$x + $low}] [expr {$first_y + $strip}]
-    rect m1 [expr {$first_exit - $strip}] $bar_y [expr {$first_exit + $strip}] [expr {$first_y + $strip}]
-    rect m1 [expr {$second_exit - $strip}] $bar_y [expr {$second_exit + $strip}] $second_y
-    lappend exits $first_exit $second_exit
-
-    # A single gate contact is under the metal 1 minimum area, so its pad grows to the right.
-    set pad_x [expr {$x + [dict get $switch gate]}]
-    rect m1 [expr {$pad_x - $strip}] [expr {$switch_y - [grid 0.145]}] \
-        [expr {$pad_x + [grid 0.43]}] [expr {$switch_y + [grid 0.145]}]
-    dict set places [net MT$k g] [list [expr {$pad_x + [grid 0.3]}] $switch_y]
+    set j 0
+    foreach net [contacts MT$k $count] {
+        lappend trim_upper [list $net [column $device $j] [expr {[level $device low] + [grid 0.16]}] v v]
+        incr j
+    }
+    set link_x [expr {[column $device 0] - [grid 0.45]}]
+    set bars {}
+    dict for {side pad} [dict get $device sides] {
+        lassign $pad y left right
+        set y [expr {$y + [dict get $device y]}]
+        rect m1 [expr {$link_x - [grid 0.13]}] [expr {$y - [grid 0.13]}] \
+            [expr {$right + [dict get $device x]}] [expr {$y + [grid 0.13]}]
+        lappend bars $y
+    }
+    rect m1 [expr {$link_x - [grid 0.13]}] [expr {[tcl::mathfunc::min {*}$bars] - [grid 0.13]}] \
+        [expr {$link_x + [grid 0.13]}] [expr {[tcl::mathfunc::max {*}$bars] + [grid 0.13]}]
+    dict set places [net MT$k g] [list $link_x [tcl::mathfunc::max {*}$bars]]
+    set switch_bottom [expr {min($switch_bottom, [edge $device bottom])}]
 }
 
+# Junctions
+set links {}
+set link [grid 0.2]
 set segment_height [expr {[dict get $segment top] - [dict get $segment bottom]}]
-set segment_top [expr {$bar_y - [grid 0.48]}]
+for {set k 1} {$k <= $segment_count + 1} {incr k} {
+    set side [expr {$k > $segment_count ? ($segment_count % 2 ? "near" : "far") : ($k % 2 ? "far" : "near")}]
+    set left [expr {$k == 1 ? [lindex $gaps 0] - [grid 0.16] : [lindex $centers [expr {$k - 2}]]}]
+    set right [expr {$k > $segment_count ? [lindex $gaps end] + [grid 0.16] : [lindex $centers [expr {$k - 1}]]}]
+    lappend links [list $side $left $right]
+    lappend trim_lower [list [lindex $junctions [expr {$k - 1}]] [lindex $gaps [expr {$k - 1}]] $side h v]
+}
+
+# Segments and their links
+set trim_plan [plan $trim_upper $trim_lower]
+set trim_top [expr {$switch_bottom - [grid 0.3]}]
+set segment_top [expr {$trim_top - [ceiling $trim_plan 0]}]
 set segment_bottom [expr {$segment_top - $segment_height}]
+set ends [dict create near [expr {$segment_top - [grid 0.4]}] far [expr {$segment_bottom + [grid 0.4]}]]
 foreach name $segment_names center $centers {
     set device $segment
     dict set device x [expr {$center - [dict get $segment center]}]
     dict set device y [expr {$segment_bottom - [dict get $segment bottom]}]
     lappend devices $device
 }
-
-set near [expr {$segment_top - [grid 0.4]}]
-set far [expr {$segment_bottom + [grid 0.4]}]
-set link [grid 0.2]
-for {set k 1} {$k <= $segment_count + 1} {incr k} {
-    set y [expr {$k > $segment_count ? ($segment_count % 2 ? $near : $far) : ($k % 2 ? $far : $near)}]
-    set left [expr {$k == 1 ? [lindex $gaps 0] - [grid 0.16] : [lindex $centers [expr {$k - 2}]]}]
-    set right [expr {$k > $segment_count ? [lindex $gaps end] + [grid 0.16] : [lindex $centers [expr {$k - 1}]]}]
+foreach item $links {
+    lassign $item side left right
+    set y [dict get $ends $side]
     rect m1 $left [expr {$y - $link}] $right [expr {$y + $link}]
-
-    set x [lindex $gaps [expr {$k - 1}]]
-    via $x $y h v
-    drop $x $y $bar_y
-    via $x $bar_y h v
-    set xs [list [expr {$x - [grid 0.16]}] [expr {$x + [grid 0.16]}]]
-    if {$k > 1} {
-        lappend xs [expr {[lindex $exits [expr {2 * $k - 3}]] - $strip}]
-        dict set places [lindex $junctions [expr {$k - 1}]] [list [lindex $exits [expr {2 * $k - 3}]] $bar_y]
-    }
-    if {$k <= $segment_count} {
-        lappend xs [expr {[lindex $exits [expr {2 * $k - 2}]] + $strip}]
-    }
-    rect m1 [tcl::mathfunc::min {*}$xs] [expr {$bar_y - [grid 0.13]}] [tcl::mathfunc::max {*}$xs] [expr {$bar_y + [grid 0.13]}]
 }
-via $fixed_center $fixed_low v v
-drop $fixed_center $bar_y $fixed_low
+
+# Bank channel
+set trim_lower [lmap terminal $trim_lower {lreplace $terminal 2 2 [dict get $ends [lindex $terminal 2]]}]
+set trim_wires [route $trim_plan $segment_top $trim_upper $trim_lower]
 set bank_right [expr {[lindex $gaps end] + [grid 0.6]}]
 
+# Substrate tap bar
 set tap_right [expr {max($nmos_right, $bank_right)}]
 tap psub 0 [expr {-$tap_half}] $tap_right $tap_half
 dict set places $ground [list [expr {$tap_right / 2}] [grid 0.115]]
@@ -691,17 +731,22 @@ foreach {name gate_via} {MH west MP1 middle MBP middle MVP middle MS1 middle MBN
         set w [finger_width [width [sizing $name]] $count]
         set nets [contacts $name $count]
     }
+
+    # PMOS
     if {$name ne "MBN"} {
         set device [arrange_below [mos $pfet $w [length [sizing $name]] $count bottom] $cursor 0]
         lappend top_row [list $device $nets [net $name g] $gate_via $supply]
         set cursor [expr {[edge $device right] + $gap}]
+        if {$name eq "MS1"} {
+            set host $device
+        }
         continue
     }
 
+    # MBN under MS1
     if {![present MS1]} {
         error "MBN stands under MS1, which the description lacks"
     }
-    set host [lindex $top_row end 0]
     set pocket_top [edge $host bottom]
     set ground_tap_y [expr {$pocket_top - [grid 0.8] - $tap_half}]
     set device [mos $nfet $w [length [sizing MBN]] $count bottom]
@@ -713,6 +758,7 @@ foreach {name gate_via} {MH west MP1 middle MBP middle MVP middle MS1 middle MBN
 }
 set row_right [expr {$cursor - $gap + [grid 0.3]}]
 
+# A source on the ground net also drops to the ground track, which ties MBN's own substrate tap.
 proc top_terminals {device nets gate gate_via tap_net tap_y dry} {
     global ground
     set terminals [hookup $device $nets $gate down $tap_net $tap_y $gate_via $dry]
@@ -727,7 +773,7 @@ foreach item $top_row {
 }
 
 # CHANNEL
-# The PMOS row slides right to the offset that leaves no cycle of drops and needs the fewest tracks.
+# The top row slides right to the offset that leaves no cycle of drops and needs the fewest tracks.
 set channel_floor [expr {$nmos_top + [grid 0.3]}]
 set best {}
 for {set shift 0} {$shift <= [grid 4]} {incr shift [grid 0.05]} {
@@ -740,12 +786,14 @@ for {set shift 0} {$shift <= [grid 4]} {incr shift [grid 0.05]} {
     }
 }
 if {$best eq ""} {
-    error "no offset of the PMOS row gives a routable channel"
+    error "no offset of the top row gives a routable channel"
 }
 lassign $best shift plan
 set row_left $shift
 set row_right [expr {$row_right + $shift}]
 
+
+# Top row placed
 set top_height [tcl::mathfunc::max {*}[lmap item $top_row {expr {-[edge [lindex $item 0] bottom]}}]]
 set channel_top [expr {[ceiling $plan $channel_floor] + [grid 0.3]}]
 set row_top [expr {$channel_top + $top_height}]
@@ -762,6 +810,7 @@ foreach item $top_row {
 }
 set wires [route $plan $channel_floor $upper $lower]
 
+# N-well, its tap and the pocket
 tap nwell [expr {$row_left + [grid 0.1]}] [expr {$well_tap_y - $tap_half}] \
     [expr {$row_right - [grid 0.1]}] [expr {$well_tap_y + $tap_half}]
 rect nwell [expr {$row_left - [grid 0.3]}] $channel_top \
@@ -776,10 +825,12 @@ if {[info exists ground_tap]} {
 }
 dict set places $supply [list [expr {($row_left + $row_right) / 2}] [expr {$well_tap_y + [grid 0.115]}]]
 
+# Devices
 foreach device $devices {
     place $device
 }
 
+# Nothing left out
 set missing [lmap name [dict keys $parts] {expr {[dict exists $drawn $name] ? [continue] : $name}}]
 if {[llength $missing]} {
     error "the layout has no place for [join $missing {, }]"
@@ -787,18 +838,21 @@ if {[llength $missing]} {
 
 # PORTS
 # A label on a track sits between two of its vias, since Magic moves a label onto a contact under it.
-dict for {name wire} $wires {
-    lassign $wire y
-    set xs [lsort -integer -unique [lmap terminal [concat $upper $lower] {
-        expr {[lindex $terminal 0] eq $name ? [lindex $terminal 1] : [continue]}
-    }]]
-    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
-        if {$b - $a >= [grid 0.6] && ![dict exists $places $name]} {
-            dict set places $name [list [expr {($a + $b) / 2}] $y]
+foreach {channel terminals} [list $wires [concat $upper $lower] $trim_wires [concat $trim_upper $trim_lower]] {
+    dict for {name wire} $channel {
+        lassign $wire y
+        set xs [lsort -integer -unique [lmap terminal $terminals {
+            expr {[lindex $terminal 0] eq $name ? [lindex $terminal 1] : [continue]}
+        }]]
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            if {$b - $a >= [grid 0.6] && ![dict exists $places $name]} {
+                dict set places $name [list [expr {($a + $b) / 2}] $y]
+            }
         }
     }
 }
 
+# Flat cell and port labels
 flatten bias_core
 load bias_core
 foreach name $port_names {
@@ -811,10 +865,20 @@ foreach name $port_names {
     port make
 }
 
+# Inner nets that the benches probe
+foreach name {vsw su x1 x2 rs} {
+    if {![dict exists $places $name]} {
+        error "inner net $name has no metal to carry its label"
+    }
+    lassign [dict get $places $name] x y
+    box values $x $y $x $y
+    label $name c m1
+}
+
 # OUTPUT
 select top cell
 lassign [select bbox] x1 y1 x2 y2
 puts [format "bias_core bounding box %.3f x %.3f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
-file mkdir [file join $root build gds sky130]
-gds write [file join $root build gds sky130 bias_core.gds]
+file mkdir [file dirname $gds]
+gds write $gds
 quit -noprompt

@@ -1,0 +1,34 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# Each planted fault must still apply to the tree as committed, or sign-off would plant nothing.
+proc fault_applies {name} {
+    global root
+    set patch [file join $root tests faults $name.patch]
+    set handle [open $patch]
+    set first [gets $handle]
+    close $handle
+    set status [catch {exec sh -c {cd "$0" && patch -p1 --dry-run --forward < "$1"} $root $patch} output]
+    list [string match "Deliberate test bug:*" $first] $status
+}
+
+test faults-1 {the start-up patch applies and says what it is} -body {
+    fault_applies startup_removed
+} -result {1 0}
+
+test faults-2 {the resistor patch applies and says what it is} -body {
+    fault_applies resistor_halved
+} -result {1 0}
+
+test faults-3 {the resistor patch halves both resistor lengths of the committed sizes} -body {
+    set folder [scratch_dir halved]
+    file mkdir [file join $folder designs]
+    file copy [file join $root designs bias_generator_sky130.sizes.tcl] [file join $folder designs]
+    exec sh -c {cd "$0" && patch -s -p1 < "$1"} $folder [file join $root tests faults resistor_halved.patch]
+    set before [isabias::load_sizes [file join $root designs bias_generator_sky130.sizes.tcl]]
+    set after [isabias::load_sizes [file join $folder designs bias_generator_sky130.sizes.tcl]]
+    lmap size {res_fixed res_segment} {
+        expr {[dict get $after devices $size l] / [dict get $before devices $size l]}
+    }
+} -result {0.5 0.5}
+
+cleanupTests

@@ -24,14 +24,14 @@ branch current in it.
 | MP1, MP2 | PMOS mirror | 16/4 |
 | MH | header switch, gate `pd` | 4/0.15 |
 | MPD1, MPD2 | power-down pull-downs on `ng` and `vcn` | 0.42/0.5 |
-| MBP, MBN | `vcn` feed (half of MP) and diode | 8/4, 0.42/8 |
+| MBP, MBN | `vcn` feed (half of MP) and diode | 8/4, 0.84/8 |
 | MVN, MVP | `vcp` feed (half of MN1) and diode | 5/1, 2/2.5 |
 | MS1 | start-up pull-up on `su`, gate at `vss` | 0.42/8 |
 | MS2 | start-up injector on `pg`, gate `su` | 0.42/1 |
 | MS3 | start-up sense, gate `ng` | 40/1 |
-| RF | fixed resistor, res_xhigh_po 0.69 wide | l = 8.3 |
+| RF | fixed resistor, res_xhigh_po 0.69 wide | l = 8.55 |
 | R1 ... R7 | trim segments, res_xhigh_po 5.73 wide | l = 5.3 |
-| MT1 ... MT7 | segment switches on `trim_t1` ... `trim_t7` | 4/0.15 |
+| MT1 ... MT7 | segment switches on `trim_t1` ... `trim_t7` | 16/0.15 |
 
 ## Current and resistor
 
