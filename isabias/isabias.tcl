@@ -12,6 +12,28 @@ proc isabias::fail {message} {
     return -code error -errorcode {ISABIAS} $message
 }
 
+# SAFE EVALUATION
+
+# Kit tables, descriptions and sizes are Tcl run in a safe interpreter that knows only the
+# commands given, so such a file cannot reach the file system. The text runs in the caller's
+# frame, where the commands keep what they read.
+proc isabias::evaluate {label text commands {variables {}}} {
+    set reader [interp create -safe]
+    dict for {name target} $commands {
+        interp alias $reader $name {} {*}$target
+    }
+    dict for {name value} $variables {
+        $reader eval [list set $name $value]
+    }
+    try {
+        uplevel 1 [list $reader eval $text]
+    } on error {message} {
+        fail "$label: $message"
+    } finally {
+        interp delete $reader
+    }
+}
+
 # KIT TABLES
 
 proc isabias::kit_names {} {
@@ -28,16 +50,8 @@ proc isabias::load_kit {name} {
     if {$name ni [kit_names]} {
         fail "unknown kit '$name' (known: [join [kit_names] {, }])"
     }
-    set reader [interp create -safe]
     set table {}
-    interp alias $reader kit {} isabias::read_kit table
-    try {
-        $reader eval [read_file [file join $kits_dir $name.tcl]]
-    } on error {message} {
-        fail "kit table $name: $message"
-    } finally {
-        interp delete $reader
-    }
+    evaluate "kit table $name" [read_file [file join $kits_dir $name.tcl]] {kit {isabias::read_kit table}}
     if {[dict size $table] == 0} {
         fail "kit table $name defines no kit"
     }
@@ -85,23 +99,10 @@ proc isabias::read_file {path} {
 
 # DESCRIPTION
 
-# A description is Tcl run in a safe interpreter that knows only the commands below, so a
-# design file cannot reach the file system.
 proc isabias::load_design {path sizes_path} {
     set sizes [load_sizes $sizes_path]
-    set text [read_file $path]
-    set reader [interp create -safe]
     set design [dict create name "" cells {} sizes $sizes]
-    foreach command {design cell} {
-        interp alias $reader $command {} isabias::describe_$command design
-    }
-    try {
-        $reader eval $text
-    } on error {message} {
-        fail "$path: $message"
-    } finally {
-        interp delete $reader
-    }
+    evaluate $path [read_file $path] {design {isabias::describe_design design} cell {isabias::describe_cell design}}
     if {[dict get $design name] eq ""} {
         fail "$path: no design command"
     }
@@ -119,21 +120,12 @@ proc isabias::describe_design {var name} {
 proc isabias::describe_cell {var name body} {
     upvar 1 $var design
     set sizes [dict get $design sizes]
-    set reader [interp create -safe]
     set cell [dict create ports {} devices {}]
+    set commands {}
     foreach command {ports mos res} {
-        interp alias $reader $command {} isabias::describe_$command cell $sizes
+        dict set commands $command [list isabias::describe_$command cell $sizes]
     }
-    foreach {key value} [dict get $sizes values] {
-        $reader eval [list set $key $value]
-    }
-    try {
-        $reader eval $body
-    } on error {message} {
-        fail "cell $name: $message"
-    } finally {
-        interp delete $reader
-    }
+    evaluate "cell $name" $body $commands [dict get $sizes values]
     if {[llength [dict get $cell ports]] == 0} {
         fail "cell $name has no ports"
     }
@@ -185,18 +177,8 @@ proc isabias::add_device {var sizes name kind size nets options} {
 # SIZES
 
 proc isabias::load_sizes {path} {
-    set text [read_file $path]
-    set reader [interp create -safe]
     set sizes [dict create values {} devices {}]
-    interp alias $reader size {} isabias::read_size sizes
-    interp alias $reader value {} isabias::read_value sizes
-    try {
-        $reader eval $text
-    } on error {message} {
-        fail "$path: $message"
-    } finally {
-        interp delete $reader
-    }
+    evaluate $path [read_file $path] {size {isabias::read_size sizes} value {isabias::read_value sizes}}
     if {[dict size [dict get $sizes devices]] == 0} {
         fail "$path: no sizes"
     }
