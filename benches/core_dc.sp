@@ -29,6 +29,24 @@ let corner_temperature = 0
 let current = vector(8)
 let code = 0
 let chosen = 0
+let best = 0
+let monotonic = 1
+let reached = 0
+let trim_error = 0
+let chosen_current = 0
+let code_step = 0
+let corner_reading = 0
+let core_readings = vector(3)
+let supply_readings = vector(3)
+let change = 0
+let drift_pct = 0
+let su_mv = 0
+let pd_reading = 0
+let leakage = 0
+
+* A figure is printed only when every reading that it rests on was found, because the
+* arithmetic below would otherwise go on with stale or zero vectors.
+let complete = 1
 
 * CORNER TEMPERATURE
 * This operating point is read for its temperature only.
@@ -50,19 +68,24 @@ while code < 8
   alter vb2 dc = $&level2
   option temp=$&trim_temperature
   tran 0.1u 52u uic
+  let found = 0
   meas tran trim_point find i(vsr) at=50u
   meas tran trim_analysis find v(temperature) at=50u
-  let const.current[code] = trim_point
-  let step_current = trim_point*1e6
-  echo "trim_temp_c = $&trim_analysis"
-  echo "trim_step_ua = $&step_current"
+  let found = trim_point*0 + trim_analysis*0 + 1
+  if found eq 0
+    let complete = 0
+  else
+    let const.current[code] = trim_point
+    let step_current = trim_point*1e6
+    echo "trim_temp_c = $&trim_analysis"
+    echo "trim_step_ua = $&step_current"
+  end
   let code = code + 1
 end
 
 * CHOSEN CODE
 let error = abs(const.current - target)
 let best = error[0]
-let monotonic = 1
 let code = 1
 while code < 8
   if error[code] < best
@@ -97,10 +120,6 @@ if abs(chosen_current - target) <= 0.5*abs(code_step)
   let reached = 1
 end
 let trim_error = 100*(chosen_current - target)/target
-echo "trim_code = $&chosen"
-echo "trim_error_pct = $&trim_error"
-echo "trim_reached = $&reached"
-echo "trim_monotonic = $&monotonic"
 
 * SUPPLY STEPS AT THE CORNER
 let bit0 = chosen - 2*floor(chosen/2)
@@ -114,6 +133,7 @@ alter vb1 dc = $&level1
 alter vb2 dc = $&level2
 option temp=$&corner_temperature
 tran 0.1u 72u uic
+let found = 0
 meas tran corner_analysis find v(temperature) at=70u
 meas tran icore_low find i(vsr) at=30u
 meas tran icore_nominal find i(vsr) at=50u
@@ -125,21 +145,18 @@ meas tran startup_node find v(xdut.su) at=50u
 meas tran idd_low find i(vdd) at=30u
 meas tran idd_nominal find i(vdd) at=50u
 meas tran idd_high find i(vdd) at=70u
-echo "corner_temp_c = $&corner_analysis"
-let icore = icore_low*1e6
-echo "icore_ua = $&icore"
-let icore = icore_nominal*1e6
-echo "icore_ua = $&icore"
-let icore = icore_high*1e6
-echo "icore_ua = $&icore"
-let idd = -idd_low*1e6
-echo "idd_ua = $&idd"
-let idd = -idd_nominal*1e6
-echo "idd_ua = $&idd"
-let idd = -idd_high*1e6
-echo "idd_ua = $&idd"
+let found = corner_analysis*0 + icore_low*0 + icore_nominal*0 + icore_high*0 + early_low*0 + early_nominal*0 + early_high*0 + startup_node*0 + idd_low*0 + idd_nominal*0 + idd_high*0 + 1
+if found eq 0
+  let complete = 0
+end
 let change = 100*(icore_high - icore_low)/icore_nominal
-echo "change_pct = $&change"
+let corner_reading = corner_analysis
+let const.core_readings[0] = icore_low
+let const.core_readings[1] = icore_nominal
+let const.core_readings[2] = icore_high
+let const.supply_readings[0] = -idd_low
+let const.supply_readings[1] = -idd_nominal
+let const.supply_readings[2] = -idd_high
 
 * Each hold must have settled, or the readings above are not running values.
 let drift_pct = 0
@@ -150,17 +167,41 @@ foreach hold low nominal high
   end
 end
 let su_mv = startup_node*1e3
-echo "hold_drift_pct = $&drift_pct"
-echo "su_mv = $&su_mv"
 
 * POWER-DOWN
 alter vrequest dc = $&vdd_top
 option temp=$&corner_temperature
 tran 0.1u 72u uic
+let found = 0
 meas tran pd_analysis find v(temperature) at=70u
 meas tran pd_supply find i(vdd) at=70u
+let found = pd_analysis*0 + pd_supply*0 + 1
+if found eq 0
+  let complete = 0
+end
+let pd_reading = pd_analysis
 let leakage = -pd_supply*1e9
-echo "pd_temp_c = $&pd_analysis"
-echo "pd_na = $&leakage"
+
+* FIGURES
+if complete eq 1
+  echo "trim_code = $&chosen"
+  echo "trim_error_pct = $&trim_error"
+  echo "trim_reached = $&reached"
+  echo "trim_monotonic = $&monotonic"
+  echo "corner_temp_c = $&corner_reading"
+  let point = 0
+  while point < 3
+    let icore = const.core_readings[point]*1e6
+    let idd = const.supply_readings[point]*1e6
+    echo "icore_ua = $&icore"
+    echo "idd_ua = $&idd"
+    let point = point + 1
+  end
+  echo "change_pct = $&change"
+  echo "hold_drift_pct = $&drift_pct"
+  echo "su_mv = $&su_mv"
+  echo "pd_temp_c = $&pd_reading"
+  echo "pd_na = $&leakage"
+end
 .endc
 .end

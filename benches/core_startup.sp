@@ -40,10 +40,14 @@ xkicked vdd_kicked 0 vsr_kicked pd_kicked t1 t2 t3 t4 t5 t6 t7 ng_kicked pg_kick
 .control
 tran 0.1u 1150u 0 0.5u uic
 
+* A figure is printed only when every current that it rests on was found, because the
+* arithmetic below would otherwise go on with stale or zero vectors.
+let complete = 0
+
 * RUNNING VALUE
 meas tran running find i(vsr_kicked) at=1150u
+let complete = running*0 + 1
 let running_ua = running*1e6
-echo "running_ua = $&running_ua"
 
 * SETTLING AFTER EACH EVENT
 * The time is the last sample outside the band after the event. A copy that ends outside the
@@ -54,33 +58,48 @@ let event_release = 210e-6
 let event_pulse = 1050e-6
 let worst = 0
 foreach copy ramp release pulse
+  let found = 0
   let event = event_$copy
   let finish = event + run_length
-  let current = i(vsr_$copy)
-  let outside = (abs(current - running) gt settle_band*abs(running)) * (time ge event) * (time le finish)
-  let last = vecmax(outside*index)
-  let settle = time[last] - event
-  if settle < 0
-    let settle = 0
-  end
   meas tran final_$copy find i(vsr_$copy) at=$&finish
-  let final = final_$copy
-  if abs(final - running) gt settle_band*abs(running)
-    let settle = run_length
-  end
-  let settle_us = settle*1e6
-  let final_ua = final*1e6
-  echo final_ua_$copy = $&final_ua
-  echo time_us_$copy = $&settle_us
-  if settle_us > worst
-    let worst = settle_us
+  let found = final_$copy*0 + 1
+  if found*complete eq 0
+    let complete = 0
+  else
+    let current = i(vsr_$copy)
+    let outside = (abs(current - running) gt settle_band*abs(running)) * (time ge event) * (time le finish)
+    let last = vecmax(outside*index)
+    let settle = time[last] - event
+    if settle < 0
+      let settle = 0
+    end
+    let final = final_$copy
+    if abs(final - running) gt settle_band*abs(running)
+      let settle = run_length
+    end
+    let settle_us = settle*1e6
+    let final_ua = final*1e6
+    echo final_ua_$copy = $&final_ua
+    echo time_us_$copy = $&settle_us
+    if settle_us > worst
+      let worst = settle_us
+    end
   end
 end
-echo "time_us = $&worst"
 
 * POWER-DOWN OF A RUNNING CORE
+let found = 0
 meas tran pd_supply find i(vpulse) at=1000u
-let leakage = -pd_supply*1e9
-echo "pd_na = $&leakage"
+let found = pd_supply*0 + 1
+if found eq 0
+  let complete = 0
+end
+
+if complete eq 1
+  let leakage = -pd_supply*1e9
+  echo "running_ua = $&running_ua"
+  echo "time_us = $&worst"
+  echo "pd_na = $&leakage"
+end
 .endc
 .end

@@ -35,6 +35,8 @@ cell bias_core {
     mos MVP  pmos diode_p   vcp vcp vsw vdd
 
     # START-UP
+    # A kit whose PMOS side is cascoded on vcp (SG13G2) needs a second injector on su that pulls
+    # vcp down, or a long power-down leaves the cascodes off at release.
     mos MS1  pmos startup_pull su  vss vsw vdd
     mos MS2  nmos startup_inject pg su vss vss
     mos MS3  nmos startup_sense su ng vss vss

@@ -69,6 +69,12 @@ test startup-6 {a copy that ends just inside the band settles at its delay} -bod
     lindex [startup_figures {1 2} {4 2.09} {1 2}] 1
 } -result 4.00
 
+test startup-7 {with no running copy the bench prints no start-up time} -body {
+    set lines [list "vsr_ramp vsr_ramp 0 0" "iramp 0 vsr_ramp dc 2u"]
+    set output [run_ngspice [scratch_dir startup_missing] [bench_on core_startup.sp [join $lines \n] {vdd 1.8} 27]]
+    figures $output time_us
+} -result {}
+
 # DC MEASUREMENT
 
 # The stand-in core gives base + step times the code in uA at nominal supply, with extra added at
@@ -129,5 +135,12 @@ test dc-7 {a current creeping just past 0.02% a microsecond reads as drift} -bod
     # microsecond moves it by 4.628e-4 uA against 2.2231 uA at the nominal hold: 0.0208%.
     dict get [dc_figures 1.80 0.10 {} 2.16 27 210] hold_drift_pct
 } -result 0.0208
+
+test dc-8 {with no core current the bench prints no trim code and no current} -body {
+    set lines [list "vdd vdd 0 dc 1.98" "vrequest request 0 0" "vb0 b0 0 0" "vb1 b1 0 0" "vb2 b2 0 0" \
+        "btemperature temperature 0 v=temper"]
+    set output [run_ngspice [scratch_dir dc_missing] [bench_on core_dc.sp [join $lines \n] $supply 27]]
+    list [figures $output trim_code] [figures $output icore_ua]
+} -result {{} {}}
 
 cleanupTests

@@ -51,18 +51,21 @@ because the kit's res_xhigh_po model turns negative once the voltage across a de
 9 / (1.3 Efac), where Efac grows as the device gets short and narrow. A 0.69 um wide segment
 0.64 um long turned negative at about 7 V, and operating points landed on false states of
 hundreds of microamperes that such a segment holds up with its own switch. At 5.73 um the
-threshold is about 39 V.
+threshold is about 39 V, but such states still exist (design review B1 and C1), so no figure of
+the core benches comes from an operating point. Each is read from a transient that starts from
+zero.
 
 The core currents at 27 C and nominal supply for each code, from `signoff sim
 signoff/bias_generator_sky130.toml core_dc --schematic` (run on 2026-12-25):
 
 | Corner (process, passives) | Code 0 | Code 7 | Chosen code | Error from 2.16 uA |
 | --- | --- | --- | --- | --- |
-| typical (tt, typical) | 1.804 uA | 2.660 uA | 4 | +2.4% |
-| slow_0c, slow_cold (ss, high) | 1.558 uA | 2.288 uA | 6 | -0.7% |
-| fast_85c, fast_hot (ff, low) | 2.140 uA | 3.161 uA | 0 | -0.9% |
+| typical (tt, typical) | 1.757 uA | 2.661 uA | 4 | +1.0% |
+| slow_0c, slow_cold (ss, high) | 1.517 uA | 2.296 uA | 6 | -0.9% |
+| fast_85c, fast_hot (ff, low) | 2.086 uA | 3.162 uA | 1 | +1.6% |
 
-The steps run from 4.5% to 6.1%, and every passive extreme is reached within half a step.
+The steps run from 5.1% to 7.3%. Each passive extreme reaches the target within half a step and
+keeps a spare code beyond it (code 7 at `ss` and code 0 at `ff`).
 
 ## Own rows
 
@@ -75,28 +78,28 @@ The configuration holds the core to these rows at every corner unless a row says
 | `core_trim_monotonic` | 1 | every code step raises the current |
 | `core_supply_change` | within 1.5% | half of the block's 3%, the figure that the sizing search holds each point to |
 | `core_powerdown_current` | 1000 nA | the block's limit, which the core alone must meet |
+| `core_powerdown_after_run` | 1000 nA | the same limit, 950 us after `pd` rises on a running core |
 | `core_startup` | 20 us | the block's limit |
+| `core_startup_off` | 100 mV | `su` at the running point, so that MS2 stays off |
+| `core_hold_settled` | 0.02% | the dc bench's own check that each supply hold has settled |
 
-## Schematic figures
+## Figures
 
-From the same run and from `signoff sim signoff/bias_generator_sky130.toml core_startup
---schematic`. The signed-off figures, after extraction, are in `doc/core_operating_point.md`.
-
-| Corner | Core current over the supply range | Supply change | Supply current | Power-down | Start-up |
-| --- | --- | --- | --- | --- | --- |
-| typical | 2.209 to 2.213 uA | 0.17% | 7.5 to 8.7 uA | 2.4 nA | 0.15 us |
-| slow_0c | 1.988 to 1.992 uA | 0.19% | 6.7 to 7.8 uA | 1.8 nA | 0.19 us |
-| fast_85c | 2.503 to 2.507 uA | 0.15% | 8.6 to 9.8 uA | 21.9 nA | 0.13 us |
-| slow_cold | 1.777 to 1.781 uA | 0.21% | 6.0 to 7.4 uA | 18.3 nA | 0.19 us |
-| fast_hot | 2.769 to 2.773 uA | 0.15% | 9.4 to 10.6 uA | 102.3 nA | 0.12 us |
-
-The power-down figure is read 70 us after a power-up from zero with `pd` high, before `vsw` has
-settled at the cold corners, so it is an upper bound of the leakage there.
+The figures after extraction, with the operating point at `typical` and `slow_cold`, are in
+`doc/core_operating_point.md`.
 
 ## Start-up sizing
 
 MS1 must stay weaker than MS3 at every corner, or `su` rises with the supply and MS2 injects into
 `pg` while the core runs. A first MS3 of one unit lost to MS1 at `slow_cold` and 1.98 V (`su` at
-0.63 V), and the current moved by 1.5% over the supply range. MS3 of four units holds `su` under
-10 mV there. MS1 is 0.42/8, because the kit's 0.42/20 PMOS bin has a negative `pclm` at -40 C in
-the `ss` corner, which ngspice refuses.
+0.63 V), and the current moved by 1.7 to 1.8% over the supply range. MS3 of four units holds `su` under
+10 mV at every corner (`core_startup_off`). MS1 is 0.42/8, because the kit's 0.42/20 PMOS bin
+has a negative `pclm` at -40 C in the `ss` corner, which ngspice refuses.
+
+## Supply current
+
+The core draws twice the core current for its two branches, half of it for each of the `vcn`
+and `vcp` feeds, and the current of MS1, which is far above the 0.1 uA of the plan because MS1
+cannot be made longer. At code 4 the extracted core draws 7.93 uA at `typical`, of which MS1
+takes about 1.4 uA, and 12.25 uA at `fast_hot` (`doc/core_operating_point.md`). Against the
+block's 30 uA this leaves room for the two bank reference branches.
