@@ -19,7 +19,7 @@ netlists/sky130/bias_core_trim.spice: $(DESIGN) designs/bias_generator_sky130.si
 # LAYOUT
 layout: build/gds/sky130/bias_core.gds
 
-build/gds/sky130/bias_core.gds: layout/sky130/bias_core.tcl $(DESIGN) designs/bias_generator_sky130.sizes.tcl
+build/gds/sky130/bias_core.gds: layout/sky130/bias_core.tcl $(DESIGN) designs/bias_generator_sky130.sizes.tcl isabias/isabias.tcl
 	mkdir -p build/gds/sky130 build/magic/sky130
 	cd build/magic/sky130 && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sky130/bias_core.tcl < /dev/null > magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
 	test -s $@

@@ -1,18 +1,26 @@
-# SIZES
+# DESCRIPTION AND SIZES
+# The layout reads the description and the committed sizes through isabias, so that it draws the
+# devices and the nets of the netlist. Each device is placed by its name below.
 set root [file normalize [file join [file dirname [file normalize [info script]]] .. ..]]
+lappend auto_path $root
+package require isabias
 
-proc size {name args} {
-    global sizes
-    dict set sizes $name $args
+set design [isabias::load_design [file join $root designs bias_generator.tcl] \
+    [file join $root designs bias_generator_sky130.sizes.tcl]]
+set sizes [dict get $design sizes devices]
+set values [dict get $design sizes values]
+set core [dict get $design cells bias_core]
+set port_names [dict get $core ports]
+set parts [dict create]
+dict for {name device} [dict get $core devices] {
+    set pins [expr {[dict get $device kind] eq "rhigh" ? {a b sub} : {d g s b}}]
+    set nets [dict create]
+    foreach pin $pins net [dict get $device nets] {
+        dict set nets $pin $net
+    }
+    dict set parts $name [dict create kind [dict get $device kind] sizing [dict get $device size] \
+        nets $nets repeat [dict get $device repeat]]
 }
-
-proc value {name number} {
-    global values
-    dict set values $name $number
-}
-
-set values [dict create]
-source [file join $root designs bias_generator_sky130.sizes.tcl]
 
 proc width {sizing} {
     return [dict get $::sizes $sizing w]
@@ -21,57 +29,6 @@ proc width {sizing} {
 proc length {sizing} {
     return [dict get $::sizes $sizing l]
 }
-
-# DESCRIPTION
-# The description is read as isabias reads it, in a safe interpreter, so that the layout draws the
-# devices and the nets of the netlist. Each device is placed by its name below.
-set parts [dict create]
-set port_names {}
-
-proc describe_ports {args} {
-    lappend ::port_names {*}$args
-}
-
-proc describe_device {name kind sizing nets options} {
-    set repeat 1
-    foreach {option number} $options {
-        if {$option eq "-repeat"} {
-            set repeat $number
-        }
-    }
-    dict set ::parts $name [dict create kind $kind sizing $sizing nets $nets repeat $repeat]
-}
-
-proc describe_mos {name kind sizing d g s b args} {
-    describe_device $name $kind $sizing [dict create d $d g $g s $s b $b] $args
-}
-
-proc describe_res {name kind sizing a b sub args} {
-    describe_device $name $kind $sizing [dict create a $a b $b sub $sub] $args
-}
-
-proc describe_cell {name body} {
-    if {$name ne "bias_core"} {
-        return
-    }
-    set reader [interp create -safe]
-    foreach command {ports mos res} {
-        interp alias $reader $command {} describe_$command
-    }
-    dict for {key number} $::values {
-        $reader eval [list set $key $number]
-    }
-    $reader eval $body
-    interp delete $reader
-}
-
-set reader [interp create -safe]
-interp alias $reader design {} apply {{name} {}}
-interp alias $reader cell {} describe_cell
-set handle [open [file join $root designs bias_generator.tcl]]
-$reader eval [read $handle]
-close $handle
-interp delete $reader
 
 proc present {name} {
     return [dict exists $::parts $name]
