@@ -115,7 +115,9 @@ Cases of the second review
      - Fixed on SKY130 (``doc/core_sizing.md``). SG13G2 not built.
    * - 3
      - Judging start-up against 3.25 uA fails a healthy SG13G2 core at -40 C, where the trimmed
-       current is about 2.9 uA.
+       current is about 2.9 uA. It holds on SKY130 too: in the extracted start-up bench of
+       ``signoff run signoff/bias_generator_sky130.toml`` (2026-12-25) the running core at
+       ``slow_cold`` and code 0 carries 1.236 uA, 2.47 uA at the output.
      - medium
      - Each copy is judged against the running value of a copy at the same corner, code and
        supply, which the bench kicks into running.
