@@ -159,7 +159,6 @@ let const.supply_readings[1] = -idd_nominal
 let const.supply_readings[2] = -idd_high
 
 * Each hold must have settled, or the readings above are not running values.
-let drift_pct = 0
 foreach hold low nominal high
   let moved = 100*abs(icore_$hold - early_$hold)/icore_nominal
   if moved > drift_pct

@@ -44,16 +44,14 @@ proc run_ngspice {folder deck} {
 }
 
 proc figures {output name} {
-    lmap {- value} [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)" $output] {set value}
+    lmap {- value} [regexp -all -inline -line "^$name\[ \t\]*=\[ \t\]*(\\S+)" $output] {set value}
 }
 
 # A bench's measurement, taken from the bench itself, run on a circuit that stands in for the
 # core and gives known currents.
 proc bench_on {bench circuit parameters temperature} {
     global root
-    set handle [open [file join $root benches $bench]]
-    set text [read $handle]
-    close $handle
+    set text [isabias::read_file [file join $root benches $bench]]
     if {![regexp {(?s)\n(\.control\n.*\n\.endc)\n} $text - control]} {
         error "$bench has no control section"
     }

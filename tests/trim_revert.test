@@ -2,9 +2,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 proc chosen_code {deck temperature} {
     global cases
-    set handle [open [file join $cases $deck]]
-    set text [string map [list TEMPERATURE $temperature] [read $handle]]
-    close $handle
+    set text [string map [list TEMPERATURE $temperature] [isabias::read_file [file join $cases $deck]]]
     set output [run_ngspice [scratch_dir revert_$temperature] $text]
     set codes [figures $output chosen]
     if {[llength $codes] != 1} {
