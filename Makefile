@@ -1,9 +1,10 @@
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DESIGN   := designs/bias_generator.tcl
 SIGNOFF_CONFIGS := signoff/bias_generator_sky130.toml
 
-.PHONY: all netlists layout test signoff clean
+.PHONY: all netlists layout test signoff fits fits-check clean
 
 all: netlists layout
 
@@ -23,6 +24,21 @@ build/gds/sky130/bias_core.gds: layout/sky130/bias_core.tcl $(DESIGN) designs/bi
 	mkdir -p build/gds/sky130 build/magic/sky130
 	cd build/magic/sky130 && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sky130/bias_core.tcl < /dev/null > magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
 	test -s $@
+
+# KIT FITS
+# Committed, so a build never runs ngspice for them; fits-check runs the command again and
+# compares its output with the committed files.
+KITS := sky130 sg13g2
+
+fits:
+	for kit in $(KITS); do bin/isabias characterize --kit $$kit --folder build/characterize/$$kit || exit 1; done
+
+fits-check:
+	mkdir -p build/fits
+	for kit in $(KITS); do \
+		bin/isabias characterize --kit $$kit --folder build/characterize/$$kit -o build/fits/$${kit}_fit.tcl || exit 1; \
+		cmp build/fits/$${kit}_fit.tcl isabias/kits/$${kit}_fit.tcl || { echo "isabias/kits/$${kit}_fit.tcl differs from a fresh characterisation"; exit 1; }; \
+	done
 
 # TESTS
 test:

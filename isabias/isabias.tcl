@@ -68,7 +68,10 @@ proc isabias::read_kit {var name body} {
         if {[catch {llength $line} count] || $count < 2} {
             fail "kit $name: cannot read line '$line'"
         }
-        if {[lindex $line 0] eq "device"} {
+        if {[lindex $line 0] eq "library"} {
+            lassign $line - corner files
+            dict set fields libraries $corner $files
+        } elseif {[lindex $line 0] eq "device"} {
             lassign $line - kind spec
             foreach key {model pins params} {
                 if {![dict exists $spec $key]} {
@@ -77,7 +80,7 @@ proc isabias::read_kit {var name body} {
             }
             dict set devices $kind $spec
         } else {
-            dict set fields [lindex $line 0] [lrange $line 1 end]
+            dict set fields [lindex $line 0] [expr {[llength $line] == 2 ? [lindex $line 1] : [lrange $line 1 end]}]
         }
     }
     dict set fields name $name
@@ -329,3 +332,8 @@ proc isabias::cli::params {arguments} {
     lassign [design_from $positional $options] design kit origin
     write $options [isabias::parameters $design "* bias_core parameters for [dict get $kit name], $origin"]
 }
+
+# RELATIONS, FITS AND CHARACTERISATION
+source [file join $isabias::home relations.tcl]
+source [file join $isabias::home fit.tcl]
+source [file join $isabias::home characterize.tcl]
