@@ -153,6 +153,17 @@ Findings while building
      - MS3 of four units.
      - ``spec:core_supply_change`` at ``slow_cold``.
      - Fixed.
+   * - B3
+     - The plan's bulk-referenced EKV form with one slope factor, fitted to SKY130, predicted an
+       NMOS 5/1 with its source 0.2 V above the bulk 63% low (0.457 uA against 1.226 uA), because
+       the kit's subthreshold ``n`` (about 1.45) is far above its body-effect factor (about 1.2).
+     - high
+     - The fitted model refers the gate to the source and carries the body effect in the
+       threshold (``gamma``, ``psi``), with ``n`` fitted apart (``doc/kit_fits.md``). The hand
+       relations keep the plan's form with an explicit bulk connection.
+     - tcltest ``held-out-*`` (the point with its source 0.2 V above the bulk, on both kits at
+       four conditions).
+     - Fixed; the point reads +1.9% on SKY130 and -3.1% on SG13G2 at tt, 27 C.
 
 Review of the changes to the plan
 ---------------------------------

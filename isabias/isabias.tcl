@@ -236,6 +236,9 @@ proc isabias::netlist {design kit cell {title ""}} {
     }
     set body [dict get $design cells $cell]
     set lines [list $title ".subckt $cell [join [dict get $body ports]]"]
+
+    # Sizes are in um; a kit whose models take metres names the suffix.
+    set unit [expr {[dict exists $kit size_unit] ? [dict get $kit size_unit] : ""}]
     dict for {name device} [dict get $body devices] {
         set kind [dict get $device kind]
         if {![dict exists $kit devices $kind]} {
@@ -249,7 +252,7 @@ proc isabias::netlist {design kit cell {title ""}} {
             if {![dict exists $size $key]} {
                 fail "device $name: size [dict get $device size] has no $key"
             }
-            lappend parameters "$key=[dict get $size $key]"
+            lappend parameters "$key=[dict get $size $key]$unit"
         }
         set repeat [dict get $device repeat]
         for {set index 1} {$index <= $repeat} {incr index} {

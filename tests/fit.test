@@ -53,7 +53,8 @@ proc held_out_points {kit} {
     return $points
 }
 
-# Each point that the fitted model misses by more than 10%, as its label.
+# Each point that the fitted model misses by more than 10%, as its label. Every point's error
+# goes to errors.txt in the run folder.
 proc held_out_misses {kit corner celsius} {
     set fit [isabias::load_fit $kit]
     set points [held_out_points $kit]
@@ -61,13 +62,19 @@ proc held_out_misses {kit corner celsius} {
     set simulated [isabias::char::point_currents $folder [isabias::load_kit $kit] $corner $celsius \
         [lmap point $points {lrange $point 1 end}]]
     set misses {}
+    set lines [list "| point | VG | VS | VD | ngspice | model | error |" "| --- | --- | --- | --- | --- | --- | --- |"]
     foreach point $points current $simulated {
         lassign $point label kind w l vg vs vd
         set model [isabias::ekv_current [isabias::fit_at $fit $kind $l $celsius $corner] $w $l $vg $vs $vd]
-        if {abs($model / $current - 1.0) > 0.10} {
+        set error [expr {$model / $current - 1.0}]
+        lappend lines [format "| %s | %s | %s | %s | %.4g A | %.4g A | %+.1f%% |" $label $vg $vs $vd $current $model [expr {100 * $error}]]
+        if {abs($error) > 0.10} {
             lappend misses $label
         }
     }
+    set handle [open [file join $folder errors.txt] w]
+    puts $handle [join $lines \n]
+    close $handle
     return $misses
 }
 

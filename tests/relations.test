@@ -215,6 +215,25 @@ test ekv-4 {the EKV form solves back for I0 with either bulk} -body {
     }
 } -result {1 1}
 
+test ekv-limit-1 {EKV form: I0 just above Iref S2/S1 is refused, and equal to it needs no R2} -body {
+    set refused [catch {isabias::mos_ekv_r2 1e-6 4.00001e-6 $is_sq $slope 1 4 300 ground} message]
+    list $refused [string match "I0 (4.00001e-6 A) is above what M2 passes*" $message] \
+        [expr {abs([isabias::mos_ekv_r2 1e-6 4e-6 $is_sq $slope 1 4 300 ground]) < 1e-6}]
+} -result {1 1 1}
+
+# Every solver for I0 or the loop current refuses bad input with a message.
+test solvers-bad-1 {the solvers refuse a negative R2, a zero current and a temperature below 0 K} -body {
+    lmap call [list \
+        {isabias::mos_weak_i0 1e-6 -1 1.4 1 4 300} \
+        {isabias::mos_strong_i0 0 1e3 1e-4 1 4} \
+        [list isabias::mos_ekv_i0 1e-6 1e3 $is_sq $slope 1 4 -5] \
+        [list isabias::beta_ekv_current 8 0 $is_sq $slope 10 300] \
+        {isabias::beta_strong_resistance 8 -1e-6 1e-4 10}] {
+        catch $call message
+        set message
+    }
+} -result {{R2 must not be negative, not -1} {Iref must be above zero, not 0} {temperature must be above 0 K, not -5 K} {R must be above zero, not 0} {I must be above zero, not -1e-6}}
+
 test ekv-bad-1 {a slope factor under 1 fails} -body {
     isabias::mos_ekv_r2 1e-6 1e-7 1e-7 0.9 1 4 300
 } -returnCodes error -result {n must be 1 or more, not 0.9}
@@ -273,6 +292,13 @@ I R = 50.000 mV}}
 test beta-cli-2 {bin/isabias beta-multiplier without the device figures fails} -body {
     isabias_cli beta-multiplier --region weak --k 8 --r 30k
 } -result {1 {isabias: give --n, or --kit with --device and --l}}
+
+test beta-cli-3 {bin/isabias beta-multiplier takes n from a kit fit} -body {
+    lassign [isabias_cli beta-multiplier --region weak --k 8 --r 30k --kit sky130 --device nmos --l 1 --temp 27C] status output
+    set n [dict get [isabias::fit_at [isabias::load_fit sky130] nmos 1 27] n]
+    set expected [expr {$n * [isabias::thermal_voltage 300.15] * log(8) / 30e3}]
+    list $status [regexp -line "^I = [string map {. \\.} [isabias::si_format $expected A]]\$" $output]
+} -result {0 1}
 
 test mos-cli-1 {bin/isabias mos-widlar in weak inversion} -body {
     lassign [isabias_cli mos-widlar --region weak --iref 1u --iout 0.5u --s1 1 --s2 4 --n 1.3] status output
