@@ -33,12 +33,12 @@ KITS := sky130 sg13g2
 fits:
 	for kit in $(KITS); do bin/isabias characterize --kit $$kit --folder build/characterize/$$kit || exit 1; done
 
-fits-check:
+fits-check: $(KITS:%=fits-check-%)
+
+fits-check-%:
 	mkdir -p build/fits
-	for kit in $(KITS); do \
-		bin/isabias characterize --kit $$kit --folder build/characterize/$$kit -o build/fits/$${kit}_fit.tcl || exit 1; \
-		cmp build/fits/$${kit}_fit.tcl isabias/kits/$${kit}_fit.tcl || { echo "isabias/kits/$${kit}_fit.tcl differs from a fresh characterisation"; exit 1; }; \
-	done
+	bin/isabias characterize --kit $* --folder build/characterize/$* -o build/fits/$*_fit.tcl
+	cmp build/fits/$*_fit.tcl isabias/kits/$*_fit.tcl || { echo "isabias/kits/$*_fit.tcl differs from a fresh characterisation"; exit 1; }
 
 # TESTS
 test:

@@ -240,3 +240,90 @@ The reviewer ran proxy decks of the core from that description.
      - The dc bench reads ``su`` at the running point.
      - ``spec:core_startup_off`` (100 mV).
      - Fixed.
+
+Review of the fitted device model
+---------------------------------
+
+The source-referenced model of finding B3, the kit fits and the hand relations were put to one
+reviewer who had no part in them, with the plan's isabias section, the issue and a description of
+the change. The reviewer ran single devices and ideal-mirror proxy cores in ngspice. Each fix
+below was made after the review, and the figures in the last column come from ``make test`` on
+the fits that the characterisation wrote afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 25 20 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - F1
+     - The hand relations take the fitted ``n`` as the body factor too. ``beta-multiplier`` with
+       the bulk on ground gave R = 28.58 kOhm for 2.16 uA on SKY130, where a proxy core runs at
+       2.543 uA (+17.7%).
+     - high
+     - The Widlar and the beta multiplier are also solved on the fitted model itself
+       (``--region fit``), with the body effect in the threshold. The plan's forms stay as the
+       textbook relations.
+     - tcltest ``loop-*``: an ideal-mirror proxy core of 10/1 units, K = 8, at tt 27 C, ss -40
+       and 0 C, ff 85 and 125 C on both kits, within 10%.
+     - Fixed; all ten cases pass.
+   * - F2
+     - The fit used W = 5 um only, and SKY130 is binned in width. The model was 18 to 90% off at
+       the block's widths (a 16/4 PMOS +18%, a 0.42/4 PMOS -90%).
+     - high
+     - Widths 0.42, 1, 2, 5, 10, 20 and 40 um, each with its own shift of VT0, kp and n at tt and
+       27 C; a width outside that range is refused.
+     - tcltest ``held-out-*`` at five sizes of the block between fitted widths or lengths.
+     - Partly fixed. The shifts are fitted at tt and 27 C only, and six held-out cases stay
+       listed misses (``tests/fit.test``), the largest SG13G2's 0.6/8 NMOS at ss and -20 C
+       (+49%).
+   * - F3
+     - The DIBL and channel-length terms came from VDS of half and all of the supply, and read
+       the slope at MN2's drain (0.15 to 0.3 V) and at the PMOS mirror 2 to 10 times low.
+     - high
+     - Drain sweeps at 0.1, 0.2 and 0.4 V as well, a low-VDS DIBL term with a fitted knee, and
+       the drain-voltage terms fitted on the change of current from half the supply.
+     - tcltest ``slopes-*``: the change of ln(I) between two drain voltages within 25% of
+       ngspice.
+     - Fixed for the NMOS (0.90 to 1.06 of ngspice). The PMOS mirrors stay listed misses (0.17
+       to 0.60 of ngspice).
+   * - F4
+     - ``res_at`` ignored SKY130's model-card coefficients, so the resistor read flat from 0 to
+       85 C.
+     - medium
+     - ``res_at ... card`` applies the card's body and head coefficients about 25 C, with the
+       body's ``tc1`` at the corner's sheet parameter.
+     - tcltest ``res-6`` (0.866 at 85 C and 1.069 at 0 C of the 27 C value, by hand).
+     - Fixed.
+   * - F5
+     - Temperature slopes from -40, 27 and 125 C missed by 15 to 46% at -40 and 125 C on SG13G2.
+     - medium
+     - VT0, kp and n fitted at -40, 0, 27, 85 and 125 C at tt, ss and ff, taken piecewise between
+       them; the corner and temperature fits reach down to an inversion level of 1e-4.
+     - tcltest ``held-out-*`` at -20, 50 and 110 C, temperatures that no corner fitted.
+     - Mostly fixed. SKY130's PMOS 5/1 in weak inversion reads 12% low at -20 C (a listed
+       miss), and the width misses of F2 remain.
+   * - F6
+     - 100 samples, the smaller size weighted 256 times the larger, and no PMOS hand check. The
+       SG13G2 PMOS read 2.76 mV um against the card's 3.11.
+     - medium
+     - 300 samples a size, sizes weighted alike, PMOS hand checks on both kits.
+     - tcltest ``hand-1`` to ``hand-4``.
+     - Fixed; the SG13G2 PMOS reads 3.18 mV um at 2/1.
+   * - F7
+     - A source above the body-biased sweep's 0.3 V read up to 15% off on SG13G2.
+     - low
+     - Body-biased copies at a quarter and a half of the supply.
+     - tcltest ``held-out-*`` (one point, 0.2 V above the bulk).
+     - Fixed at that point; no held-out point above 0.3 V.
+   * - F8
+     - Triode and far outside the window: 20 to 125% off (a header at 10 mV, switches).
+     - low
+     - None. The model is meant for bias devices in saturation.
+     - Not covered.
+     - Open; stated in ``doc/kit_fits.md``.
+

@@ -2,11 +2,14 @@ package require math::optimize
 
 namespace eval isabias::char {
     variable sweep_step 0.05
-    variable mismatch_samples 100
+    variable mismatch_samples 300
     variable mismatch_seed 1
-    variable fit_temperatures {-40 27 125}
+    variable fit_temperatures {-40 0 27 85 125}
+    variable res_temperatures {-40 27 125}
     variable res_volts 0.1
     variable window {1e-3 100}
+    variable condition_least 1e-4
+    variable triode_level 3.0
 }
 
 # KIT FILES AND NGSPICE
@@ -138,60 +141,92 @@ proc isabias::char::res_line {kit name w l a b sub} {
 
 # MOS SWEEPS
 
-# Every device shares the gate and drain sweeps; a PMOS sees them mirrored below its source
-# and bulk at 0 V, so that all currents are read in the NMOS sense. A second copy of each device
-# has its bulk vsb below its source, for the body effect.
-proc isabias::char::sweep_deck {kit corner celsius devices vds_list vsb} {
+# Every device shares the gate sweep, run once at each drain voltage; a PMOS sees the sweeps
+# mirrored below its source and bulk at 0 V, so that all currents are read in the NMOS sense.
+# A device is {name kind w l bodies}, one copy for each source-to-bulk voltage in bodies.
+proc isabias::char::sweep_deck {kit corner celsius devices vds_list} {
     variable sweep_step
     set vdd [lindex [dict get $kit supply] 1]
     set lines [list "* isabias characterisation of [dict get $kit name], $corner at $celsius C"]
     lappend lines {*}[model_lines $kit $corner] ".temp $celsius"
-    lappend lines "vg g 0 0" "vd d 0 [lindex $vds_list 0]" "egp gp 0 g 0 -1" "edp dp 0 d 0 -1" \
-        "vbn bn 0 [expr {-$vsb}]" "vbp bp 0 $vsb"
+    lappend lines "vg g 0 0" "vd d 0 [lindex $vds_list 0]" "egp gp 0 g 0 -1" "edp dp 0 d 0 -1"
+    set bulks {}
     set vectors {}
     foreach device $devices {
-        lassign $device name kind w l
-        foreach copy [list $name ${name}b] bulk {0 b} {
+        lassign $device name kind w l bodies
+        foreach vsb $bodies {
+            set copy [copy_name $name $vsb]
+            if {$vsb == 0} {
+                set body 0
+            } else {
+                set body [string map {. p} "b[string index $kind 0]$vsb"]
+                if {$body ni $bulks} {
+                    lappend bulks $body
+                    lappend lines "v$body $body 0 [expr {$kind eq "nmos" ? -$vsb : $vsb}]"
+                }
+            }
             if {$kind eq "nmos"} {
-                set body [expr {$bulk eq "b" ? "bn" : 0}]
                 lappend lines "v$copy d d$copy 0" [mos_line $kit $copy nmos $w $l d$copy g 0 $body]
             } else {
-                set body [expr {$bulk eq "b" ? "bp" : 0}]
                 lappend lines "v$copy d$copy dp 0" [mos_line $kit $copy pmos $w $l d$copy gp 0 $body]
             }
             lappend vectors "i(v$copy)"
         }
     }
     set points [expr {int(round($vdd / $sweep_step)) + 1}]
-    set vds_low [lindex $vds_list 0]
-    set vds_high [lindex $vds_list end]
-    set vds_step [expr {[llength $vds_list] > 1 ? $vds_high - $vds_low : 1}]
-    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=9" \
-        "dc vg 0 $vdd $sweep_step vd $vds_low $vds_high $vds_step" \
-        "wrdata sweep.txt v(d) [join $vectors]" ".endc" ".end"
-    list [join $lines \n]\n [expr {$points * [llength $vds_list]}]
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=9"
+    foreach vds $vds_list index [lsearch -all $vds_list *] {
+        lappend lines "alter vd dc = $vds" "dc vg 0 $vdd $sweep_step" "wrdata sweep_$index.txt v(d) [join $vectors]"
+    }
+    lappend lines ".endc" ".end"
+    list [join $lines \n]\n $points
 }
 
-# Each device's curve is a list of {vg vs vd current} from the bulk, both copies together.
-proc isabias::char::sweep {folder kit corner celsius devices vds_list vsb} {
-    lassign [sweep_deck $kit $corner $celsius $devices $vds_list $vsb] deck rows
+proc isabias::char::copy_name {name vsb} {
+    expr {$vsb == 0 ? $name : [string map {. p} "${name}_b$vsb"]}
+}
+
+# Each device's curve is a list of {vg vs vd current} from the bulk, every copy and every drain
+# voltage together.
+proc isabias::char::sweep {folder kit corner celsius devices vds_list} {
+    lassign [sweep_deck $kit $corner $celsius $devices $vds_list] deck rows
     run $folder $kit $deck
-    set path [file join $folder sweep.txt]
-    set table [read_table $path $rows]
-    set gates [lindex [dict values $table] 0]
-    set drains [column $table v(d) $path]
     set curves {}
-    foreach device $devices {
-        set name [lindex $device 0]
-        set points [lmap vg $gates vd $drains current [column $table i(v$name) $path] {
-            list $vg 0.0 $vd $current
-        }]
-        foreach vg $gates vd $drains current [column $table i(v${name}b) $path] {
-            lappend points [list [expr {$vg + $vsb}] $vsb [expr {$vd + $vsb}] $current]
+    foreach vds $vds_list index [lsearch -all $vds_list *] {
+        set path [file join $folder sweep_$index.txt]
+        set table [read_table $path $rows]
+        set gates [lindex [dict values $table] 0]
+        foreach drain [column $table v(d) $path] {
+            if {abs($drain - $vds) > 1e-6} {
+                isabias::fail "$path: drain at $drain V where $vds V was set"
+            }
         }
-        dict set curves $name $points
+        foreach device $devices {
+            lassign $device name kind w l bodies
+            foreach vsb $bodies {
+                foreach vg $gates current [column $table i(v[copy_name $name $vsb]) $path] {
+                    dict lappend curves $name [list [expr {$vg + $vsb}] [expr {double($vsb)}] [expr {$vds + $vsb}] $current]
+                }
+            }
+        }
     }
     return $curves
+}
+
+# The points of a curve at the given drain voltages (from the source) and source voltages.
+proc isabias::char::select {curve vds_list vsb_list} {
+    lmap point $curve {
+        lassign $point vg vs vd current
+        set keep 0
+        foreach vds $vds_list {
+            if {abs($vd - $vs - $vds) < 1e-6} {set keep 1}
+        }
+        set body 0
+        foreach vsb $vsb_list {
+            if {abs($vs - $vsb) < 1e-6} {set body 1}
+        }
+        expr {$keep && $body ? $point : [continue]}
+    }
 }
 
 # ONE-POINT CURRENTS
@@ -232,13 +267,13 @@ proc isabias::char::point_currents {folder kit corner celsius points} {
 # FITTING
 
 namespace eval isabias::char {
-    variable parameters {vt0 log_kp n gamma theta sigma lambda}
+    variable parameters {vt0 log_kp n gamma theta sigma delta knee lambda}
     variable psi 0.8
 }
 
 proc isabias::char::figures_from {values kelvin} {
     set figures [dict create kelvin $kelvin]
-    foreach key {vt0 n gamma psi theta sigma lambda} {
+    foreach key {vt0 n gamma psi theta sigma delta knee lambda} {
         dict set figures $key [dict get $values $key]
     }
     dict set figures kp [expr {exp([dict get $values log_kp])}]
@@ -246,14 +281,15 @@ proc isabias::char::figures_from {values kelvin} {
 }
 
 # The squared error of ln(I) over the points in the fit window. Values outside the physical
-# range (n under 1, a negative gamma or theta) are kept out by a steep penalty.
+# range (n under 1, a negative gamma or theta, a DIBL knee outside 0.03 to 1 V) are kept out by
+# a steep penalty.
 proc isabias::char::cost {points w l kelvin fixed free args} {
     set values $fixed
     foreach name $free value $args {
         dict set values $name $value
     }
     dict with values {}
-    if {$n < 1.0 || $n > 4.0 || $gamma < 0 || $gamma > 3.0 || $theta < 0} {
+    if {$n < 1.0 || $n > 4.0 || $gamma < 0 || $gamma > 3.0 || $theta < 0 || $knee < 0.03 || $knee > 1.0} {
         return 1e9
     }
     set figures [figures_from $values $kelvin]
@@ -269,11 +305,11 @@ proc isabias::char::cost {points w l kelvin fixed free args} {
     return $total
 }
 
-proc isabias::char::minimise {points w l kelvin fixed free start scale} {
+proc isabias::char::minimise {cost points w l kelvin fixed free start scale {rounds 4}} {
     set best $start
-    for {set round 0} {$round < 4} {incr round} {
+    for {set round 0} {$round < $rounds} {incr round} {
         set result [math::optimize::nelderMead \
-            [list isabias::char::cost $points $w $l $kelvin $fixed $free] $best \
+            [list isabias::char::$cost $points $w $l $kelvin $fixed $free] $best \
             -scale $scale -maxiter 3000 -ftol 1e-10]
         set best [dict get $result x]
         set scale [lmap value $scale {expr {$value / 4.0}}]
@@ -281,29 +317,80 @@ proc isabias::char::minimise {points w l kelvin fixed free start scale} {
     return $best
 }
 
-proc isabias::char::window_points {curve figures w l} {
+# The squared error of each point's ln(I) change from the point of the same gate and source
+# voltages at the reference drain voltage, so that only the drain-voltage terms are judged.
+proc isabias::char::ratio_cost {points w l kelvin fixed free args} {
+    set values $fixed
+    foreach name $free value $args {
+        dict set values $name $value
+    }
+    dict with values {}
+    if {$theta < 0 || $knee < 0.03 || $knee > 1.0} {
+        return 1e9
+    }
+    set figures [figures_from $values $kelvin]
+    set total 0.0
+    foreach point $points {
+        lassign $point vg vs vd measured reference_vd reference_current
+        set model [isabias::ekv_current $figures $w $l $vg $vs $vd]
+        set model_reference [isabias::ekv_current $figures $w $l $vg $vs $reference_vd]
+        if {$model <= 0 || $model_reference <= 0} {
+            return 1e9
+        }
+        set total [expr {$total + pow(log($model / $model_reference) - log($measured / $reference_current), 2)}]
+    }
+    return $total
+}
+
+# Each point with the drain voltage and current of its reference point appended: the point of
+# the same gate and source voltages whose VDS is the reference.
+proc isabias::char::ratio_points {points curve reference_vds} {
+    set references {}
+    foreach point $curve {
+        lassign $point vg vs vd current
+        if {abs($vd - $vs - $reference_vds) < 1e-6} {
+            dict set references [format "%.6f %.6f" $vg $vs] [list $vd $current]
+        }
+    }
+    lmap point $points {
+        lassign $point vg vs vd current
+        set key [format "%.6f %.6f" $vg $vs]
+        if {![dict exists $references $key] || abs($vd - $vs - $reference_vds) < 1e-6} continue
+        lassign [dict get $references $key] reference_vd reference_current
+        if {$reference_current <= 0} continue
+        list $vg $vs $vd $current $reference_vd $reference_current
+    }
+}
+
+# Points below the saturation drain voltage are kept only up to moderate inversion, where the
+# low-VDS sweeps carry the DIBL that a cascoded device sees; deeper in they are in triode.
+proc isabias::char::window_points {curve figures w l {saturated 0.0} {least ""}} {
     variable window
-    lassign $window least greatest
+    variable triode_level
+    lassign $window lowest greatest
+    if {$least eq ""} {
+        set least $lowest
+    }
     set kept {}
     foreach point $curve {
         lassign $point vg vs vd current
         if {$current <= 0} continue
         set level [isabias::inversion_level $figures $w $l $vg $vs $vd]
-        if {$level >= $least && $level <= $greatest} {
-            lappend kept $point
-        }
+        if {$level < $least || $level > $greatest} continue
+        if {$vd - $vs < $saturated - 1e-6 && $level > $triode_level} continue
+        lappend kept $point
     }
     return $kept
 }
 
 # Starting values: the slope factor from the steepest subthreshold slope, VT0 and kp from the
-# steepest rise of sqrt(I), both on the curve at the lowest VDS with the source on the bulk.
+# steepest rise of sqrt(I), both on the curve at the highest VDS with the source on the bulk.
 proc isabias::char::first_guess {curve w l kelvin} {
     set ut [isabias::thermal_voltage $kelvin]
-    set low_vd [lindex [lsort -real -index 2 $curve] 0 2]
+    set top_vd [lindex [lsort -real -index 2 [lmap point $curve {expr {[lindex $point 1] == 0 ? $point : [continue]}}]] end 2]
     set points [lsort -real -index 0 [lmap point $curve {
         lassign $point vg vs vd current
-        expr {$vs == 0 && abs($vd - $low_vd) < 1e-6 && $current > 1e-13 ? $point : [continue]}
+        expr {$vs == 0 && abs($vd - $top_vd) < 1e-6 && $current > 1e-13 ? $point : [continue]}
     }]]
     if {[llength $points] < 6} {
         isabias::fail "too few points with current to fit (L = $l um)"
@@ -327,21 +414,33 @@ proc isabias::char::first_guess {curve w l kelvin} {
     set vt0 [expr {$vg - sqrt($current) / $rise}]
     set kp [expr {2.0 * $n * $rise * $rise * $l / $w}]
     dict create vt0 $vt0 log_kp [expr {log($kp)}] n $n gamma 0.4 psi $isabias::char::psi \
-        theta 0.1 sigma 0.01 lambda 0.05
+        theta 0.1 sigma 0.01 delta 0.0 knee 0.1 lambda 0.05
 }
 
 # Fits the free parameters, starting from and holding the others at the values given; the fit
 # window is found again after each pass.
-proc isabias::char::fit_free {curve w l kelvin values free passes} {
-    set scales {vt0 0.03 log_kp 0.3 n 0.1 gamma 0.1 theta 0.1 sigma 0.01 lambda 0.03}
+# Fits the free parameters, starting from and holding the others at the values given; the fit
+# window is found again after each pass. Options: -passes, -rounds, -saturated (the drain voltage
+# below which only points up to moderate inversion count), -least (the lowest inversion level),
+# and -reference (a drain voltage, which judges the change from it rather than the current).
+proc isabias::char::fit_free {curve w l kelvin values free args} {
+    set options [dict merge {-passes 2 -rounds 4 -saturated 0.0 -least "" -reference ""} $args]
+    set scales {vt0 0.03 log_kp 0.3 n 0.1 gamma 0.1 theta 0.1 sigma 0.01 delta 0.01 knee 0.1 lambda 0.03}
     set fixed [dict remove $values {*}$free]
-    for {set pass 1} {$pass <= $passes} {incr pass} {
-        set points [window_points $curve [figures_from $values $kelvin] $w $l]
+    for {set pass 1} {$pass <= [dict get $options -passes]} {incr pass} {
+        set points [window_points $curve [figures_from $values $kelvin] $w $l \
+            [dict get $options -saturated] [dict get $options -least]]
+        set cost cost
+        if {[dict get $options -reference] ne ""} {
+            set points [ratio_points $points $curve [dict get $options -reference]]
+            set cost ratio_cost
+        }
         if {[llength $points] < 8} {
             isabias::fail "too few points in the fit window (L = $l um, pass $pass)"
         }
-        set vector [minimise $points $w $l $kelvin $fixed $free \
-            [lmap name $free {dict get $values $name}] [lmap name $free {dict get $scales $name}]]
+        set vector [minimise $cost $points $w $l $kelvin $fixed $free \
+            [lmap name $free {dict get $values $name}] [lmap name $free {dict get $scales $name}] \
+            [dict get $options -rounds]]
         foreach name $free value $vector {
             dict set values $name $value
         }
@@ -349,12 +448,24 @@ proc isabias::char::fit_free {curve w l kelvin values free passes} {
     return $values
 }
 
-# The full fit at the reference temperature and typical process.
-proc isabias::char::fit_reference {curve w l kelvin} {
-    variable parameters
-    set values [fit_free $curve $w $l $kelvin [first_guess $curve $w $l $kelvin] $parameters 3]
+# The full fit at the reference temperature and typical process, in three steps: every
+# parameter but the low-VDS DIBL term on the saturated points (VDS of half and all of the
+# supply, and the body-biased copies); the drain-voltage terms on the change of current from
+# half the supply over every drain voltage; then VT0, kp, n and theta again on the saturated
+# points.
+proc isabias::char::fit_reference {curve w l kelvin half supply bodies} {
+    set saturated [concat [select $curve [list $half $supply] 0] [select $curve [list $half] $bodies]]
+    set values [fit_free $saturated $w $l $kelvin [first_guess $saturated $w $l $kelvin] \
+        {vt0 log_kp n gamma theta sigma lambda} -passes 3]
+    set drain [select $curve [drain_list $curve] 0]
+    set values [fit_free $drain $w $l $kelvin $values {sigma delta knee lambda} -saturated $half -reference $half]
+    set values [fit_free $saturated $w $l $kelvin $values {vt0 log_kp n theta} -passes 2]
     set figures [figures_from $values $kelvin]
-    list $values [window_points $curve $figures $w $l]
+    list $values [window_points $saturated $figures $w $l]
+}
+
+proc isabias::char::drain_list {curve} {
+    lsort -unique -real [lmap point $curve {expr {[lindex $point 2] - [lindex $point 1]}}]
 }
 
 proc isabias::char::errors_pct {figures points w l} {
@@ -482,17 +593,13 @@ proc isabias::char::mismatch_spread {vgs curves figures w l vds} {
         abeta_pct_um [expr {sqrt(2.0) * [deviation $gains] * $area * 100.0}]
 }
 
-# Pelgrom's constant over several sizes, least squares on the variances.
+# Pelgrom's constant over several sizes, each size weighted alike: the mean of sigma^2 W L.
 proc isabias::char::pelgrom {entries key} {
-    set top 0.0
-    set bottom 0.0
+    set total 0.0
     foreach entry $entries {
-        set area [expr {[dict get $entry w] * [dict get $entry l]}]
-        set variance [expr {pow([dict get $entry $key], 2) / $area}]
-        set top [expr {$top + $variance / $area}]
-        set bottom [expr {$bottom + 1.0 / ($area * $area)}]
+        set total [expr {$total + pow([dict get $entry $key], 2)}]
     }
-    expr {sqrt($top / $bottom)}
+    expr {sqrt($total / [llength $entries])}
 }
 
 # RESISTORS
@@ -580,139 +687,190 @@ proc isabias::char::log {message} {
 
 proc isabias::characterize {kit_name folder} {
     set kit [load_kit $kit_name]
-    variable char::fit_temperatures
-    foreach key {libraries lengths fit_width res_widths res_lengths mismatch_sizes osdi size_unit} {
+    foreach key {libraries lengths widths fit_width res_widths res_lengths mismatch_sizes osdi size_unit} {
         if {![dict exists $kit $key]} {
             fail "kit $kit_name has no $key for characterisation"
         }
     }
+    set mos [char::fit_mos $kit $folder]
+    set fit [dict create mos $mos]
+    set mismatch [char::fit_mismatch $kit $folder $fit]
+    lassign [char::fit_res $kit $folder] res sheet res_card
     set supply [lindex [dict get $kit supply] 1]
-    set vds_list [list [expr {$supply / 2.0}] $supply]
-    set w [dict get $kit fit_width]
+    dict create kit $kit_name conditions [dict create reference_width_um [dict get $kit fit_width] \
+        vds [char::drain_voltages $kit] vsb [char::body_voltages $kit] \
+        temperatures $char::fit_temperatures step_v $char::sweep_step window $char::window \
+        condition_least $char::condition_least triode_level $char::triode_level \
+        mismatch_samples $char::mismatch_samples res_volts $char::res_volts \
+        res_lengths_um [dict get $kit res_lengths] res_temperatures $char::res_temperatures] \
+        mos $mos mismatch $mismatch res $res sheet $sheet res_card $res_card
+}
+
+proc isabias::char::drain_voltages {kit} {
+    set supply [lindex [dict get $kit supply] 1]
+    list 0.1 0.2 0.4 [expr {$supply / 2.0}] $supply
+}
+
+proc isabias::char::body_voltages {kit} {
+    set supply [lindex [dict get $kit supply] 1]
+    list [expr {$supply / 4.0}] [expr {$supply / 2.0}]
+}
+
+# MOS FITS
+
+# The reference width takes the full fit at tt and 27 C from every drain voltage with the source
+# on the bulk and from the body-biased copies at half the supply. Each other corner and
+# temperature refits VT0, kp and n; each other width refits them at tt and 27 C, and the shift
+# it finds is carried to every corner and temperature.
+proc isabias::char::fit_mos {kit folder} {
+    variable fit_temperatures
+    variable condition_least
+    set supply [lindex [dict get $kit supply] 1]
+    set vds_list [drain_voltages $kit]
+    set half [expr {$supply / 2.0}]
+    set bodies [body_voltages $kit]
+    set reference_w [dict get $kit fit_width]
     set devices {}
     foreach kind {nmos pmos} {
         foreach l [dict get $kit lengths] {
-            lappend devices [list [string map {. p} "[string index $kind 0]$l"] $kind $w $l]
-        }
-    }
-
-    # SWEEPS
-    set vsb [expr {$supply / 4.0}]
-    set curves {}
-    foreach celsius $fit_temperatures {
-        char::log "MOS sweeps, tt at $celsius C"
-        dict set curves tt $celsius [char::sweep [file join $folder tt_$celsius] $kit tt $celsius $devices $vds_list $vsb]
-    }
-    foreach corner {ss ff} {
-        char::log "MOS sweeps, $corner at 27 C"
-        dict set curves $corner 27 [char::sweep [file join $folder ${corner}_27] $kit $corner 27 $devices $vds_list $vsb]
-    }
-
-    # MOS FITS
-    # Temperature moves VT0, kp and n; the process corners move VT0 and kp.
-    set mos {}
-    set reference_kelvin [expr {27 + $isabias::zero_celsius}]
-    foreach device $devices {
-        lassign $device name kind w l
-        char::log "fitting $kind L = $l um"
-        lassign [char::fit_reference [dict get $curves tt 27 $name] $w $l $reference_kelvin] reference points
-        lassign [char::errors_pct [char::figures_from $reference $reference_kelvin] $points $w $l] rms worst
-        set temperatures {}
-        foreach celsius $fit_temperatures {
-            set kelvin [expr {$celsius + $isabias::zero_celsius}]
-            if {$celsius == 27} {
-                dict set temperatures $celsius $reference
-            } else {
-                dict set temperatures $celsius [char::fit_free [dict get $curves tt $celsius $name] $w $l $kelvin \
-                    $reference {vt0 log_kp n} 2]
+            foreach w [dict get $kit widths] {
+                set name [string map {. p} "[string index $kind 0]_${w}_$l"]
+                lappend devices [list $name $kind $w $l [expr {$w == $reference_w ? [list 0 {*}$bodies] : 0}]]
             }
         }
-        set slopes {}
-        foreach key {vt0 n} {
-            dict set slopes $key [lindex [char::line [lmap celsius $fit_temperatures {
-                list $celsius [dict get $temperatures $celsius $key]
-            }]] 0]
-        }
-        set bex [lindex [char::line [lmap celsius $fit_temperatures {
-            list [expr {log(($celsius + $isabias::zero_celsius) / $reference_kelvin)}] \
-                [expr {[dict get $temperatures $celsius log_kp] - [dict get $reference log_kp]}]
-        }]] 0]
-        set entry [dict create]
-        foreach key {vt0 n gamma psi theta sigma lambda} {
-            dict set entry $key [dict get $reference $key]
-        }
-        dict set entry kp [expr {exp([dict get $reference log_kp])}]
-        dict set entry dvt0_dt [dict get $slopes vt0]
-        dict set entry dn_dt [dict get $slopes n]
-        dict set entry bex $bex
-        foreach corner {ss ff} {
-            set shifted [char::fit_free [dict get $curves $corner 27 $name] $w $l $reference_kelvin $reference {vt0 log_kp} 2]
-            dict set entry $corner [dict create dvt0 [expr {[dict get $shifted vt0] - [dict get $reference vt0]}] \
-                kp_ratio [expr {exp([dict get $shifted log_kp] - [dict get $reference log_kp])}]]
-        }
-        dict set entry rms_pct $rms
-        dict set entry worst_pct $worst
-        dict set entry points [llength $points]
-        dict set mos $kind $l $entry
     }
 
-    # MISMATCH
-    char::log "mismatch sampling"
+    # Only tt at 27 C sweeps every width. Each other condition sweeps the reference width, so a
+    # bin that the kit refuses at one corner (SKY130's 1/8 PMOS has a negative pclm at ss and
+    # -40 C) stays out of it.
+    set reference_devices [lmap device $devices {expr {[lindex $device 2] == $reference_w ? $device : [continue]}}]
+    set curves {}
+    foreach corner {tt ss ff} {
+        foreach celsius $fit_temperatures {
+            log "MOS sweeps, $corner at $celsius C"
+            set swept [expr {$corner eq "tt" && $celsius == 27 ? $devices : $reference_devices}]
+            dict set curves $corner $celsius [sweep [file join $folder ${corner}_$celsius] $kit $corner $celsius $swept $vds_list]
+        }
+    }
+
+    set reference_kelvin [expr {27 + $isabias::zero_celsius}]
+    set mos {}
+    foreach kind {nmos pmos} {
+        foreach l [dict get $kit lengths] {
+            log "fitting $kind L = $l um"
+            set name [string map {. p} "[string index $kind 0]_${reference_w}_$l"]
+            set curve [dict get $curves tt 27 $name]
+            lassign [fit_reference $curve $reference_w $l $reference_kelvin $half $supply $bodies] reference used
+            lassign [errors_pct [figures_from $reference $reference_kelvin] $used $reference_w $l] rms worst
+            set entry [dict create]
+            foreach key {vt0 n gamma psi theta sigma delta knee lambda} {
+                dict set entry $key [dict get $reference $key]
+            }
+            dict set entry kp [expr {exp([dict get $reference log_kp])}]
+
+            set conditions {}
+            foreach corner {tt ss ff} {
+                foreach celsius $fit_temperatures {
+                    if {$corner eq "tt" && $celsius == 27} {
+                        set values $reference
+                    } else {
+                        set kelvin [expr {$celsius + $isabias::zero_celsius}]
+                        set subset [select [dict get $curves $corner $celsius $name] [list $half $supply] 0]
+                        set values [fit_free $subset $reference_w $l $kelvin $reference {vt0 log_kp n} \
+                            -rounds 3 -least $condition_least]
+                    }
+                    dict set conditions $corner $celsius [dict create vt0 [dict get $values vt0] \
+                        kp [expr {exp([dict get $values log_kp])}] n [dict get $values n]]
+                }
+            }
+            dict set entry conditions $conditions
+
+            set widths {}
+            foreach w [dict get $kit widths] {
+                if {$w == $reference_w} {
+                    dict set widths $w {dvt0 0 kp_ratio 1 dn 0}
+                    continue
+                }
+                set other [string map {. p} "[string index $kind 0]_${w}_$l"]
+                set subset [select [dict get $curves tt 27 $other] [list $half $supply] 0]
+                set values [fit_free $subset $w $l $reference_kelvin $reference {vt0 log_kp n} -rounds 3]
+                dict set widths $w [dict create dvt0 [expr {[dict get $values vt0] - [dict get $reference vt0]}] \
+                    kp_ratio [expr {exp([dict get $values log_kp] - [dict get $reference log_kp])}] \
+                    dn [expr {[dict get $values n] - [dict get $reference n]}]]
+            }
+            dict set entry widths $widths
+            dict set entry rms_pct $rms
+            dict set entry worst_pct $worst
+            dict set entry points [llength $used]
+            dict set mos $kind $l $entry
+        }
+    }
+    return $mos
+}
+
+# MISMATCH FIT
+
+proc isabias::char::fit_mismatch {kit folder fit} {
+    variable mismatch_samples
+    log "mismatch sampling"
     set sizes [dict get $kit mismatch_sizes]
-    set samples $char::mismatch_samples
-    lassign [char::mismatch_deck $kit $samples $sizes] deck rows
+    set supply [lindex [dict get $kit supply] 1]
+    lassign [mismatch_deck $kit $mismatch_samples $sizes] deck rows
     set mismatch_folder [file join $folder mismatch]
-    char::run $mismatch_folder $kit $deck
+    run $mismatch_folder $kit $deck
     set path [file join $mismatch_folder mismatch.txt]
-    set table [char::read_table $path $rows]
+    set table [read_table $path $rows]
     set vgs [lindex [dict values $table] 0]
-    set vds [expr {$supply / 2.0}]
     set mismatch {}
-    set fit [dict create mos $mos]
     foreach kind {nmos pmos} {
         set entries {}
         foreach size $sizes {
-            lassign $size mw ml
-            set curves_of_size {}
-            for {set index 1} {$index <= $samples} {incr index} {
-                lappend curves_of_size [char::column $table i(v[char::mismatch_name $kind $mw $ml $index]) $path]
+            lassign $size w l
+            set curves {}
+            for {set index 1} {$index <= $mismatch_samples} {incr index} {
+                lappend curves [column $table i(v[mismatch_name $kind $w $l $index]) $path]
             }
-            set figures [fit_at $fit $kind $ml 27]
-            lappend entries [char::mismatch_spread $vgs $curves_of_size $figures $mw $ml $vds]
+            set figures [isabias::fit_at $fit $kind $w $l 27]
+            lappend entries [mismatch_spread $vgs $curves $figures $w $l [expr {$supply / 2.0}]]
         }
-        dict set mismatch $kind [dict create avt_mv_um [char::pelgrom $entries avt_mv_um] \
-            abeta_pct_um [char::pelgrom $entries abeta_pct_um] seed $char::mismatch_seed sizes $entries]
+        dict set mismatch $kind [dict create avt_mv_um [pelgrom $entries avt_mv_um] \
+            abeta_pct_um [pelgrom $entries abeta_pct_um] seed $isabias::char::mismatch_seed sizes $entries]
     }
+    return $mismatch
+}
 
-    # RESISTORS
+# RESISTOR FIT
+
+proc isabias::char::fit_res {kit folder} {
+    variable res_temperatures
     set probe ""
     if {[dict exists $kit model_card]} {
-        set card [char::model_card $kit]
+        set card [model_card $kit]
         set probe [dict get $card parameter]
     }
-    set res {}
     set resistance {}
-    foreach celsius $fit_temperatures {
-        char::log "resistors, typical at $celsius C"
-        dict set resistance typical $celsius [char::res_values [file join $folder res_tt_$celsius] $kit tt $celsius \
+    foreach celsius $res_temperatures {
+        log "resistors, typical at $celsius C"
+        dict set resistance typical $celsius [res_values [file join $folder res_tt_$celsius] $kit tt $celsius \
             [expr {$celsius == 27 ? $probe : ""}]]
     }
     foreach corner {res_high res_low} {
-        char::log "resistors, $corner at 27 C"
-        dict set resistance $corner [char::res_values [file join $folder $corner] $kit $corner 27]
+        log "resistors, $corner at 27 C"
+        dict set resistance $corner [res_values [file join $folder $corner] $kit $corner 27 $probe]
     }
     set lines_by_temperature {}
-    foreach celsius $fit_temperatures {
-        dict set lines_by_temperature $celsius [char::res_lines [dict get $resistance typical $celsius] $kit]
+    foreach celsius $res_temperatures {
+        dict set lines_by_temperature $celsius [res_lines [dict get $resistance typical $celsius] $kit]
     }
-    set high [char::res_lines [dict get $resistance res_high] $kit]
-    set low [char::res_lines [dict get $resistance res_low] $kit]
+    set high [res_lines [dict get $resistance res_high] $kit]
+    set low [res_lines [dict get $resistance res_low] $kit]
+    set res {}
     foreach width [dict get $kit res_widths] {
         lassign [dict get $lines_by_temperature 27 $width] per_um end
-        set ratios [lmap celsius $fit_temperatures {
+        set ratios [lmap celsius $res_temperatures {
             list [expr {$celsius - 27.0}] [expr {[lindex [dict get $lines_by_temperature $celsius $width] 0] / $per_um - 1.0}]
         }]
-        lassign [char::quadratic $ratios] tc1 tc2
+        lassign [quadratic $ratios] tc1 tc2
         dict set res [format %g $width] [dict create ohm_per_um $per_um end_ohm $end tc1 $tc1 tc2 $tc2 \
             high [expr {[lindex [dict get $high $width] 0] / $per_um}] \
             low [expr {[lindex [dict get $low $width] 0] / $per_um}]]
@@ -720,21 +878,17 @@ proc isabias::characterize {kit_name folder} {
     set inverse [lmap width [dict get $kit res_widths] {
         list $width [expr {1.0 / [dict get $res [format %g $width] ohm_per_um]}]
     }]
-    lassign [char::line $inverse] slope intercept
+    lassign [line $inverse] slope intercept
     set sheet [dict create ohm_sq [expr {1.0 / $slope}] dw_um [expr {-$intercept / $slope}]]
     set res_card {}
     if {$probe ne ""} {
-        set sheet_parameter [dict get $resistance typical 27 probe]
-        set res_card [dict create sheet_param $sheet_parameter \
-            body_tc1 [expr {[dict get $card base] + [dict get $card per_ohm] * $sheet_parameter}] \
+        set res_card [dict create base_tc1 [dict get $card base] per_ohm_tc1 [dict get $card per_ohm] \
             body_tc2 [dict get $card body_tc2] head_tc1 [dict get $card head_tc1] \
-            head_tc2 [dict get $card head_tc2] tnom [dict get $card tnom]]
+            head_tc2 [dict get $card head_tc2] tnom [dict get $card tnom] \
+            sheet_typical [dict get $resistance typical 27 probe] \
+            sheet_high [dict get $resistance res_high probe] sheet_low [dict get $resistance res_low probe]]
     }
-
-    dict create kit $kit_name conditions [dict create width_um $w vds $vds_list vsb $vsb temperatures $fit_temperatures \
-        step_v $char::sweep_step window $char::window mismatch_samples $samples res_volts $char::res_volts \
-        res_lengths_um [dict get $kit res_lengths]] \
-        mos $mos mismatch $mismatch res $res sheet $sheet res_card $res_card
+    list $res $sheet $res_card
 }
 
 # tc1 and tc2 about the reference from {delta ratio-1} points, exactly through three points.
@@ -754,36 +908,43 @@ proc isabias::char::quadratic {points} {
 
 # FIT FILE TEXT
 
+proc isabias::char::numbers {values} {
+    dict map {key value} $values {
+        if {[string is double -strict $value]} {format %.6g $value} else {numbers $value}
+    }
+}
+
 proc isabias::fit_text {fit command} {
-    set lines [list "# Generated by `$command`; do not edit. Voltages in V, lengths in um, kp in A/V^2," \
-        "# temperature slopes per C about 27 C, AVT in mV um and ABETA in % um for a pair." ""]
+    set lines [list "# Generated by `$command`; do not edit. Voltages in V, lengths and widths in um," \
+        "# kp in A/V^2, temperatures in C, AVT in mV um and ABETA in % um for a pair." ""]
     lappend lines "fit [dict get $fit kit]" "conditions [list [dict get $fit conditions]]" ""
     dict for {kind table} [dict get $fit mos] {
         foreach l [lsort -real [dict keys $table]] {
             set entry [dict get $table $l]
-            set text [lmap {key value} $entry {
-                if {$key in {ss ff}} {
-                    list $key [dict map {k v} $value {format %.6g $v}]
+            set text {}
+            dict for {key value} $entry {
+                if {$key in {conditions widths}} {
+                    lappend text $key [char::numbers $value]
                 } else {
-                    list $key [format %.6g $value]
+                    lappend text $key [format %.6g $value]
                 }
-            }]
-            lappend lines "mos $kind $l [list [join $text]]"
+            }
+            lappend lines "mos $kind $l [list $text]"
         }
     }
     lappend lines ""
     dict for {kind entry} [dict get $fit mismatch] {
-        set sizes [lmap size [dict get $entry sizes] {dict map {k v} $size {format %.6g $v}}]
+        set sizes [lmap size [dict get $entry sizes] {char::numbers $size}]
         lappend lines "mismatch $kind [list [list avt_mv_um [format %.4g [dict get $entry avt_mv_um]] \
             abeta_pct_um [format %.4g [dict get $entry abeta_pct_um]] seed [dict get $entry seed] sizes $sizes]]"
     }
     lappend lines ""
     dict for {width entry} [dict get $fit res] {
-        lappend lines "res rhigh $width [list [dict map {k v} $entry {format %.6g $v}]]"
+        lappend lines "res rhigh $width [list [char::numbers $entry]]"
     }
-    lappend lines "sheet rhigh [list [dict map {k v} [dict get $fit sheet] {format %.6g $v}]]"
+    lappend lines "sheet rhigh [list [char::numbers [dict get $fit sheet]]]"
     if {[dict size [dict get $fit res_card]] > 0} {
-        lappend lines "res_card [list [dict map {k v} [dict get $fit res_card] {format %.6g $v}]]"
+        lappend lines "res_card [list [char::numbers [dict get $fit res_card]]]"
     }
     return [join $lines \n]\n
 }

@@ -478,8 +478,11 @@ proc isabias::cli::device_figures {options kelvin} {
             }
         }
         set fit [isabias::load_fit [dict get $options --kit]]
-        set figures [isabias::fit_at $fit [dict get $options --device] \
-            [isabias::si_value [dict get $options --l]] [expr {$kelvin - $isabias::zero_celsius}]]
+        set w [expr {[dict exists $options --w] ? [isabias::si_value [dict get $options --w]] : [dict get [isabias::load_kit [dict get $options --kit]] fit_width]}]
+        set corner [expr {[dict exists $options --corner] ? [dict get $options --corner] : "tt"}]
+        set figures [isabias::fit_at $fit [dict get $options --device] $w \
+            [isabias::si_value [dict get $options --l]] [expr {$kelvin - $isabias::zero_celsius}] $corner]
+        dict set figures unit [list $w [isabias::si_value [dict get $options --l]]]
     }
     foreach {name key} {--n n --kp kp --is is_sq} {
         if {[dict exists $options $name]} {
@@ -496,49 +499,86 @@ proc isabias::cli::figure {figures key option} {
     dict get $figures $key
 }
 
+# The fitted model itself, for --region fit: M1 is one unit of W/L and M2 is K units.
+proc isabias::cli::fit_region {options figures} {
+    if {![dict exists $figures unit]} {
+        isabias::fail "--region fit needs --kit with --device and --l"
+    }
+    set vd1 [expr {[dict exists $options --vd1] ? [dict get $options --vd1] : "gate"}]
+    if {$vd1 ne "gate"} {
+        set vd1 [isabias::si_value $vd1]
+    }
+    if {[dict exists $options --vd2]} {
+        set vd2 [isabias::si_value [dict get $options --vd2]]
+    } else {
+        set vd2 [expr {[lindex [dict get [isabias::load_kit [dict get $options --kit]] supply] 1] / 2.0}]
+    }
+    lassign [dict get $figures unit] w l
+    list $w $l [list $vd1 $vd2]
+}
+
 proc isabias::cli::mos_widlar {arguments} {
-    lassign [options $arguments {--region --iref --iout --r2 --s1 --s2 --n --kp --is --bulk --kit --device --l --temp -o}] positional options
+    lassign [options $arguments {--region --iref --iout --r2 --s1 --s2 --k --n --kp --is --bulk --kit --device --w --l --corner --vd1 --vd2 --temp -o}] positional options
     no_positional $positional
     set kelvin [temperature $options]
     set figures [device_figures $options $kelvin]
     set iref [option_value $options --iref]
-    set s1 [option_value $options --s1]
-    set s2 [option_value $options --s2]
     set bulk [expr {[dict exists $options --bulk] ? [dict get $options --bulk] : "ground"}]
     set region [expr {[dict exists $options --region] ? [dict get $options --region] : "ekv"}]
     set solve [one_of $options {--iout --r2}]
     set given [option_value $options $solve]
     switch -- $region {
         weak {
-            set n [figure $figures n --n]
-            set arguments [list $n $s1 $s2 $kelvin]
+            set arguments [list [figure $figures n --n] [option_value $options --s1] [option_value $options --s2] $kelvin]
             set prefix mos_weak
         }
         strong {
-            set arguments [list [figure $figures kp --kp] $s1 $s2]
+            set arguments [list [figure $figures kp --kp] [option_value $options --s1] [option_value $options --s2]]
             set prefix mos_strong
         }
         ekv {
-            set arguments [list [figure $figures is_sq --is] [figure $figures n --n] $s1 $s2 $kelvin $bulk]
+            set arguments [list [figure $figures is_sq --is] [figure $figures n --n] [option_value $options --s1] \
+                [option_value $options --s2] $kelvin $bulk]
             set prefix mos_ekv
         }
-        default {isabias::fail "region must be weak, strong or ekv, not '$region'"}
+        fit {
+            lassign [fit_region $options $figures] w l drains
+            set k [option_value $options --k]
+            if {$solve eq "--iout"} {
+                set i0 $given
+                set r2 [isabias::mos_fit_r2 $figures $w $l $iref $i0 $k $drains]
+            } else {
+                set r2 $given
+                set i0 [isabias::mos_fit_i0 $figures $w $l $iref $r2 $k $drains]
+            }
+        }
+        default {isabias::fail "region must be weak, strong, ekv or fit, not '$region'"}
     }
-    if {$solve eq "--iout"} {
-        set i0 $given
-        set r2 [isabias::${prefix}_r2 $iref $i0 {*}$arguments]
-    } else {
-        set r2 $given
-        set i0 [isabias::${prefix}_i0 $iref $r2 {*}$arguments]
+    if {$region ne "fit"} {
+        if {$solve eq "--iout"} {
+            set i0 $given
+            set r2 [isabias::${prefix}_r2 $iref $i0 {*}$arguments]
+        } else {
+            set r2 $given
+            set i0 [isabias::${prefix}_i0 $iref $r2 {*}$arguments]
+        }
     }
-    set lines [list "MOS Widlar, $region inversion[expr {$region eq "ekv" ? ", bulk on $bulk" : ""}], [format %.2f $kelvin] K"]
+    set lines [list "MOS Widlar, [region_label $region $bulk], [format %.2f $kelvin] K"]
     lappend lines "Iref = [isabias::si_format $iref A]" "I0 = [isabias::si_format $i0 A]" "R2 = [isabias::si_format $r2 Ohm]"
     lappend lines [format "I0 R2 = %.3f mV" [expr {$i0 * $r2 * 1e3}]]
     write $options [join $lines \n]\n
 }
 
+proc isabias::cli::region_label {region bulk} {
+    switch -- $region {
+        ekv {return "ekv inversion, bulk on $bulk"}
+        fit {return "fitted kit model, bulk on ground"}
+        default {return "$region inversion"}
+    }
+}
+
 proc isabias::cli::beta_multiplier {arguments} {
-    lassign [options $arguments {--region --k --r --current --s1 --n --kp --is --bulk --kit --device --l --temp -o}] positional options
+    lassign [options $arguments {--region --k --r --current --s1 --n --kp --is --bulk --kit --device --w --l --corner --vd1 --vd2 --temp -o}] positional options
     no_positional $positional
     set kelvin [temperature $options]
     set figures [device_figures $options $kelvin]
@@ -557,16 +597,27 @@ proc isabias::cli::beta_multiplier {arguments} {
         ekv {
             set arguments [list [figure $figures is_sq --is] [figure $figures n --n] [option_value $options --s1] $kelvin $bulk]
         }
-        default {isabias::fail "region must be weak, strong or ekv, not '$region'"}
+        fit {
+            lassign [fit_region $options $figures] w l drains
+        }
+        default {isabias::fail "region must be weak, strong, ekv or fit, not '$region'"}
     }
-    if {$solve eq "--r"} {
+    if {$region eq "fit"} {
+        if {$solve eq "--r"} {
+            set r $given
+            set current [isabias::beta_fit_current $figures $w $l $k $r $drains]
+        } else {
+            set current $given
+            set r [isabias::beta_fit_resistance $figures $w $l $k $current $drains]
+        }
+    } elseif {$solve eq "--r"} {
         set r $given
         set current [isabias::beta_${region}_current $k $r {*}$arguments]
     } else {
         set current $given
         set r [isabias::beta_${region}_resistance $k $current {*}$arguments]
     }
-    set lines [list "beta multiplier, $region inversion[expr {$region eq "ekv" ? ", bulk on $bulk" : ""}], [format %.2f $kelvin] K"]
+    set lines [list "beta multiplier, [region_label $region $bulk], [format %.2f $kelvin] K"]
     lappend lines "K = [format %g $k]" "I = [isabias::si_format $current A]" "R = [isabias::si_format $r Ohm]"
     lappend lines [format "I R = %.3f mV" [expr {$current * $r * 1e3}]]
     write $options [join $lines \n]\n

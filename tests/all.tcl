@@ -14,12 +14,16 @@ set text [read $handle]
 close $handle
 puts -nonewline $text
 
-# The closing line counts every case, and a suite that ran none, or skipped one, cannot pass.
+# The closing line counts every case, and a suite that ran none, or skipped one, or a test file
+# that stopped on an error, cannot pass.
 if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $text - total passed skipped failed]} {
     puts "no tcltest summary"
     puts "0 passed, 1 failed"
     exit 1
 }
-set failed [expr {$failed + $skipped + ($total == 0)}]
+# A test file that stops on an error drops its remaining cases from the totals, so it counts
+# as a failure of its own.
+set file_errors [regexp -all -line {^Test file error:} $text]
+set failed [expr {$failed + $skipped + $file_errors + ($total == 0)}]
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -2,11 +2,12 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # HELD-OUT POINTS
 
-# None of these points was used by the fit. The fit sweeps VGS in 50 mV steps at VDS of half and
-# all of the nominal supply; these sit on the 25 mV points between its steps, at three quarters
-# of the supply. Their gate voltages were set from the first fit's VT0 and n to land in weak,
-# moderate and strong inversion (the region test below holds them there). Two more points take
-# a length between two fitted lengths and a source 0.2 V above the bulk.
+# None of these points was used by the fit. The fit sweeps VGS in 50 mV steps; these sit on the
+# 25 mV points between its steps, at VDS of three quarters of the supply, which the fit did not
+# sweep. The first eighteen are W = 5 um, at three lengths, in weak, moderate and strong
+# inversion; their gate voltages were set from the first fit's VT0 and n (the region test below
+# holds them there). Then come a length between two fitted lengths, a source 0.2 V above the
+# bulk, and sizes of the block that lie between fitted widths or lengths.
 set held_out {
     sky130 {
         vd 1.35
@@ -20,6 +21,9 @@ set held_out {
         }
         between {nmos 3 0.625}
         body {nmos 1 0.825}
+        sizes {
+            {pmos 16 4 1.075} {pmos 2 2.5 1.075} {nmos 0.84 8 0.575} {nmos 3 1 0.575} {nmos 16 0.15 0.675}
+        }
     }
     sg13g2 {
         vd 0.9
@@ -33,6 +37,9 @@ set held_out {
         }
         between {nmos 3 0.225}
         body {nmos 1 0.425}
+        sizes {
+            {pmos 16 4 0.375} {pmos 2 2.5 0.375} {nmos 0.6 8 0.225} {nmos 3 2 0.225} {nmos 16 0.13 0.325}
+        }
     }
 }
 
@@ -43,13 +50,17 @@ proc held_out_points {kit} {
     set points {}
     foreach {kind l gates} [dict get $spec points] {
         foreach vg $gates region {weak moderate strong} {
-            lappend points [list "$kind L=$l $region" $kind 5 $l $vg 0 $vd]
+            lappend points [list "$kind 5/$l $region" $kind 5 $l $vg 0 $vd]
         }
     }
     lassign [dict get $spec between] kind l vg
-    lappend points [list "$kind L=$l between fitted lengths" $kind 5 $l $vg 0 $vd]
+    lappend points [list "$kind 5/$l between fitted lengths" $kind 5 $l $vg 0 $vd]
     lassign [dict get $spec body] kind l vg
-    lappend points [list "$kind L=$l source 0.2 V above the bulk" $kind 5 $l $vg 0.2 $vd]
+    lappend points [list "$kind 5/$l source 0.2 V above the bulk" $kind 5 $l $vg 0.2 $vd]
+    foreach size [dict get $spec sizes] {
+        lassign $size kind w l vg
+        lappend points [list "$kind $w/$l" $kind $w $l $vg 0 $vd]
+    }
     return $points
 }
 
@@ -65,7 +76,7 @@ proc held_out_misses {kit corner celsius} {
     set lines [list "| point | VG | VS | VD | ngspice | model | error |" "| --- | --- | --- | --- | --- | --- | --- |"]
     foreach point $points current $simulated {
         lassign $point label kind w l vg vs vd
-        set model [isabias::ekv_current [isabias::fit_at $fit $kind $l $celsius $corner] $w $l $vg $vs $vd]
+        set model [isabias::ekv_current [isabias::fit_at $fit $kind $w $l $celsius $corner] $w $l $vg $vs $vd]
         set error [expr {$model / $current - 1.0}]
         lappend lines [format "| %s | %s | %s | %s | %.4g A | %.4g A | %+.1f%% |" $label $vg $vs $vd $current $model [expr {100 * $error}]]
         if {abs($error) > 0.10} {
@@ -84,59 +95,122 @@ foreach kit {sky130 sg13g2} {
         set fit [isabias::load_fit $kit]
         lmap point [lrange [held_out_points $kit] 0 17] {
             lassign $point label kind w l vg vs vd
-            set region [isabias::region [isabias::inversion_level [isabias::fit_at $fit $kind $l 27] $w $l $vg $vs $vd]]
+            set region [isabias::region [isabias::inversion_level [isabias::fit_at $fit $kind $w $l 27] $w $l $vg $vs $vd]]
             expr {[string match "* $region" $label] ? [continue] : "$label is $region"}
         }
     } -result {}
 }
 
-# Listed misses: at 85 C the SG13G2 PMOS of 4 um in moderate inversion reads 11.4% low (the
-# fitted temperature slope of n is linear between -40 and 125 C).
+# The temperatures -20, 50 and 110 C were not fitted at any corner. Listed misses, from make
+# test on 2026-12-25 (errors.txt of each run folder):
+# - SG13G2 PMOS 16/4 reads 10 to 16% low at every condition. SG13G2's current per width falls
+#   between the fitted widths of 10 and 20 um in a way that interpolation in ln W does not follow.
+# - Width shifts are fitted at tt and 27 C only. SG13G2's NMOS 0.6/8 reads 49% high at ss and
+#   -20 C and 13% low at ff and 110 C, and 3/2 reads 14% high at ss and -20 C.
+# - SKY130's PMOS 5/1 in weak inversion reads 12% low at -20 C (tt and ss), its PMOS 16/4 10.1%
+#   high at ss and -20 C, its NMOS 0.84/8 10.1% low at ff and 110 C, and the 16/0.15 switch 19%
+#   low at 110 C.
 foreach {kit corner celsius misses} {
     sky130 tt 27 {}
-    sky130 tt 85 {}
-    sky130 ss 27 {}
-    sky130 ff 27 {}
-    sg13g2 tt 27 {}
-    sg13g2 tt 85 {{pmos L=4 moderate}}
-    sg13g2 ss 27 {}
-    sg13g2 ff 27 {}
+    sky130 tt -20 {{pmos 5/1 weak}}
+    sky130 tt 50 {}
+    sky130 tt 110 {{nmos 16/0.15}}
+    sky130 ss -20 {{pmos 5/1 weak} {pmos 16/4}}
+    sky130 ff 110 {{nmos 0.84/8}}
+    sg13g2 tt 27 {{pmos 16/4}}
+    sg13g2 tt -20 {{pmos 16/4}}
+    sg13g2 tt 50 {{pmos 16/4}}
+    sg13g2 tt 110 {{pmos 16/4}}
+    sg13g2 ss -20 {{pmos 16/4} {nmos 0.6/8} {nmos 3/2}}
+    sg13g2 ff 110 {{nmos 0.6/8}}
 } {
     test held-out-$kit-$corner-$celsius "$kit, $corner at $celsius C: the fitted model is within 10% of ngspice at every held-out point" -body {
         held_out_misses $kit $corner $celsius
     } -result $misses
 }
 
+# DRAIN-VOLTAGE SLOPES
+
+# The change of ln(I) between two drain voltages, which sets supply sensitivity, in ngspice and
+# in the model: the NMOS unit under its cascode at low VDS, and the PMOS mirror. Each point is
+# {label kind w l vg vs vd_low vd_high} from the bulk.
+set slope_points {
+    sky130 {
+        {{NMOS 10/1 at VDS 0.15 to 0.3 V} nmos 10 1 0.62 0.07 0.22 0.37}
+        {{PMOS 16/4 at VDS 0.3 to 0.66 V} pmos 16 4 1.1 0 0.3 0.66}
+        {{PMOS 16/8 at VDS 0.3 to 0.66 V} pmos 16 8 1.1 0 0.3 0.66}
+    }
+    sg13g2 {
+        {{NMOS 5/1 at VDS 0.15 to 0.3 V} nmos 5 1 0.207 0.062 0.212 0.362}
+        {{NMOS 10/1 at VDS 0.3 to 0.54 V} nmos 10 1 0.26 0.06 0.36 0.6}
+        {{PMOS 16/4 at VDS 0.2 to 0.8 V} pmos 16 4 0.38 0 0.2 0.8}
+    }
+}
+
+proc slope_misses {kit} {
+    global slope_points
+    set fit [isabias::load_fit $kit]
+    set points {}
+    foreach point [dict get $slope_points $kit] {
+        lassign $point label kind w l vg vs low high
+        lappend points [list $kind $w $l $vg $vs $low] [list $kind $w $l $vg $vs $high]
+    }
+    set simulated [isabias::char::point_currents [scratch_dir slopes_$kit] [isabias::load_kit $kit] tt 27 $points]
+    set misses {}
+    foreach point [dict get $slope_points $kit] {low_current high_current} $simulated {
+        lassign $point label kind w l vg vs low high
+        set figures [isabias::fit_at $fit $kind $w $l 27]
+        set model [expr {log([isabias::ekv_current $figures $w $l $vg $vs $high] / [isabias::ekv_current $figures $w $l $vg $vs $low])}]
+        set ratio [expr {$model / log($high_current / $low_current)}]
+        if {$ratio < 0.75 || $ratio > 1.25} {
+            lappend misses [format "%s: %.2f of ngspice" $label $ratio]
+        }
+    }
+    return $misses
+}
+
+# Listed misses: the PMOS mirrors' slope is 0.17 to 0.60 of ngspice's on both kits, because one
+# lambda cannot follow the channel-length modulation of a long PMOS from moderate to strong
+# inversion. The NMOS slopes, which carry the core's DIBL, are within 10%.
+foreach {kit misses} {
+    sky130 {{PMOS 16/4 at VDS 0.3 to 0.66 V: 0.60 of ngspice} {PMOS 16/8 at VDS 0.3 to 0.66 V: 0.17 of ngspice}}
+    sg13g2 {{PMOS 16/4 at VDS 0.2 to 0.8 V: 0.45 of ngspice}}
+} {
+    test slopes-$kit "$kit: the model's drain-voltage slope is within 25% of ngspice's" -body {
+        slope_misses $kit
+    } -result $misses
+}
+
 # MODEL AND FIT FILE
 
-test fit-at-1 {a fitted length gives its own figures} -body {
+test fit-at-1 {the reference width at a fitted length gives its own figures} -body {
     set fit [isabias::load_fit sky130]
-    set figures [isabias::fit_at $fit nmos 1 27]
+    set figures [isabias::fit_at $fit nmos 5 1 27]
     list [expr {[dict get $figures vt0] == [dict get $fit mos nmos 1 vt0]}] [dict exists $figures blend]
 } -result {1 0}
 
 test fit-at-2 {halfway between 2 and 4 um in ln(L) the figures are the mean of the two} -body {
     set fit [isabias::load_fit sky130]
-    set figures [isabias::fit_at $fit nmos [expr {sqrt(8.0)}] 27]
+    set figures [isabias::fit_at $fit nmos 5 [expr {sqrt(8.0)}] 27]
     set mean [expr {([dict get $fit mos nmos 2 vt0] + [dict get $fit mos nmos 4 vt0]) / 2.0}]
     expr {abs([dict get $figures vt0] - $mean) < 1e-12}
 } -result 1
 
 test fit-at-3 {a length just past the longest fitted one fails} -body {
-    isabias::fit_at [isabias::load_fit sky130] nmos 8.01 27
+    isabias::fit_at [isabias::load_fit sky130] nmos 5 8.01 27
 } -returnCodes error -result {L = 8.01 um is outside the fitted lengths 0.15 to 8 um of nmos}
 
 test fit-at-4 {a length just short of the shortest fitted one fails} -body {
-    isabias::fit_at [isabias::load_fit sg13g2] pmos 0.12 27
+    isabias::fit_at [isabias::load_fit sg13g2] pmos 5 0.12 27
 } -returnCodes error -result {L = 0.12 um is outside the fitted lengths 0.13 to 8 um of pmos}
 
 test fit-at-5 {an unknown device, corner or temperature below 0 K fails} -body {
     set fit [isabias::load_fit sky130]
-    lmap call {{npn 1 27 tt} {nmos 1 27 sf} {nmos 1 -274 tt}} {
+    lmap call {{npn 5 1 27 tt} {nmos 5 1 27 sf} {nmos 5 1 -274 tt} {nmos 41 1 27 tt} {nmos 5 1 126 tt}} {
         catch {isabias::fit_at $fit {*}$call} message
         set message
     }
-} -result {{the fit has no device 'npn' (it has nmos, pmos)} {corner must be tt, ss or ff, not 'sf'} {temperature must be above 0 K, not -274 C}}
+} -result {{the fit has no device 'npn' (it has nmos, pmos)} {corner must be tt, ss or ff, not 'sf'} {temperature must be above 0 K, not -274 C} {W = 41.0 um is outside the fitted widths 0.42 to 40 um} {126 C is outside the fitted temperatures -40 to 125 C of corner tt}}
 
 test fit-file-1 {an unknown kit fails} -body {
     isabias::load_fit nokit
@@ -214,7 +288,7 @@ test points-1 {a point of an unknown kind fails} -body {
 # FITTING STEPS
 
 test window-1 {the fit window keeps a point just inside each end and drops one just outside} -body {
-    set figures [isabias::fit_at [isabias::load_fit sky130] nmos 1 27]
+    set figures [isabias::fit_at [isabias::load_fit sky130] nmos 5 1 27]
     set kept {}
     foreach level {0.00099 0.00101 99 101} {
         # Gate voltage that gives this inversion level at VS = 0 and VD = 0.9 V.
@@ -228,7 +302,7 @@ test window-1 {the fit window keeps a point just inside each end and drops one j
 } -result {0.00101 99}
 
 test errors-1 {the worst error is the greatest magnitude, in both orders} -body {
-    set figures [isabias::fit_at [isabias::load_fit sky130] nmos 1 27]
+    set figures [isabias::fit_at [isabias::load_fit sky130] nmos 5 1 27]
     set exact [isabias::ekv_current $figures 5 1 0.6 0 0.9]
     set low [list 0.6 0 0.9 [expr {$exact / 0.93}]]
     set high [list 0.6 0 0.9 [expr {$exact / 1.03}]]
@@ -253,7 +327,7 @@ test quadratic-1 {tc1 and tc2 come back from three exact points} -body {
 # Synthetic instances with known threshold and gain offsets: the spread that comes back is the
 # spread put in.
 test mismatch-1 {the mismatch extraction recovers known offsets} -body {
-    set figures [isabias::fit_at [isabias::load_fit sky130] nmos 1 27]
+    set figures [isabias::fit_at [isabias::load_fit sky130] nmos 5 1 27]
     set vgs [lmap step [lsearch -all [lrepeat 37 x] x] {expr {$step * 0.05}}]
     set curves {}
     foreach shift {-3e-3 -1e-3 1e-3 3e-3} gain {0.02 -0.01 0.01 -0.02} {
@@ -273,7 +347,7 @@ test mismatch-2 {Pelgrom's constant of two sizes that agree is their constant} -
 } -result 5
 
 test mismatch-3 {a sample with no current fails} -body {
-    set figures [isabias::fit_at [isabias::load_fit sky130] nmos 1 27]
+    set figures [isabias::fit_at [isabias::load_fit sky130] nmos 5 1 27]
     isabias::char::mismatch_spread {0.0 0.5} {{1e-9 1e-6} {0 1e-6}} $figures 2 1 0.9
 } -returnCodes error -match glob -result {mismatch sample with no current*}
 
@@ -296,6 +370,22 @@ test hand-2 {SG13G2 NMOS AVT and ABETA at 2/1 are within 15% of the model card's
     list [expr {abs([dict get $size avt_mv_um] / 5.52 - 1) < 0.15}] [expr {abs([dict get $size abeta_pct_um] / 0.906 - 1) < 0.15}]
 } -result {1 1}
 
+# SKY130 pfet_01v8: sw_mm_vth0 = 5.856 mV um for one device, not scaled by size in delvto, so a
+# pair is 5.856 x sqrt(2) = 8.28 mV um.
+test hand-3 {SKY130 PMOS AVT is within 15% of the model card's 8.28 mV um at both sizes} -body {
+    lmap size [dict get [isabias::load_fit sky130] mismatch pmos sizes] {
+        expr {abs([dict get $size avt_mv_um] / 8.28 - 1) < 0.15}
+    }
+} -result {1 1}
+
+# SG13G2 sg13_lv_pmos: delvto 2.2 mV um for one device gives 3.11 mV um for a pair. The gain
+# spreads by factuo 0.33% um, dW 4 nm and dL 2 nm; at 2/1 that is 0.233%, 0.2% and 0.2% for one
+# device, 0.361% together, 0.510% for a pair and 0.721 % um.
+test hand-4 {SG13G2 PMOS AVT and ABETA at 2/1 are within 15% of the model card's 3.11 mV um and 0.721 % um} -body {
+    set size [lindex [dict get [isabias::load_fit sg13g2] mismatch pmos sizes] 0]
+    list [expr {abs([dict get $size avt_mv_um] / 3.11 - 1) < 0.15}] [expr {abs([dict get $size abeta_pct_um] / 0.721 - 1) < 0.15}]
+} -result {1 1}
+
 # RESISTORS
 
 test res-1 {SG13G2 rhigh: the fitted temperature slope is the model card's tc1 of -2.3e-3/K} -body {
@@ -305,7 +395,9 @@ test res-1 {SG13G2 rhigh: the fitted temperature slope is the model card's tc1 o
 
 test res-2 {SKY130 res_xhigh_po: ngspice applies no tc1, and the model card's body tc1 is -2.47e-3/K} -body {
     set fit [isabias::load_fit sky130]
-    list [expr {abs([dict get $fit res rhigh 0.69 tc1]) < 1e-6}] [format %.4g [dict get $fit res_card body_tc1]]
+    set card [dict get $fit res_card]
+    list [expr {abs([dict get $fit res rhigh 0.69 tc1]) < 1e-6}] \
+        [format %.4g [expr {[dict get $card base_tc1] + [dict get $card per_ohm_tc1] * [dict get $card sheet_typical]}]]
 } -result {1 -0.00247}
 
 test res-3 {a model card that cannot be read fails} -body {
@@ -326,6 +418,28 @@ test res-3 {a model card that cannot be read fails} -body {
 test res-4 {the resistor value at a width that was not fitted fails} -body {
     isabias::res_at [isabias::load_fit sky130] rhigh 1.0 10 27
 } -returnCodes error -result {the fit has no rhigh of width 1.0 um}
+
+# Hand figure: body tc1 = -1.47e-3 - 5e-7 x 2000 = -2.47e-3/K and tc2 = 2.7e-6 about 25 C, so
+# the body at 85 C is (1 - 0.1482 + 0.0097) / (1 - 0.0049) = 0.866 of its 27 C value, and 1.069 at 0 C.
+test res-6 {SKY130 with the model card's coefficients: 0.866 at 85 C and 1.069 at 0 C of the 27 C value} -body {
+    set fit [isabias::load_fit sky130]
+    set reference [isabias::res_at $fit rhigh 0.69 8.55 27 typical card]
+    lmap celsius {85 0} hand {0.866 1.069} {
+        expr {abs([isabias::res_at $fit rhigh 0.69 8.55 $celsius typical card] / $reference / $hand - 1) < 0.005}
+    }
+} -result {1 1}
+
+test res-7 {as simulated, SKY130 stays flat and SG13G2 follows its tc1} -body {
+    list [expr {abs([isabias::res_at [isabias::load_fit sky130] rhigh 0.69 8.55 85] / [isabias::res_at [isabias::load_fit sky130] rhigh 0.69 8.55 27] - 1) < 1e-4}] \
+        [expr {abs([isabias::res_at [isabias::load_fit sg13g2] rhigh 1 8 85] / [isabias::res_at [isabias::load_fit sg13g2] rhigh 1 8 27] - (1 - 2.3e-3 * 58 + 2.1e-6 * 58 * 58)) < 1e-3}]
+} -result {1 1}
+
+test res-8 {an unknown corner, unknown coefficients, or card coefficients on SG13G2 fail} -body {
+    lmap call {{sky130 rhigh 0.69 8 27 hot} {sky130 rhigh 0.69 8 27 typical guessed} {sg13g2 rhigh 1 8 27 typical card}} {
+        catch {isabias::res_at [isabias::load_fit [lindex $call 0]] {*}[lrange $call 1 end]} message
+        set message
+    }
+} -result {{resistor corner must be typical, high or low, not 'hot'} {coefficients must be simulated or card, not 'guessed'} {the fit holds no model card coefficients for rhigh}}
 
 test res-5 {sheet resistance against the model cards: 2000 ohm/sq on SKY130, 1360 on SG13G2} -body {
     lmap kit {sky130 sg13g2} target {2000 1360} {

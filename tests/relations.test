@@ -295,7 +295,7 @@ test beta-cli-2 {bin/isabias beta-multiplier without the device figures fails} -
 
 test beta-cli-3 {bin/isabias beta-multiplier takes n from a kit fit} -body {
     lassign [isabias_cli beta-multiplier --region weak --k 8 --r 30k --kit sky130 --device nmos --l 1 --temp 27C] status output
-    set n [dict get [isabias::fit_at [isabias::load_fit sky130] nmos 1 27] n]
+    set n [dict get [isabias::fit_at [isabias::load_fit sky130] nmos 5 1 27] n]
     set expected [expr {$n * [isabias::thermal_voltage 300.15] * log(8) / 30e3}]
     list $status [regexp -line "^I = [string map {. \\.} [isabias::si_format $expected A]]\$" $output]
 } -result {0 1}
@@ -307,6 +307,6 @@ test mos-cli-1 {bin/isabias mos-widlar in weak inversion} -body {
 
 test mos-cli-2 {bin/isabias mos-widlar with an unknown region fails} -body {
     isabias_cli mos-widlar --region deep --iref 1u --iout 0.5u --s1 1 --s2 4 --n 1.3
-} -result {1 {isabias: region must be weak, strong or ekv, not 'deep'}}
+} -result {1 {isabias: region must be weak, strong, ekv or fit, not 'deep'}}
 
 cleanupTests

@@ -18,6 +18,7 @@ kit sg13g2 {
     osdi       {libs.tech/ngspice/osdi/psp103.osdi libs.tech/ngspice/osdi/r3_cmc.osdi}
     lengths    {0.13 0.5 1 2 4 8}
     fit_width  5
+    widths     {0.42 1 2 5 10 20 40}
     res_widths {0.5 1 2 4}
     res_lengths {4 8 16}
     mismatch_sizes {{2 1} {8 4}}

@@ -19,6 +19,7 @@ kit sky130 {
     osdi       {}
     lengths    {0.15 0.5 1 2 4 8}
     fit_width  5
+    widths     {0.42 1 2 5 10 20 40}
     res_widths {0.35 0.69 1.41 2.85 5.73}
     res_lengths {4 8 16}
     mismatch_sizes {{2 1} {8 4}}

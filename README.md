@@ -39,8 +39,9 @@ extracted netlist over corners, and the planted faults. Its last line is the ver
 | `bin/isabias params designs/bias_generator.tcl --kit sky130` | the values of the sizes file as `.param` lines (the trim target that the benches read) |
 | `bin/isabias widlar --iref 1m --iout 10u` | the bipolar Widlar's R2 (or I0 with `--r2`), its supply sensitivity, and the Current Sources lecture's example beside our figure |
 | `bin/isabias rule-of-thumb` | `VT ln(Iref/I0)` for the lecture's four ratios |
-| `bin/isabias mos-widlar --region weak\|strong\|ekv ...` | the MOS Widlar solved for R2 or I0, with device figures given or taken from a kit fit (`--kit sky130 --device nmos --l 1`) |
+| `bin/isabias mos-widlar --region weak\|strong\|ekv ...` | the MOS Widlar solved for R2 or I0, with device figures given or taken from a kit fit (`--kit sky130 --device nmos --w 10 --l 1`) |
 | `bin/isabias beta-multiplier --region weak\|strong\|ekv ...` | the beta multiplier's current for a resistor, or the resistor for a current |
+| `bin/isabias beta-multiplier --region fit --k 8 --r 33k --kit sky130 --device nmos --w 10 --l 1` | the same loop solved on the fitted kit model, body effect included (`mos-widlar --region fit` likewise) |
 | `bin/isabias characterize --kit sky130` | ngspice sweeps and the fitted model of the kit, written to `isabias/kits/sky130_fit.tcl` |
 
 Temperatures are given with their unit (`--temp 300K` or `--temp 27C`), and currents and
