@@ -297,7 +297,7 @@ the fits that the characterisation wrote afterwards.
      - medium
      - ``res_at ... card`` applies the card's body and head coefficients about 25 C, with the
        body's ``tc1`` at the corner's sheet parameter.
-     - tcltest ``res-6`` (0.866 at 85 C and 1.069 at 0 C of the 27 C value, by hand).
+     - tcltest ``res-6`` (0.866 at 85 C and 1.069 at 0 C of the 27 C value, against a hand calculation).
      - Fixed.
    * - F5
      - Temperature slopes from -40, 27 and 125 C missed by 15 to 46% at -40 and 125 C on SG13G2.

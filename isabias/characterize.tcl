@@ -280,19 +280,27 @@ proc isabias::char::figures_from {values kelvin} {
     return $figures
 }
 
-# The squared error of ln(I) over the points in the fit window. Values outside the physical
-# range (n under 1, a negative gamma or theta, a DIBL knee outside 0.03 to 1 V) are kept out by
-# a steep penalty.
-proc isabias::char::cost {points w l kelvin fixed free args} {
+# The figures of one trial of the optimiser, or nothing when a value lies outside the physical
+# range (n under 1, a negative gamma or theta, a DIBL knee outside 0.03 to 1 V), which the cost
+# keeps out by a steep penalty.
+proc isabias::char::trial {fixed free arguments kelvin} {
     set values $fixed
-    foreach name $free value $args {
+    foreach name $free value $arguments {
         dict set values $name $value
     }
     dict with values {}
     if {$n < 1.0 || $n > 4.0 || $gamma < 0 || $gamma > 3.0 || $theta < 0 || $knee < 0.03 || $knee > 1.0} {
+        return ""
+    }
+    figures_from $values $kelvin
+}
+
+# The squared error of ln(I) over the points in the fit window.
+proc isabias::char::cost {points w l kelvin fixed free args} {
+    set figures [trial $fixed $free $args $kelvin]
+    if {$figures eq ""} {
         return 1e9
     }
-    set figures [figures_from $values $kelvin]
     set total 0.0
     foreach point $points {
         lassign $point vg vs vd measured
@@ -320,15 +328,10 @@ proc isabias::char::minimise {cost points w l kelvin fixed free start scale {rou
 # The squared error of each point's ln(I) change from the point of the same gate and source
 # voltages at the reference drain voltage, so that only the drain-voltage terms are judged.
 proc isabias::char::ratio_cost {points w l kelvin fixed free args} {
-    set values $fixed
-    foreach name $free value $args {
-        dict set values $name $value
-    }
-    dict with values {}
-    if {$theta < 0 || $knee < 0.03 || $knee > 1.0} {
+    set figures [trial $fixed $free $args $kelvin]
+    if {$figures eq ""} {
         return 1e9
     }
-    set figures [figures_from $values $kelvin]
     set total 0.0
     foreach point $points {
         lassign $point vg vs vd measured reference_vd reference_current

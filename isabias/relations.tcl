@@ -467,7 +467,7 @@ proc isabias::cli::rule_of_thumb {arguments} {
     write $options [isabias::rule_of_thumb_report [temperature $options]]
 }
 
-# The MOS relations take the device figures either by hand (--n, --kp, --is) or from a kit fit
+# The MOS relations take the device figures from the command line (--n, --kp, --is) or from a kit fit
 # (--kit, --device, --l).
 proc isabias::cli::device_figures {options kelvin} {
     set figures {}
@@ -517,16 +517,22 @@ proc isabias::cli::fit_region {options figures} {
     list $w $l [list $vd1 $vd2]
 }
 
-proc isabias::cli::mos_widlar {arguments} {
-    lassign [options $arguments {--region --iref --iout --r2 --s1 --s2 --k --n --kp --is --bulk --kit --device --w --l --corner --vd1 --vd2 --temp -o}] positional options
+# The options that the MOS relations share, and which of the two unknowns is given.
+proc isabias::cli::relation_setup {arguments known unknowns} {
+    lassign [options $arguments [list {*}$known --region --n --kp --is --bulk --kit --device --w --l --corner --vd1 --vd2 --temp -o]] positional options
     no_positional $positional
     set kelvin [temperature $options]
-    set figures [device_figures $options $kelvin]
+    set solve [one_of $options $unknowns]
+    dict create options $options kelvin $kelvin figures [device_figures $options $kelvin] \
+        bulk [expr {[dict exists $options --bulk] ? [dict get $options --bulk] : "ground"}] \
+        region [expr {[dict exists $options --region] ? [dict get $options --region] : "ekv"}] \
+        solve $solve given [option_value $options $solve]
+}
+
+proc isabias::cli::mos_widlar {arguments} {
+    set setup [relation_setup $arguments {--iref --iout --r2 --s1 --s2 --k} {--iout --r2}]
+    dict with setup {}
     set iref [option_value $options --iref]
-    set bulk [expr {[dict exists $options --bulk] ? [dict get $options --bulk] : "ground"}]
-    set region [expr {[dict exists $options --region] ? [dict get $options --region] : "ekv"}]
-    set solve [one_of $options {--iout --r2}]
-    set given [option_value $options $solve]
     switch -- $region {
         weak {
             set arguments [list [figure $figures n --n] [option_value $options --s1] [option_value $options --s2] $kelvin]
@@ -578,15 +584,9 @@ proc isabias::cli::region_label {region bulk} {
 }
 
 proc isabias::cli::beta_multiplier {arguments} {
-    lassign [options $arguments {--region --k --r --current --s1 --n --kp --is --bulk --kit --device --w --l --corner --vd1 --vd2 --temp -o}] positional options
-    no_positional $positional
-    set kelvin [temperature $options]
-    set figures [device_figures $options $kelvin]
+    set setup [relation_setup $arguments {--k --r --current --s1} {--r --current}]
+    dict with setup {}
     set k [option_value $options --k]
-    set bulk [expr {[dict exists $options --bulk] ? [dict get $options --bulk] : "ground"}]
-    set region [expr {[dict exists $options --region] ? [dict get $options --region] : "ekv"}]
-    set solve [one_of $options {--r --current}]
-    set given [option_value $options $solve]
     switch -- $region {
         weak {
             set arguments [list [figure $figures n --n] $kelvin]
