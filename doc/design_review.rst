@@ -286,11 +286,12 @@ the fits that the characterisation wrote afterwards.
        the slope at MN2's drain (0.15 to 0.3 V) and at the PMOS mirror 2 to 10 times low.
      - high
      - Drain sweeps at 0.1, 0.2 and 0.4 V as well, a low-VDS DIBL term with a fitted knee, and
-       the drain-voltage terms fitted on the change of current from half the supply.
+       the drain-voltage terms fitted on the change of current from half the supply, at each
+       width.
      - tcltest ``slopes-*``: the change of ln(I) between two drain voltages within 25% of
        ngspice.
-     - Fixed for the NMOS (0.90 to 1.06 of ngspice). The PMOS mirrors stay listed misses (0.17
-       to 0.60 of ngspice).
+     - Fixed for the NMOS (0.87 to 1.07 of ngspice). The PMOS mirrors stay listed misses (0.45
+       to 1.28 of ngspice).
    * - F4
      - ``res_at`` ignored SKY130's model-card coefficients, so the resistor read flat from 0 to
        85 C.

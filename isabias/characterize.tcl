@@ -723,8 +723,8 @@ proc isabias::char::body_voltages {kit} {
 
 # The reference width takes the full fit at tt and 27 C from every drain voltage with the source
 # on the bulk and from the body-biased copies at half the supply. Each other corner and
-# temperature refits VT0, kp and n; each other width refits them at tt and 27 C, and the shift
-# it finds is carried to every corner and temperature.
+# temperature refits VT0, kp and n; each other width refits them and its drain-voltage terms at
+# tt and 27 C, and the shift it finds is carried to every corner and temperature.
 proc isabias::char::fit_mos {kit folder} {
     variable fit_temperatures
     variable condition_least
@@ -788,18 +788,25 @@ proc isabias::char::fit_mos {kit folder} {
             }
             dict set entry conditions $conditions
 
+            # Each width gets its own drain-voltage terms too: SKY130's bins give a wide PMOS
+            # several times the output conductance of the 5 um one.
             set widths {}
             foreach w [dict get $kit widths] {
                 if {$w == $reference_w} {
-                    dict set widths $w {dvt0 0 kp_ratio 1 dn 0}
-                    continue
+                    set values $reference
+                } else {
+                    set other [dict get $curves tt 27 [string map {. p} "[string index $kind 0]_${w}_$l"]]
+                    set subset [select $other [list $half $supply] 0]
+                    set values [fit_free $subset $w $l $reference_kelvin $reference {vt0 log_kp n} -rounds 3]
+                    set values [fit_free [select $other $vds_list 0] $w $l $reference_kelvin $values \
+                        {sigma delta knee lambda} -saturated $half -reference $half]
+                    set values [fit_free $subset $w $l $reference_kelvin $values {vt0 log_kp n} -rounds 2]
                 }
-                set other [string map {. p} "[string index $kind 0]_${w}_$l"]
-                set subset [select [dict get $curves tt 27 $other] [list $half $supply] 0]
-                set values [fit_free $subset $w $l $reference_kelvin $reference {vt0 log_kp n} -rounds 3]
                 dict set widths $w [dict create dvt0 [expr {[dict get $values vt0] - [dict get $reference vt0]}] \
                     kp_ratio [expr {exp([dict get $values log_kp] - [dict get $reference log_kp])}] \
-                    dn [expr {[dict get $values n] - [dict get $reference n]}]]
+                    dn [expr {[dict get $values n] - [dict get $reference n]}] \
+                    sigma [dict get $values sigma] delta [dict get $values delta] \
+                    knee [dict get $values knee] lambda [dict get $values lambda]]
             }
             dict set entry widths $widths
             dict set entry rms_pct $rms

@@ -102,7 +102,7 @@ proc isabias::read_fit_mos {var device length values} {
     }
     dict for {width figures} [dict get $values widths] {
         positive "$label width" $width
-        fit_numbers "$label W = $width" $figures {dvt0 kp_ratio dn}
+        fit_numbers "$label W = $width" $figures {dvt0 kp_ratio dn sigma delta knee lambda}
     }
     dict set fit mos $device [format %g $length] $values
 }
@@ -162,7 +162,8 @@ proc isabias::blend {low high weight {logarithmic 0}} {
 
 # The figures of one fitted length at a width, temperature and process corner. VT0, n and kp
 # are fitted at each corner and temperature and taken piecewise between them (kp in ln kp); the
-# width moves VT0, kp and n by the shift fitted at that width.
+# width moves VT0, kp and n by the shift fitted at that width and sets its own drain-voltage
+# terms.
 proc isabias::fit_entry_at {entry w celsius corner} {
     variable zero_celsius
     set figures [dict create]
@@ -199,6 +200,9 @@ proc isabias::fit_entry_at {entry w celsius corner} {
     dict set figures vt0 [expr {[dict get $figures vt0] + $shift}]
     dict set figures kp [expr {[dict get $figures kp] * $ratio}]
     dict set figures n [expr {max(1.0, [dict get $figures n] + $slope_shift)}]
+    foreach key {sigma delta knee lambda} {
+        dict set figures $key [blend [dict get $widths $key_narrow $key] [dict get $widths $key_wide $key] $weight]
+    }
 
     set kelvin [expr {$celsius + $zero_celsius}]
     dict set figures kelvin $kelvin

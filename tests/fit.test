@@ -106,9 +106,9 @@ foreach kit {sky130 sg13g2} {
 # - SG13G2 PMOS 16/4 reads 10 to 16% low at every condition. SG13G2's current per width falls
 #   between the fitted widths of 10 and 20 um in a way that interpolation in ln W does not follow.
 # - Width shifts are fitted at tt and 27 C only. SG13G2's NMOS 0.6/8 reads 49% high at ss and
-#   -20 C and 13% low at ff and 110 C, and 3/2 reads 14% high at ss and -20 C.
+#   -20 C and 13.5% low at ff and 110 C, and 3/2 reads 13.5% high at ss and -20 C.
 # - SKY130's PMOS 5/1 in weak inversion reads 12% low at -20 C (tt and ss), its PMOS 16/4 10.1%
-#   high at ss and -20 C, its NMOS 0.84/8 10.1% low at ff and 110 C, and the 16/0.15 switch 19%
+#   high at ss and -20 C, its NMOS 0.84/8 10.1% low at ff and 110 C, and the 16/0.15 switch 20%
 #   low at 110 C.
 foreach {kit corner celsius misses} {
     sky130 tt 27 {}
@@ -169,11 +169,11 @@ proc slope_misses {kit} {
     return $misses
 }
 
-# Listed misses: the PMOS mirrors' slope is 0.17 to 0.60 of ngspice's on both kits, because one
-# lambda cannot follow the channel-length modulation of a long PMOS from moderate to strong
-# inversion. The NMOS slopes, which carry the core's DIBL, are within 10%.
+# Listed misses: the PMOS mirrors' slope is 0.45 to 1.28 of ngspice's, because one lambda and
+# one DIBL term cannot follow the output conductance of a long PMOS from moderate to strong
+# inversion. The NMOS slopes, which carry the core's DIBL, are within 13%.
 foreach {kit misses} {
-    sky130 {{PMOS 16/4 at VDS 0.3 to 0.66 V: 0.60 of ngspice} {PMOS 16/8 at VDS 0.3 to 0.66 V: 0.17 of ngspice}}
+    sky130 {{PMOS 16/4 at VDS 0.3 to 0.66 V: 0.62 of ngspice} {PMOS 16/8 at VDS 0.3 to 0.66 V: 1.28 of ngspice}}
     sg13g2 {{PMOS 16/4 at VDS 0.2 to 0.8 V: 0.45 of ngspice}}
 } {
     test slopes-$kit "$kit: the model's drain-voltage slope is within 25% of ngspice's" -body {
