@@ -103,7 +103,7 @@ foreach kit {sky130 sg13g2} {
 
 # The temperatures -20, 50 and 110 C were not fitted at any corner. Listed misses, from make
 # test on 2026-12-25 (errors.txt of each run folder):
-# - SG13G2 PMOS 16/4 reads 10 to 16% low at every condition. SG13G2's current per width falls
+# - SG13G2 PMOS 16/4 reads 10 to 16% low at five of the six conditions. SG13G2's current per width falls
 #   between the fitted widths of 10 and 20 um in a way that interpolation in ln W does not follow.
 # - Width shifts are fitted at tt and 27 C only. SG13G2's NMOS 0.6/8 reads 49% high at ss and
 #   -20 C and 13.5% low at ff and 110 C, and 3/2 reads 13.5% high at ss and -20 C.
