@@ -129,8 +129,9 @@ proc isabias::fit_length_pair {fit device length} {
     list $below $above $weight
 }
 
-# The two neighbours of a value among the given ones and the weight of the upper one, in ln x
-# when logarithmic is set and in x otherwise; an empty pair when the value lies outside.
+# The two neighbours of a value among the given keys, as the keys themselves, and the weight of
+# the upper one, in ln x when logarithmic is set and in x otherwise; an empty pair when the value
+# lies outside.
 proc isabias::bracket {values value {logarithmic 1}} {
     set values [lsort -real $values]
     set below ""
@@ -179,12 +180,10 @@ proc isabias::fit_entry_at {entry w celsius corner} {
         set temperatures [lsort -real [dict keys $table]]
         fail "$celsius C is outside the fitted temperatures [lindex $temperatures 0] to [lindex $temperatures end] C of corner $corner"
     }
-    set key_low [lindex [lmap t [dict keys $table] {expr {$t == $low ? $t : [continue]}}] 0]
-    set key_high [lindex [lmap t [dict keys $table] {expr {$t == $high ? $t : [continue]}}] 0]
     foreach key {vt0 n} {
-        dict set figures $key [blend [dict get $table $key_low $key] [dict get $table $key_high $key] $weight]
+        dict set figures $key [blend [dict get $table $low $key] [dict get $table $high $key] $weight]
     }
-    dict set figures kp [blend [dict get $table $key_low kp] [dict get $table $key_high kp] $weight 1]
+    dict set figures kp [blend [dict get $table $low kp] [dict get $table $high kp] $weight 1]
 
     set widths [dict get $entry widths]
     lassign [bracket [dict keys $widths] $w] narrow wide weight
@@ -192,16 +191,14 @@ proc isabias::fit_entry_at {entry w celsius corner} {
         set sorted [lsort -real [dict keys $widths]]
         fail "W = $w um is outside the fitted widths [lindex $sorted 0] to [lindex $sorted end] um"
     }
-    set key_narrow [lindex [lmap x [dict keys $widths] {expr {$x == $narrow ? $x : [continue]}}] 0]
-    set key_wide [lindex [lmap x [dict keys $widths] {expr {$x == $wide ? $x : [continue]}}] 0]
-    set shift [blend [dict get $widths $key_narrow dvt0] [dict get $widths $key_wide dvt0] $weight]
-    set ratio [blend [dict get $widths $key_narrow kp_ratio] [dict get $widths $key_wide kp_ratio] $weight 1]
-    set slope_shift [blend [dict get $widths $key_narrow dn] [dict get $widths $key_wide dn] $weight]
+    set shift [blend [dict get $widths $narrow dvt0] [dict get $widths $wide dvt0] $weight]
+    set ratio [blend [dict get $widths $narrow kp_ratio] [dict get $widths $wide kp_ratio] $weight 1]
+    set slope_shift [blend [dict get $widths $narrow dn] [dict get $widths $wide dn] $weight]
     dict set figures vt0 [expr {[dict get $figures vt0] + $shift}]
     dict set figures kp [expr {[dict get $figures kp] * $ratio}]
     dict set figures n [expr {max(1.0, [dict get $figures n] + $slope_shift)}]
     foreach key {sigma delta knee lambda} {
-        dict set figures $key [blend [dict get $widths $key_narrow $key] [dict get $widths $key_wide $key] $weight]
+        dict set figures $key [blend [dict get $widths $narrow $key] [dict get $widths $wide $key] $weight]
     }
 
     set kelvin [expr {$celsius + $zero_celsius}]
@@ -223,11 +220,11 @@ proc isabias::fit_at {fit device w length celsius {corner tt}} {
     }
     set w [positive "W" $w]
     lassign [fit_length_pair $fit $device $length] below above weight
-    set low [fit_entry_at [dict get $fit mos $device [format %g $below]] $w $celsius $corner]
+    set low [fit_entry_at [dict get $fit mos $device $below] $w $celsius $corner]
     if {$below == $above} {
         return $low
     }
-    set high [fit_entry_at [dict get $fit mos $device [format %g $above]] $w $celsius $corner]
+    set high [fit_entry_at [dict get $fit mos $device $above] $w $celsius $corner]
     set figures {}
     dict for {key value} $low {
         dict set figures $key [blend $value [dict get $high $key] $weight [expr {$key in {kp is_sq}}]]
