@@ -10,6 +10,7 @@ namespace eval isabias::char {
     variable window {1e-3 100}
     variable condition_least 1e-4
     variable triode_level 3.0
+    variable psi 0.8
 }
 
 # KIT FILES AND NGSPICE
@@ -266,11 +267,6 @@ proc isabias::char::point_currents {folder kit corner celsius points} {
 
 # FITTING
 
-namespace eval isabias::char {
-    variable parameters {vt0 log_kp n gamma theta sigma delta knee lambda}
-    variable psi 0.8
-}
-
 proc isabias::char::figures_from {values kelvin} {
     set figures [dict create kelvin $kelvin]
     foreach key {vt0 n gamma psi theta sigma delta knee lambda} {
@@ -420,8 +416,6 @@ proc isabias::char::first_guess {curve w l kelvin} {
         theta 0.1 sigma 0.01 delta 0.0 knee 0.1 lambda 0.05
 }
 
-# Fits the free parameters, starting from and holding the others at the values given; the fit
-# window is found again after each pass.
 # Fits the free parameters, starting from and holding the others at the values given; the fit
 # window is found again after each pass. Options: -passes, -rounds, -saturated (the drain voltage
 # below which only points up to moderate inversion count), -least (the lowest inversion level),
@@ -699,7 +693,6 @@ proc isabias::characterize {kit_name folder} {
     set fit [dict create mos $mos]
     set mismatch [char::fit_mismatch $kit $folder $fit]
     lassign [char::fit_res $kit $folder] res sheet res_card
-    set supply [lindex [dict get $kit supply] 1]
     dict create kit $kit_name conditions [dict create reference_width_um [dict get $kit fit_width] \
         vds [char::drain_voltages $kit] vsb [char::body_voltages $kit] \
         temperatures $char::fit_temperatures step_v $char::sweep_step window $char::window \
