@@ -278,9 +278,9 @@ the fits that the characterisation wrote afterwards.
      - Widths 0.42, 1, 2, 5, 10, 20 and 40 um, each with its own shift of VT0, kp and n at tt and
        27 C; a width outside that range is refused.
      - tcltest ``held-out-*`` at five sizes of the block between fitted widths or lengths.
-     - Partly fixed. The shifts are fitted at tt and 27 C only, and six held-out cases stay
-       listed misses (``tests/fit.test``), the largest SG13G2's 0.6/8 NMOS at ss and -20 C
-       (+49%).
+     - Partly fixed. The shifts are fitted at tt and 27 C only, and a point at one of the
+       block's sizes misses 10% in nine of the twelve held-out cases, listed in
+       ``tests/fit.test``. The largest is SG13G2's 0.6/8 NMOS at ss and -20 C (+49%).
    * - F3
      - The DIBL and channel-length terms came from VDS of half and all of the supply, and read
        the slope at MN2's drain (0.15 to 0.3 V) and at the PMOS mirror 2 to 10 times low.
