@@ -4,18 +4,41 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DESIGN   := designs/bias_generator.tcl
 SIGNOFF_CONFIGS := signoff/bias_generator_sky130.toml
 
-.PHONY: all netlists layout test signoff fits fits-check clean
+.PHONY: all netlists layout test signoff fits fits-check sizes bench check clean
 
 all: netlists layout
 
 # NETLISTS
-netlists: netlists/sky130/bias_core.spice netlists/sky130/bias_core_trim.spice
+# Built from the committed sizes; a build never runs the search, so a fault that edits a size
+# stays in the build.
+KITS := sky130 sg13g2
+NETLISTS := $(foreach kit,$(KITS),netlists/$(kit)/bias_core.spice netlists/$(kit)/bias_core_trim.spice)
 
-netlists/sky130/bias_core.spice: $(DESIGN) designs/bias_generator_sky130.sizes.tcl isabias/isabias.tcl isabias/kits/sky130.tcl
-	bin/isabias netlist $(DESIGN) --kit sky130 -o $@
+netlists: $(NETLISTS)
 
-netlists/sky130/bias_core_trim.spice: $(DESIGN) designs/bias_generator_sky130.sizes.tcl isabias/isabias.tcl
-	bin/isabias params $(DESIGN) --kit sky130 -o $@
+netlists/%/bias_core.spice: $(DESIGN) designs/bias_generator_%.sizes.tcl isabias/isabias.tcl isabias/kits/%.tcl
+	mkdir -p $(@D)
+	bin/isabias netlist $(DESIGN) --kit $* -o $@
+
+netlists/%/bias_core_trim.spice: $(DESIGN) designs/bias_generator_%.sizes.tcl isabias/isabias.tcl
+	mkdir -p $(@D)
+	bin/isabias params $(DESIGN) --kit $* -o $@
+
+# SIZING
+# The search writes the committed SKY130 sizes; it is run by hand, and make bench times it. It is
+# held to bank ratio 2, the ratio of the plan's block. The SG13G2 sizes are a hand trial, because
+# no SG13G2 point passes the search's screen yet (doc/sizing.md).
+sizes:
+	mkdir -p build/size
+	bin/isabias size $(DESIGN) --kit sky130 --ratio 2 --report build/size/sky130.report
+
+bench:
+	bin/isabias bench $(DESIGN) --kit sky130
+
+# OPERATING-POINT CHECK
+# Misses listed in signoff/pending keep the run open; any other miss fails it.
+check: netlists
+	@status=0; for kit in $(KITS); do bin/isabias check $(DESIGN) --kit $$kit --listed signoff/pending || status=1; done; exit $$status
 
 # LAYOUT
 layout: build/gds/sky130/bias_core.gds
@@ -28,7 +51,6 @@ build/gds/sky130/bias_core.gds: layout/sky130/bias_core.tcl $(DESIGN) designs/bi
 # KIT FITS
 # Committed, so a build never runs ngspice for them; fits-check runs the command again and
 # compares its output with the committed files.
-KITS := sky130 sg13g2
 
 fits:
 	for kit in $(KITS); do bin/isabias characterize --kit $$kit --folder build/characterize/$$kit || exit 1; done

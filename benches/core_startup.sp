@@ -38,7 +38,10 @@ xpulse vdd_pulse 0 vsr_pulse pd_pulse t1 t2 t3 t4 t5 t6 t7 ng_pulse pg_pulse vcn
 xkicked vdd_kicked 0 vsr_kicked pd_kicked t1 t2 t3 t4 t5 t6 t7 ng_kicked pg_kicked vcn_kicked vcp_kicked bias_core
 
 .control
-tran 0.1u 1150u 0 0.5u uic
+* Steps are held to 0.2 us. With 0.5 us steps one layout (RF 0.69/7.81 at fast_85c) let the ramp
+* land on the res_xhigh_po model's negative-resistance branch, 89 V across RF, which no 1.98 V
+* supply can reach.
+tran 0.1u 1150u 0 0.2u uic
 
 * A figure is printed only when every current that it rests on was found, because the
 * arithmetic below would otherwise go on with stale or zero vectors.

@@ -9,8 +9,16 @@ cell bias_core {
     mos MPD2 nmos pulldown  vcn pd  vss vss
 
     # PMOS MIRROR
-    mos MP1  pmos mirror_p  ng  pg  vsw vdd
-    mos MP2  pmos mirror_p  pg  pg  vsw vdd
+    # Where the stack leaves room (SG13G2) the mirror is cascoded on vcp.
+    if {$pmos_cascode} {
+        mos MP1  pmos mirror_p  y1  pg  vsw vdd
+        mos MP2  pmos mirror_p  y2  pg  vsw vdd
+        mos MPC1 pmos cascode_p ng  vcp y1  vdd
+        mos MPC2 pmos cascode_p pg  vcp y2  vdd
+    } else {
+        mos MP1  pmos mirror_p  ng  pg  vsw vdd
+        mos MP2  pmos mirror_p  pg  pg  vsw vdd
+    }
 
     # NMOS PAIR AND CASCODES
     mos MNC1 nmos cascode_n ng  vcn x1  vss
@@ -35,9 +43,12 @@ cell bias_core {
     mos MVP  pmos diode_p   vcp vcp vsw vdd
 
     # START-UP
-    # A kit whose PMOS side is cascoded on vcp (SG13G2) needs a second injector on su that pulls
-    # vcp down, or a long power-down leaves the cascodes off at release.
+    # With the PMOS side cascoded on vcp, a second injector on su pulls vcp down, or a long
+    # power-down leaves the cascodes off at release.
     mos MS1  pmos startup_pull su  vss vsw vdd
     mos MS2  nmos startup_inject pg su vss vss
     mos MS3  nmos startup_sense su ng vss vss
+    if {$pmos_cascode} {
+        mos MS4 nmos startup_inject vcp su vss vss
+    }
 }

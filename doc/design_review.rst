@@ -32,9 +32,12 @@ Findings of the plan review
      - With rhigh's ``tc1`` a trim to 5.00 uA at 27 C gives about 7.0 uA at ``fast_85c`` on
        SG13G2, over 6.75 uA.
      - high
-     - Trim target centred on the window, 4.32 uA at the output and 2.16 uA in the core.
+     - Trim target centred on the window. The sizing search computes it for each point from the
+       model card's coefficients on SKY130 and the fitted ``tc1`` on SG13G2 (4.18 uA at the
+       output and 2.09 uA in the core for the committed SKY130 sizes).
      - ``spec:core_current_low`` and ``spec:core_current_high`` at ``typical``, ``slow_0c`` and
-       ``fast_85c`` on SKY130; ``dc.iout_*`` on SG13G2 against a hand figure.
+       ``fast_85c`` on SKY130; tcltest ``size-47`` (the target against a weak-inversion hand
+       figure); ``dc.iout_*`` on SG13G2 against a hand figure.
      - Core rows run on SKY130. SG13G2 not built.
    * - R3
      - ``option temp=27`` followed by ``alterparam`` and ``reset`` analyses at the deck's
@@ -50,9 +53,11 @@ Findings of the plan review
      - high
      - Bias diodes at five times the unit's density or more; every device on a bank gate behind a
        cascode.
-     - ``isabias check`` printing ``VDS - VDSAT``, a tcltest where the quarter ratio is rejected,
-       ``dc.compliance_pct``.
-     - Not built (bank and sizing search).
+     - ``isabias check`` printing ``VDS - VDSAT``; tcltest ``size-16`` to ``size-20`` (a
+       quarter-ratio ``vcn`` diode at half the core current is outside the windows and is set
+       aside by the full solve); ``dc.compliance_pct``.
+     - The search and the check exist. The bank is not built, so ``dc.compliance_pct`` does not
+       run.
    * - R5
      - With MS2 removed the core stays off, and a start-up time measured against its own final
        value reads near zero.
@@ -72,16 +77,18 @@ Findings of the plan review
      - Deviation from the mean of one bank reads copy mismatch low.
      - medium
      - Deviation from the mean of all eight outputs.
-     - A Pelgrom hand figure against the 30-sample ``mc`` result.
-     - Not built (bank).
+     - The search predicts the 3-sigma deviation from the mean of all eight outputs (tcltest
+       ``size-5`` and ``size-6``); a Pelgrom hand figure against the 30-sample ``mc`` result.
+     - Prediction built. The bank and its ``mc`` bench are not built.
    * - R8
      - The least-area search can size away a fault and ignores current and sample margins.
      - medium
      - Bank ratio in whole units, rejection on supply current and predicted 3 sigma, committed
        sizes that the build never re-sizes.
      - Fault ``resistor_halved`` on the committed sizes (``spec:core_current_high``); tcltest
-       cases of the search.
-     - Fault exists and runs in sign-off on SKY130. Search not built.
+       ``size-8`` to ``size-15`` (bank rule and supply current), ``size-26`` and ``size-27``
+       (the patched build keeps the halved lengths).
+     - Search built. Fault runs in sign-off on SKY130 with the searched sizes.
 
 Cases of the second review
 --------------------------
@@ -164,6 +171,17 @@ Findings while building
      - tcltest ``held-out-*`` (the point with its source 0.2 V above the bulk, on both kits at
        four conditions).
      - Fixed; the point reads +1.9% on SKY130 and -3.1% on SG13G2 at tt, 27 C.
+   * - B4
+     - With the searched sizes (RF 0.69/7.81) the extracted start-up bench at ``fast_85c`` landed
+       on the res_xhigh_po false state in the transient from zero, 89 V across RF and 9.8 mA,
+       so the running value was wrong and ``core_startup`` read 100 us. It happened only in
+       ngspice's HSPICE mode, which sign-off sets, and only with 0.5 us steps. A sweep of RF
+       from 7.0 to 9.0 um in 0.1 um steps at 0.5 and 0.2 us found no other case.
+     - high
+     - The start-up transient is held to 0.2 us steps.
+     - ``spec:core_startup`` at every corner.
+     - Fixed for this layout. Any transient can still find the false state, so a running value
+       far off the prediction must be read as a bench failure, not as a design figure.
 
 Review of the changes to the plan
 ---------------------------------
@@ -211,15 +229,18 @@ The reviewer ran proxy decks of the core from that description.
      - The 0.42/8 ``vcn`` diode left MNC2 47 mV over its ``VDSAT`` at ``slow_cold``, under the
        plan's 50 mV.
      - low
-     - Diode widened to 0.84/8.
-     - ``isabias check`` (not built).
-     - Size changed; the margin is to be printed by ``isabias check``.
+     - Diode widened to 0.84/8. The search now places the diode deepest inside the windows of
+       every device on ``vcn`` at ``slow_cold`` and ``fast_85c``.
+     - ``isabias check`` prints the margin of every mirror and cascode device.
+     - Fixed. With the searched sizes MNC2 keeps 75 mV at ``slow_cold`` in ngspice.
    * - C5
      - At the low-resistance corner only code 0 reached the target, with no spare code.
      - low
-     - RF lengthened from 8.3 to 8.55 um; both passive extremes now have a spare code.
+     - RF lengthened from 8.3 to 8.55 um; both passive extremes then had a spare code. The
+       search replaced the spare codes by a trim span widened by the core's 3-sigma offset
+       (finding S4).
      - ``spec:core_trim_reach``; tcltest ``dc-4`` and ``dc-5`` for the end codes.
-     - Fixed.
+     - Fixed for the searched sizes on SKY130 (``spec:core_trim_reach`` passes).
    * - C6
      - MS1 0.42/8 draws 0.75 to 2.1 uA against the plan's 0.1 uA.
      - low
@@ -328,3 +349,103 @@ the fits that the characterisation wrote afterwards.
      - Not covered.
      - Open; stated in ``doc/kit_fits.md``.
 
+
+Review of the least-area search
+-------------------------------
+
+The search, the operating-point check and the SKY130 sizes that the search wrote first (K = 16,
+a 2/0.5 unit) went to one reviewer who had no part in them, with the plan's sizing section, the
+issue and a description of the search. The reviewer ran single devices, mismatch samples and
+proxy decks in ngspice. The fixes below were made after the review, and the committed sizes are
+those of a later run of the search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 25 20 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - S1
+     - The Pelgrom constants came from 2/1 and 8/4 only, and short channels spread more. The
+       reviewer's samples of a 2/0.5 NMOS gave a sigma of VGS of 5.55 mV, where the fit gave
+       about 4.0 mV, so the bank's predicted mismatch read low.
+     - high
+     - A 2/0.5 size in the mismatch characterisation, and the constants of the fitted size
+       nearest in length, the larger AVT of two equally near.
+     - tcltest ``size-34`` to ``size-36``; ``hand-1`` to ``hand-4``.
+     - Partly fixed. The fit now gives 6.58 mV um for a 2/0.5 pair (4.65 mV for one device),
+       still 16% under the reviewer's figure.
+   * - S2
+     - The reviewer expected the narrow res_xhigh_po variants to spread more over the sheet
+       corners than the wide ones.
+     - low
+     - None. A short deck of the 0.35 um variant read 1.150 and 0.850 of its typical value at
+       the high and low corners, as the other widths do.
+     - Not covered.
+     - Not reproduced.
+   * - S3
+     - On SG13G2 rhigh spreads by about 25% each way, so seven equal segments that span the
+       corners step the current by more than 10%.
+     - medium
+     - None yet. Graded segments would depart from the plan's trim.
+     - ``bin/isabias size ... --kit sg13g2`` lists the step among the nearest point's misses.
+     - Open, under ``roadmap:sg13g2_sizing``.
+   * - S4
+     - The trim span was taken from the model alone, with a spare code at each end, and the
+       switches' on resistance was left out on SG13G2.
+     - medium
+     - The span covers the drawn resistance at the three corners widened by the core's 3-sigma
+       offset, with no spare code.
+     - ``spec:core_trim_reach`` at every corner on SKY130.
+     - Fixed on SKY130. The switch resistance on SG13G2 is open with its sizes.
+   * - S5
+     - The search's ``VDSAT`` of ``2 UT (sqrt(IC + 1/4) + 1/2)`` reads 10 to 34 mV under BSIM4's
+       in moderate and strong inversion, so a margin can read high.
+     - medium
+     - None in the screen. ``isabias check`` prints ngspice's ``VDS - VDSAT`` beside the
+       prediction for every mirror and cascode device.
+     - ``bin/isabias check`` on both kits.
+     - Open. On the committed SKY130 sizes the least margin in ngspice is 75 mV (MNC2 at
+       ``slow_cold``).
+   * - S6
+     - The margins were judged at ``slow_cold`` only, and a hot, fast corner takes the cascode
+       gates the other way.
+     - medium
+     - The cascode windows and the full solve include ``fast_85c``. The check stays at
+       ``typical`` and ``slow_cold``, as the issue asks.
+     - tcltest ``size-16`` to ``size-20``.
+     - Fixed in the search.
+   * - S7
+     - A 30-sample estimate of a 2.4% sigma reaches about 3.0% at its 90% upper bound, so the
+       plan's margin under the 3% limit is thin.
+     - low
+     - None. The plan's 2.4% stays.
+     - Not covered until the ``mc`` bench exists.
+     - Open.
+   * - S8
+     - On SG13G2 the search covers the same grid and bias forms as on SKY130, and no point
+       passes its screen.
+     - medium
+     - The nearest-miss search (``--unmet nearest``) keeps every point with the rules that it
+       misses and writes the one that misses fewest.
+     - tcltest ``size-37`` to ``size-39``.
+     - Open, under ``roadmap:sg13g2_sizing``.
+   * - S9
+     - The area estimate does not track the drawn layout: 1395 um2 estimated against 2102 um2
+       drawn for the K = 16 core.
+     - medium
+     - None. The estimate and the drawn area of the hand-chosen and the searched SKY130 cores
+       are set side by side in ``doc/sizing.md``.
+     - Not covered by a test.
+     - Open for the block. On the committed core the estimate is 1867 um2 against 1841 um2
+       drawn, and 2113 um2 against 2007 um2 for the hand-chosen core before it.
+   * - S10
+     - The closed forms leave out the reverse current of the loop's devices.
+     - low
+     - None in the screen. The full solve that confirms each point carries it.
+     - Not covered by a case of its own.
+     - Open in the screen.

@@ -254,6 +254,10 @@ proc isabias::ekv_current {figures w l vg vs vd} {
         lassign [dict get $figures blend] below low above high weight
         set current_low [ekv_current $low $w $below $vg $vs $vd]
         set current_high [ekv_current $high $w $above $vg $vs $vd]
+        # Far below threshold a current can underflow to zero, which has no logarithm.
+        if {$current_low <= 0.0 || $current_high <= 0.0} {
+            return 0.0
+        }
         set per_square [expr {exp((1 - $weight) * log($current_low * $below) + $weight * log($current_high * $above))}]
         return [expr {$per_square / $l}]
     }

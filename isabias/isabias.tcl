@@ -71,6 +71,9 @@ proc isabias::read_kit {var name body} {
         if {[lindex $line 0] eq "library"} {
             lassign $line - corner files
             dict set fields libraries $corner $files
+        } elseif {[lindex $line 0] eq "fixed_size"} {
+            lassign $line - sizing spec
+            dict set fields fixed_sizes $sizing $spec
         } elseif {[lindex $line 0] eq "device"} {
             lassign $line - kind spec
             foreach key {model pins params} {
@@ -79,6 +82,19 @@ proc isabias::read_kit {var name body} {
                 }
             }
             dict set devices $kind $spec
+        } elseif {[lindex $line 0] eq "op_model"} {
+            if {$count != 2} {
+                fail "kit $name: op_model takes one braced line, not '$line'"
+            }
+            dict lappend fields op_models [lindex $line 1]
+        } elseif {[lindex $line 0] eq "op_probe"} {
+            lassign $line - kind spec
+            foreach key {prefix inner current vds vdsat} {
+                if {[catch {dict exists $spec $key} known] || !$known} {
+                    fail "kit $name: op_probe $kind has no $key"
+                }
+            }
+            dict set fields op_probes $kind $spec
         } else {
             dict set fields [lindex $line 0] [expr {[llength $line] == 2 ? [lindex $line 1] : [lrange $line 1 end]}]
         }
@@ -340,3 +356,6 @@ proc isabias::cli::params {arguments} {
 source [file join $isabias::home relations.tcl]
 source [file join $isabias::home fit.tcl]
 source [file join $isabias::home characterize.tcl]
+source [file join $isabias::home solve.tcl]
+source [file join $isabias::home size.tcl]
+source [file join $isabias::home check.tcl]

@@ -358,31 +358,31 @@ test mismatch-3 {a sample with no current fails} -body {
 # 2/1. A pair is sqrt(2) times one device: 3.356 / sqrt(2) x 1.179 x sqrt(2) x sqrt(2) = 5.60 mV um.
 test hand-1 {SKY130 NMOS AVT at 2/1 is within 15% of the model card's 5.60 mV um} -body {
     set sizes [dict get [isabias::load_fit sky130] mismatch nmos sizes]
-    set avt [dict get [lindex $sizes 0] avt_mv_um]
-    list [dict get [lindex $sizes 0] w] [dict get [lindex $sizes 0] l] [expr {abs($avt / 5.60 - 1) < 0.15}]
+    set avt [dict get [lindex $sizes 1] avt_mv_um]
+    list [dict get [lindex $sizes 1] w] [dict get [lindex $sizes 1] l] [expr {abs($avt / 5.60 - 1) < 0.15}]
 } -result {2 1 1}
 
 # SG13G2 sg13_lv_nmos: delvto 3.9 mV um for one device gives 5.52 mV um for a pair. The gain
 # spreads by factuo 0.5% um, dW 4 nm and dL 2 nm; at 2/1 that is 0.354%, 0.2% and 0.2% for one
 # device, 0.453% together, 0.641% for a pair and 0.906 % um.
 test hand-2 {SG13G2 NMOS AVT and ABETA at 2/1 are within 15% of the model card's 5.52 mV um and 0.906 % um} -body {
-    set size [lindex [dict get [isabias::load_fit sg13g2] mismatch nmos sizes] 0]
+    set size [lindex [dict get [isabias::load_fit sg13g2] mismatch nmos sizes] 1]
     list [expr {abs([dict get $size avt_mv_um] / 5.52 - 1) < 0.15}] [expr {abs([dict get $size abeta_pct_um] / 0.906 - 1) < 0.15}]
 } -result {1 1}
 
 # SKY130 pfet_01v8: sw_mm_vth0 = 5.856 mV um for one device, not scaled by size in delvto, so a
 # pair is 5.856 x sqrt(2) = 8.28 mV um.
-test hand-3 {SKY130 PMOS AVT is within 15% of the model card's 8.28 mV um at both sizes} -body {
+test hand-3 {SKY130 PMOS AVT is within 15% of the model card's 8.28 mV um at every fitted size} -body {
     lmap size [dict get [isabias::load_fit sky130] mismatch pmos sizes] {
         expr {abs([dict get $size avt_mv_um] / 8.28 - 1) < 0.15}
     }
-} -result {1 1}
+} -result {1 1 1}
 
 # SG13G2 sg13_lv_pmos: delvto 2.2 mV um for one device gives 3.11 mV um for a pair. The gain
 # spreads by factuo 0.33% um, dW 4 nm and dL 2 nm; at 2/1 that is 0.233%, 0.2% and 0.2% for one
 # device, 0.361% together, 0.510% for a pair and 0.721 % um.
 test hand-4 {SG13G2 PMOS AVT and ABETA at 2/1 are within 15% of the model card's 3.11 mV um and 0.721 % um} -body {
-    set size [lindex [dict get [isabias::load_fit sg13g2] mismatch pmos sizes] 0]
+    set size [lindex [dict get [isabias::load_fit sg13g2] mismatch pmos sizes] 1]
     list [expr {abs([dict get $size avt_mv_um] / 3.11 - 1) < 0.15}] [expr {abs([dict get $size abeta_pct_um] / 0.721 - 1) < 0.15}]
 } -result {1 1}
 

@@ -426,7 +426,11 @@ dict set fixed y [expr {$tap_half + [grid 0.6] - [dict get $fixed bottom]}]
 lappend devices $fixed
 set fixed_low [expr {[dict get $fixed y] + [dict get $fixed bottom] + [grid 0.4]}]
 lappend lower [list [net RF a] $fixed_center [expr {[dict get $fixed y] + [dict get $fixed top] - [grid 0.4]}] v v]
-set cursor [expr {$fixed_center + [dict get $fixed half] + [grid 0.7]}]
+# The resistor marker is drawn at GDS output, 0.46 um beyond the poly, and N+ diffusion must stay
+# 0.525 um from it (rpm.3, rpm.6, nsd.5a). A narrow RF has a narrow contact head, so the row goes
+# on from whichever is further.
+set cursor [expr {max($fixed_center + [dict get $fixed half] + [grid 0.7],
+    $fixed_center + [grid [expr {[width [sizing RF]] / 2.0 + 1.0}]])}]
 
 proc nmos_group {names} {
     global nfet floor gap cursor devices lower ground

@@ -1,0 +1,1 @@
+size unit w 10 l 1

@@ -6,10 +6,12 @@ benches read the same sizes, and the layout scripts draw from them, for SKY130 a
 The tool is proved on one block: a self-biased beta-multiplier current reference with start-up,
 power-down and a 3-bit trim, feeding four cascoded 5 uA sinks and four sources.
 
-Today the reference core `bias_core` is built on SKY130: netlist, Magic layout, benches and
-sign-off. isabias has its hand relations (the Widlar source, its MOS counterpart and the beta
-multiplier) and fitted device models of both kits. The sizing search, the bank, the top cell and
-the SG13G2 block are on the open list (`signoff/pending`).
+Today the reference core `bias_core` is built on SKY130 from the sizes that the least-area search
+chose: netlist, Magic layout, benches and sign-off. isabias has its hand relations (the Widlar
+source, its MOS counterpart and the beta multiplier), fitted device models of both kits, the
+least-area search and an operating-point check against ngspice. SG13G2 has netlists from a hand
+trial of its core, because no SG13G2 point passes the search yet (`doc/sizing.md`). The bank, the
+top cell and the SG13G2 layout are on the open list (`signoff/pending`).
 
 ## Set-up
 
@@ -19,6 +21,9 @@ the SG13G2 block are on the open list (`signoff/pending`).
 | tests: tcltest suites, closing with `N passed, N failed` | `make test` |
 
 `make signoff` runs the sign-off on every configuration, and `bash .ci/run` does what CI does.
+`make check` runs the operating-point check on both kits. `make sizes` runs the least-area search
+again and rewrites the committed sizes (minutes on SKY130, longer on SG13G2, where it searches a
+second time for the nearest miss), and `make bench` times the search on SKY130. A build never runs the search: netlists and layouts come from the committed sizes.
 `make fits` characterises both kits again and rewrites `isabias/kits/*_fit.tcl`; `make fits-check`
 does the same into `build/fits/` and fails when the result differs from the committed fits.
 
@@ -43,10 +48,15 @@ extracted netlist over corners, and the planted faults. Its last line is the ver
 | `bin/isabias beta-multiplier --region weak\|strong\|ekv ...` | the beta multiplier's current for a resistor, or the resistor for a current |
 | `bin/isabias beta-multiplier --region fit --k 8 --r 33k --kit sky130 --device nmos --w 10 --l 1` | the same loop solved on the fitted kit model, body effect included (`mos-widlar --region fit` likewise) |
 | `bin/isabias characterize --kit sky130` | ngspice sweeps and the fitted model of the kit, written to `isabias/kits/sky130_fit.tcl` |
+| `bin/isabias size designs/bias_generator.tcl --kit sky130 --ratio 2` | the least-area search: the chosen point and ten runners-up with their area split, written to `designs/bias_generator_sky130.sizes.tcl` (`--ratio` holds the bank ratio to 1, 2 or 4; `--unmet nearest` writes the point that misses fewest rules when none meets every rule, and lists the misses in the file) |
+| `bin/isabias area designs/bias_generator.tcl --kit sky130 [--sizes FILE]` | the search's area estimate of a sizes file, hand-written or searched |
+| `bin/isabias check designs/bias_generator.tcl --kit sky130` | ngspice `.op` of the emitted netlist at `typical` and `slow_cold` against the predicted node voltages and branch currents (10% limit), with `VDS - VDSAT` of every mirror, cascode and feed device (`--listed signoff/pending` keeps listed misses open) |
+| `bin/isabias bench designs/bias_generator.tcl --kit sky130` | points evaluated by the search, its run time, and the ngspice runs that a brute-force sweep would need |
 
 Temperatures are given with their unit (`--temp 300K` or `--temp 27C`), and currents and
 resistances in SPICE notation (`10u`, `11.9k`). The device model and the fits are described in
-`doc/kit_fits.md`, and the Widlar supply-sensitivity study in `doc/widlar_sensitivity.md`.
+`doc/kit_fits.md`, the Widlar supply-sensitivity study in `doc/widlar_sensitivity.md`, and the
+search, its choice and the check in `doc/sizing.md`.
 
 Bad input (an unknown kit such as `nokit`, a missing or garbled file) ends with a message and a
 non-zero exit.
@@ -57,7 +67,7 @@ non-zero exit.
 | --- | --- |
 | `designs/` | the description and the committed sizes of each kit |
 | `isabias/`, `bin/` | the Tcl package and its command, with the kit tables in `isabias/kits/` |
-| `netlists/sky130/` | generated netlists, committed |
+| `netlists/sky130/`, `netlists/sg13g2/` | generated netlists, committed |
 | `layout/sky130/` | Magic Tcl layout scripts; GDS goes to `build/` and is never committed |
 | `benches/` | ngspice benches, with the XSPICE trim decoder and power-down control in `benches/digital/` |
 | `signoff/` | sign-off configuration, locked limits and the open list |

@@ -1,16 +1,18 @@
 # Reference core sizing, SKY130
 
-The sizes in `designs/bias_generator_sky130.sizes.tcl` were chosen by the analysis below and a
-few schematic runs, not by the least-area search, which will write that file once it exists.
+The sizes in `designs/bias_generator_sky130.sizes.tcl` were written by the least-area search
+(`doc/sizing.md`). This note gives the topology and the analysis behind the search's rules, and the
+figures of the searched core. The hand-chosen sizes that came before it are kept as a test input
+in `tests/cases/hand_sky130.sizes.tcl` and compared in `doc/sizing.md`.
 
 ## Topology
 
-The core is a beta multiplier. MN1 is a diode-connected unit NMOS, MN2 is K = 8 repeated units with
+The core is a beta multiplier. MN1 is a diode-connected unit NMOS, MN2 is K = 6 repeated units with
 its source on the degeneration resistor R, and the 1:1 PMOS mirror MP1 and MP2 closes the loop.
 Both NMOS branches are cascoded by MNC1 and MNC2 on `vcn`, so that MN2's drain no longer follows
 `vdd` (review finding R1). The PMOS side is not cascoded, because the full stack
 `|VGS(MP2)| + VDSAT(MPC2) + VDSAT(MNC2) + VDSAT(MN2) + I R` needs about 1.64 V at 1.62 V. MP1 and
-MP2 are 16/4 instead, long enough that their share of the supply change stays well under 0.5%.
+MP2 are long (4 um) instead, so that their share of the supply change stays well under 0.5%.
 
 The core and its bias branches run from `vsw`, behind the header MH. With `pd` high MH is off and
 MPD1 and MPD2 pull `ng` and `vcn` to `vss`, so no NMOS holds the supply (R6). The resistor's
@@ -19,34 +21,39 @@ branch current in it.
 
 | Device | Role | Size (um) |
 | --- | --- | --- |
-| MN1, MN2 x 8 | core pair, unit | 10/1 |
-| MNC1, MNC2 | NMOS cascodes on `vcn` | 5/0.5 |
-| MP1, MP2 | PMOS mirror | 16/4 |
+| MN1, MN2 x 6 | core pair, unit | 10/1 |
+| MNC1, MNC2 | NMOS cascodes on `vcn` | 24/0.5 |
+| MP1, MP2 | PMOS mirror | 4/4 |
 | MH | header switch, gate `pd` | 4/0.15 |
 | MPD1, MPD2 | power-down pull-downs on `ng` and `vcn` | 0.42/0.5 |
-| MBP, MBN | `vcn` feed (half of MP) and diode | 8/4, 0.84/8 |
-| MVN, MVP | `vcp` feed (half of MN1) and diode | 5/1, 2/2.5 |
+| MBP, MBN | `vcn` feed (half of MP) and diode | 2/4, 0.42/2 |
+| MVN, MVP | `vcp` feed (half of MN1) and diode | 5/1, 2/8 |
 | MS1 | start-up pull-up on `su`, gate at `vss` | 0.42/8 |
 | MS2 | start-up injector on `pg`, gate `su` | 0.42/1 |
 | MS3 | start-up sense, gate `ng` | 40/1 |
-| RF | fixed resistor, res_xhigh_po 0.69 wide | l = 8.55 |
-| R1 ... R7 | trim segments, res_xhigh_po 5.73 wide | l = 5.3 |
+| RF | fixed resistor, res_xhigh_po 0.69 wide | l = 7.81 |
+| R1 ... R7 | trim segments, res_xhigh_po 5.73 wide | l = 5.65 |
 | MT1 ... MT7 | segment switches on `trim_t1` ... `trim_t7` | 16/0.15 |
+
+The header, the pull-downs, the switches and the start-up devices are fixed sizes of the kit
+table, which the search does not vary.
 
 ## Current and resistor
 
-In weak inversion the core current is `n UT ln(K) / R`. With K = 8 the loop holds about 72 mV
-across R at 27 C, so the core target of 2.16 uA needs about 33 kOhm. The target is the output
-trim target of 4.32 uA divided by the bank ratio of 2. The output target centres the 0 to 85 C
-span on the geometric centre of the output window, 4.68 uA, using the factors 0.85 and 1.38 of the
-model card's resistor coefficients (review finding R2): 4.68 / sqrt(0.85 x 1.38) = 4.32 uA.
+In weak inversion the core current is `n UT ln(K) / R`. The 10/1 unit at 2.1 uA runs in moderate
+inversion (an inversion level of 0.2 for MN1), and the loop holds 62 mV across R at 27 C. The core
+target of 2.09 uA is the output trim target of 4.18 uA divided by the bank ratio of 2. The output
+target centres the 0 to 85 C span on the geometric centre of the output window, 4.68 uA, using the
+loop's current factors of 0.886 at 0 C and 1.418 at 85 C, which the search computes with the model
+card's resistor coefficients (review finding R2): 4.68 / sqrt(0.886 x 1.418) = 4.18 uA.
 
 ## Trim range
 
 The trim is sized around the target, not around the untrimmed 2.5 uA (case 2 of the second
-review). The fixed part RF is about 0.8 of the resistance that gives the target at `tt`, and
-the seven segments add about 0.4 of it, so the target is reached from the high-sheet to the
-low-sheet corner with the trim switches' on resistance included. The segments are 5.73 um wide
+review). The search spans the resistance that gives the target at the typical, slow and fast
+process and sheet corners, widened by the core's own 3-sigma offset (7.7%), with seven equal
+segments: RF of 24.6 kOhm and segments of 2.03 kOhm, a largest step of 9.0% on the model. The
+segments are 5.73 um wide
 because the kit's res_xhigh_po model turns negative once the voltage across a device passes about
 9 / (1.3 Efac), where Efac grows as the device gets short and narrow. A 0.69 um wide segment
 0.64 um long turned negative at about 7 V, and operating points landed on false states of
@@ -56,16 +63,18 @@ the core benches comes from an operating point. Each is read from a transient th
 zero.
 
 The core currents at 27 C and nominal supply for each code, from `signoff sim
-signoff/bias_generator_sky130.toml core_dc --schematic` (run on 2026-12-25):
+signoff/bias_generator_sky130.toml core_dc --schematic` (run on 2026-12-25 with the searched
+sizes):
 
-| Corner (process, passives) | Code 0 | Code 7 | Chosen code | Error from 2.16 uA |
+| Corner (process, passives) | Code 0 | Code 7 | Chosen code | Error from 2.09 uA |
 | --- | --- | --- | --- | --- |
-| typical (tt, typical) | 1.757 uA | 2.661 uA | 4 | +1.0% |
-| slow_0c, slow_cold (ss, high) | 1.517 uA | 2.296 uA | 6 | -0.9% |
-| fast_85c, fast_hot (ff, low) | 2.086 uA | 3.162 uA | 1 | +1.6% |
+| typical (tt, typical) | 1.573 uA | 2.513 uA | 5 | +2.8% |
+| slow_0c, slow_cold (ss, high) | 1.360 uA | 2.170 uA | 7 | +3.8% |
+| fast_85c, fast_hot (ff, low) | 1.864 uA | 2.984 uA | 2 | -0.04% |
 
-The steps run from 5.1% to 7.3%. Each passive extreme reaches the target within half a step and
-keeps a spare code beyond it (code 7 at `ss` and code 0 at `ff`).
+Each corner reaches the target within half a step (`core_trim_reach`). The slow corner needs the
+last code, so no spare code is left there. The search replaced the spare codes by the 3-sigma
+offset in the span (review finding S4).
 
 ## Own rows
 
@@ -100,6 +109,6 @@ has a negative `pclm` at -40 C in the `ss` corner, which ngspice refuses.
 
 The core draws twice the core current for its two branches, half of it for each of the `vcn`
 and `vcp` feeds, and the current of MS1, which is far above the 0.1 uA of the plan because MS1
-cannot be made longer. At code 4 the extracted core draws 7.93 uA at `typical`, of which MS1
-takes about 1.4 uA, and 12.25 uA at `fast_hot` (`doc/core_operating_point.md`). Against the
+cannot be made longer. At code 4 the extracted core draws 7.36 uA at `typical`, of which MS1
+takes about 1.4 uA, and 11.37 uA at `fast_hot` (`doc/core_operating_point.md`). Against the
 block's 30 uA this leaves room for the two bank reference branches.

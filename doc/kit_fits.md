@@ -152,20 +152,27 @@ this model can read low by up to 2.2 times (SG13G2's 16/4) or high by 1.28 times
 
 ## Mismatch
 
-One deck holds 300 instances of each size (2/1 and 8/4 um) of each device type, loaded with the
-kit's mismatch library (SKY130 `tt_mm`, SG13G2 `mos_tt_mismatch`) and seed 1. Every instance sees
-the same gate sweep at half the supply. For each instance, the deviation of ln(I) from the
+One deck holds 300 instances of each size (2/0.5, 2/1 and 8/4 um) of each device type, loaded with
+the kit's mismatch library (SKY130 `tt_mm`, SG13G2 `mos_tt_mismatch`) and seed 1. Every instance
+sees the same gate sweep at half the supply. For each instance, the deviation of ln(I) from the
 geometric mean of its size is fitted over the points from inversion level 0.03 to 30 to
 `dbeta/beta - (gm/I) dVT`, with gm/I from the mean curve. AVT and ABETA are given for a pair,
 `sqrt(2)` times the spread of one device, times `sqrt(W L)`. The Pelgrom constant is the root
-mean square of the sizes' figures, each size weighted alike.
+mean square of the sizes' figures, each size weighted alike. The sizing search does not use that
+mean: it takes the figures of the fitted size nearest in length, because SKY130's NMOS at 0.5 um
+reads 16% above its 1 um figure (finding S1 of the search review).
 
-| Kit | Device | AVT 2/1 | AVT 8/4 | AVT (mV um) | Model card AVT | ABETA (% um) | Model card ABETA at 2/1 |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130 | nmos | 6.04 | 4.90 | 5.50 | 5.60 at 2/1 | 0.03 | none |
-| sky130 | pmos | 7.86 | 9.05 | 8.48 | 8.28 | 0.15 | none |
-| sg13g2 | nmos | 5.57 | 5.81 | 5.69 | 5.52 | 0.94 | 0.906 |
-| sg13g2 | pmos | 3.18 | 3.16 | 3.17 | 3.11 | 0.73 | 0.721 |
+| Kit | Device | AVT 2/0.5 | AVT 2/1 | AVT 8/4 | AVT (mV um) | Model card AVT | ABETA (% um) | Model card ABETA at 2/1 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| sky130 | nmos | 6.58 | 5.70 | 4.57 | 5.68 | 5.60 at 2/1 | 0.03 | none |
+| sky130 | pmos | 8.99 | 8.25 | 8.68 | 8.64 | 8.28 | 0.13 | none |
+| sg13g2 | nmos | 5.58 | 5.81 | 5.64 | 5.68 | 5.52 | 0.94 | 0.906 |
+| sg13g2 | pmos | 3.17 | 3.16 | 3.32 | 3.22 | 3.11 | 0.71 | 0.721 |
+
+These figures come from `bin/isabias characterize` (`make fits`) run on 2026-12-25 with the third
+size added. Adding it changes the order in which the instances draw their samples, so the 2/1 and
+8/4 figures moved by up to 7% from the run with two sizes, which is the sampling spread of 300
+instances.
 
 The model card figures are hand calculations, written out in `tests/fit.test` (cases `hand-1` to
 `hand-4`), which hold the fitted values within 15%. SKY130's nfet_01v8 and pfet_01v8 vary only
