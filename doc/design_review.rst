@@ -4,7 +4,9 @@ Design review
 The plan was reviewed once before design work. The first table keeps those findings, R1 to R8,
 with the test or run that covers each and where it stands. The second keeps the cases of the
 second review of the plan (issue 6), which were found by reading and checked here by the shortest
-simulation that shows them. The third keeps findings made while building.
+simulation that shows them. The third keeps findings made while building. The last three keep
+the reviews of later changes, each by one reviewer who had no part in them: the changes to the
+plan (C1 to C8), the fitted device model (F1 to F8) and the least-area search (S1 to S10).
 
 Findings of the plan review
 ---------------------------
@@ -431,9 +433,11 @@ those of a later run of the search.
        passes its screen.
      - medium
      - The nearest-miss search (``--unmet nearest``) keeps every point with the rules that it
-       misses and writes the one that misses fewest.
+       misses and writes the one that misses fewest. On SG13G2 its nearest points take a 1/0.5
+       PMOS mirror and do not solve, so the committed SG13G2 sizes are a hand trial.
      - tcltest ``size-37`` to ``size-39``.
-     - Open, under ``roadmap:sg13g2_sizing``.
+     - Open, under ``roadmap:sg13g2_sizing``. The windows on ``vcn`` and ``vcp`` close by 220
+       to 260 mV at 1.08 V, which points at the core's form (``doc/sizing.md``).
    * - S9
      - The area estimate does not track the drawn layout: 1395 um2 estimated against 2102 um2
        drawn for the K = 16 core.

@@ -138,24 +138,59 @@ The searched core is 8% smaller drawn and draws 7% less supply current, mostly b
 mirror and the `vcn` feed are a quarter of their earlier size. Its supply change is 0.1 point
 higher, and it is still a third of the core's 1.5% limit.
 
+## Operating-point check
+
+`bin/isabias check designs/bias_generator.tcl --kit KIT` solves the emitted `bias_core` netlist on
+the fitted model at `typical` and `slow_cold`, at the trim code that the model picks, and runs
+ngspice `.op` on the same netlist and code. Because a res_xhigh_po core can hold a false
+operating point, the check also runs a transient from zero and takes every figure from it when
+the two core currents differ by more than 1%. Each node voltage and branch current more than 10%
+from ngspice fails, and the report names it. The report also gives ngspice's `VDS`, `VDSAT` and
+their difference for every mirror, cascode and feed device beside the predicted margin. With
+`--listed signoff/pending`, as `make check` and CI run it, a miss that stands in the open list
+keeps the check open, and an unlisted miss or a listed figure now within 10% fails it.
+
+From `make check` on 2026-12-25 (every figure from the `.op`, which agreed with the transient):
+
+| Kit, corner | Figures beyond 10% | Least margin in ngspice |
+| --- | --- | --- |
+| SKY130, typical (code 5) | `v(su)` -19.0%, `i(MS1)` and `i(MS3)` -12.3% | MN2, 98 mV |
+| SKY130, slow_cold (code 6) | `i(MVN)` and `i(MVP)` +10.05% | MNC2, 75 mV |
+| SG13G2 trial, typical (code 4) | none | MNC1, -79 mV |
+| SG13G2 trial, slow_cold (code 6) | `v(su)` +11.2% | MN2, -10 mV |
+
+`su` sits a few millivolts above `vss`, with MS3 in deep triode, where the fitted model is
+weakest (finding F8 of the model review), and MS1 runs with its gate far beyond the fit's range.
+The `vcp` feed MVN is half the unit's width, and at `ss` and -40 C the model copies 0.50 of the
+unit where ngspice copies 0.46. Every miss stands in `signoff/pending` with its figures. On
+SKY130 every other figure is within 2.6% at `typical` and 9% at `slow_cold` (`x1` and `x2`, -8.5%
+and -9.0%).
+
+The check is held to a hand calculation at one node by tcltest `size-32`: at `typical` the loop
+sets `VGS(MN1) - VGS(MN2) = v(rs)`, and the all-region form with the fitted n, kp, gamma and psi
+of the 10/1 unit gives 62.3 mV, where the check predicts 62.3 mV and ngspice gives 62.1 mV.
+
 ## SG13G2
 
-No SG13G2 point passes the search's screen, at any bank ratio. At ratio 2, the 1050 points of
-`bin/isabias size designs/bias_generator.tcl --kit sg13g2 --ratio 2` (run on 2026-12-25) are set
-aside on the PMOS mirror (headroom, supply change or the trim step), on the output window at
-`slow_cold`, or on the supply current at `fast_hot`, which runs 0.7 to 2 uA over the 20 uA limit,
-because the 0.42/8 start-up pull-up alone draws about 2.3 uA there.
+No SG13G2 point passes the search's screen. In `bin/isabias size designs/bias_generator.tcl
+--kit sg13g2 --ratio 2 --unmet nearest` (run on 2026-12-25) the 560 points of even `K` are set
+aside on the supply current at `fast_hot` (428), on the output window (111) and on the PMOS
+mirror (21). The 0.42/8 start-up pull-up alone takes 2.3 uA of the 20 uA at `fast_hot` in the
+fitted model. The first run of the search over all three ratios found no point either.
 
-The search with `--unmet nearest` then runs again, noting each rule that a point misses. Its
-nearest points miss three rules: a trim step of 15 to 17% (seven equal segments cannot span the
+With `--unmet nearest` the search then runs again, noting each rule that a point misses. Its
+eleven nearest points miss three rules: a trim step of 15 to 17% (seven equal segments cannot span the
 rhigh corners within 10%, finding S3), the output at `slow_cold` and 0 C with half a step, and
-the `vcn` and `vcp` windows, which close by about 220 mV at 1.08 V. The full solve of the 19
-nearest does not converge, so none of them is a usable core.
+the `vcn` and `vcp` windows, which close by 220 to 260 mV at 1.08 V. All of them take the
+least-area 1/0.5 PMOS mirror, and the full solve of the nearest does not converge. An earlier run
+of the nearest-miss search gave the same points, and none of its 31 nearest solved, so none of
+them is a usable core.
 
 The reason is the core's form at 1.08 V. With the unit's diode connection behind the cascode
 MNC1, `ng` carries both drain voltages, and every device needs 50 mV over its `VDSAT`:
-`VGS(MN1) >= VDSAT(MN1) + VDSAT(MNC1) + 100 mV`, about 0.33 V at `typical`. The lv NMOS 10/1 at
-2 uA has a `VGS` of 0.21 V. A narrower unit raises `VGS` but raises `VDSAT` with it.
+`VGS(MN1) >= VDSAT(MN1) + VDSAT(MNC1) + 100 mV`, about 0.33 V at `typical`, where the lv NMOS
+10/1 at 2 uA has a `VGS` of 0.21 V (ngspice's figures in `bin/isabias check` of the trial below).
+A narrower unit raises `VGS` but raises `VDSAT` with it.
 
 `designs/bias_generator_sg13g2.sizes.tcl` is therefore a hand trial of the core, with the
 resistor and trim target that the search computes for K = 8 and a 10/1 unit, so that the SG13G2
