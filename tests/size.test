@@ -495,4 +495,16 @@ test size-47 {the trim target puts the window's centre at the geometric mean of 
         [format "hot %.3f hand %.3f, cold %.3f hand %.3f" [dict get $target hot] $hot [dict get $target cold] $cold]
 } -result {1 1 1 1 {hot 1.417 hand 1.378, cold 0.886 hand 0.851}}
 
+# BENCHMARK COUNT
+
+# Hand figure for SKY130: 3 bank ratios, 15 values of K, 70 unit sizes (14 widths of 1 um or more
+# at 5 lengths), the mirror over the same 70 with or without a cascode, 28 core cascodes (lengths
+# of 1 um or less), 30 sizes for each of the two diodes, 5 resistor widths for each of the two
+# pieces and 70 x 70 bank unit pairs: 1.361367e15 combinations, each judged by
+# 8 x 3 + 2 x 3 + 1 + 3 x 2 + 2 + 30 = 69 runs.
+test size-48 {the brute-force count is the hand product of what the search enumerates} -body {
+    set brute [isabias::brute_force_runs $context]
+    list [dict get $brute combinations] [dict get $brute runs_per_point] [expr {[dict get $brute runs] == 1361367000000000 * 69}]
+} -result {1361367000000000 69 1}
+
 cleanupTests

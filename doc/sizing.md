@@ -103,6 +103,19 @@ chosen point (areas in um2, estimates before layout):
   copy mismatch 3 sigma 2.36% (worst sink2)
 ```
 
+The search's own figures for the committed point, against simulation:
+
+| Figure | Search | Simulated | Simulation |
+| --- | --- | --- | --- |
+| largest trim step | 9.0% (closed form, `typical`) | 8.5% (code 6 to 7; the steps run from 5.7%) | `signoff sim ... core_dc --schematic`, `typical`, `slow_cold` and `fast_hot` alike |
+| supply change, worst | 0.45% at `slow_cold` (full solve) | 0.52% at `slow_cold` | `signoff run`, extracted |
+| least margin at `slow_cold` | 65 mV, MN2 (full solve) | 75 mV MNC2, 87 mV MN2 | `make check`, ngspice `.op` at code 6 |
+| core current at `typical` | 2.150 uA (check's prediction, code 5) | 2.148 uA | `make check`, ngspice `.op` |
+| core and resistor area | 1867 um2 | 1841 um2 drawn | `signoff run`, `bias_core.area_um2` |
+
+The supply current that the search gives at `fast_hot` (14.9 uA) counts both bank references,
+which are not built yet, so it has no simulated counterpart.
+
 The searched sizes against the hand-chosen ones of `doc/core_sizing.md` before this change:
 
 | | Hand-chosen (commit 50c021d) | Searched |
