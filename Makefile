@@ -4,7 +4,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DESIGN   := designs/bias_generator.tcl
 SIGNOFF_CONFIGS := signoff/bias_generator_sky130.toml
 
-.PHONY: all netlists layout test signoff fits fits-check sizes bench check clean
+.PHONY: all netlists layout test signoff fits fits-check sizes bench check margins clean
 
 all: netlists layout
 
@@ -39,6 +39,12 @@ bench:
 # Misses listed in signoff/pending keep the run open; any other miss fails it.
 check: netlists
 	@status=0; for kit in $(KITS); do bin/isabias check $(DESIGN) --kit $$kit --listed signoff/pending || status=1; done; exit $$status
+
+# MARGIN CHECK
+# VDS - VDSAT of every mirror, cascode and feed device on the schematic at slow_cold and
+# fast_85c; any device under 50 mV, or missing, fails.
+margins: netlists
+	bin/isabias margins $(DESIGN) --kit sky130
 
 # LAYOUT
 layout: build/gds/sky130/bias_core.gds

@@ -4,9 +4,10 @@ Design review
 The plan was reviewed once before design work. The first table keeps those findings, R1 to R8,
 with the test or run that covers each and where it stands. The second keeps the cases of the
 second review of the plan (issue 6), which were found by reading and checked here by the shortest
-simulation that shows them. The third keeps findings made while building. The last three keep
-the reviews of later changes, each by one reviewer who had no part in them: the changes to the
-plan (C1 to C8), the fitted device model (F1 to F8) and the least-area search (S1 to S10).
+simulation that shows them. The third keeps the bank findings of the shared review, and the
+fourth the findings made while building. The last three keep the reviews of later changes, each
+by one reviewer who had no part in them: the changes to the plan (C1 to C8), the fitted device
+model (F1 to F8) and the least-area search (S1 to S10).
 
 Findings of the plan review
 ---------------------------
@@ -132,6 +133,64 @@ Cases of the second review
        supply, which the bench kicks into running.
      - ``spec:core_startup``; tcltest ``startup-1`` to ``startup-6``.
      - Fixed in the core start-up bench.
+
+Findings of the bank review
+---------------------------
+
+The shared design review's bank findings, BK1 to BK5, with what covers each here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 25 20 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - BK1
+     - The PMOS feed of the sink reference runs denser than the output unit on a cascode biased
+       for the unit, sits in triode and copies 0.60 to 0.67 of the core.
+     - high
+     - The cascode bias is sized for the densest device on its gate, or the feed's cascode is
+       wide and short.
+     - The margin check, once the bank's devices are in the bench; ``dc.iout_min_ua`` at
+       ``slow_0c``.
+     - Not built (bank).
+   * - BK2
+     - With bias diodes at five times the unit's density the sinks kept 9 to 28 mV and the
+       sources were 31 to 36 mV into triode.
+     - high
+     - The margin rule (50 mV for every device on ``vcn`` and ``vcp``, body effect included,
+       at ``slow_cold`` and ``fast_85c``), met by the search's placement of the diodes and
+       checked by an own schematic bench.
+     - ``make margins`` in CI (bench ``core_margins``, tcltest ``margins-1`` to ``margins-15``,
+       with cases at 50.01 and 49.99 mV).
+     - Built for the core, whose tightest device is MNC2 at 62 mV. The bank's devices are not
+       built yet.
+   * - BK3
+     - A PMOS copy of ``pg`` on ``vdd`` reads 13 to 18% high and conducts 110 uA in power-down.
+     - high
+     - Every PMOS copy of ``pg`` on ``vsw``; each cascode bias referenced to the rail of the
+       devices that it cascodes.
+     - ``dc.pd_na`` and ``dc.change_pct`` of the block.
+     - Holds in the core (MBP on ``vsw``). The bank's feed needs ``vsw`` as a port of
+       ``bias_core``, which it does not have yet.
+   * - BK4
+     - The SG13G2 core planned before the sizing search and the SG13G2 netlists would be sized
+       by hand with no record.
+     - medium
+     - The SG13G2 core after both isabias issues, or sizes written by analysis and said so.
+     - The SG13G2 sizes file, which says that it is a hand trial and why.
+     - Holds. No SG13G2 point passes the search (``roadmap:sg13g2_sizing``).
+   * - BK5
+     - Thirty mismatch samples at three corners, each with its own trim search, may take one
+       kit's sign-off past 20 minutes.
+     - medium
+     - Codes stepped inside one run; the run's time printed.
+     - The run time that CI prints.
+     - Not built (``mc`` bench).
 
 Findings while building
 -----------------------

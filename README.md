@@ -21,7 +21,8 @@ top cell and the SG13G2 layout are on the open list (`signoff/pending`).
 | tests: tcltest suites, closing with `N passed, N failed` | `make test` |
 
 `make signoff` runs the sign-off on every configuration, and `bash .ci/run` does what CI does.
-`make check` runs the operating-point check on both kits. `make sizes` runs the least-area search
+`make check` runs the operating-point check on both kits, and `make margins` the margin check of
+the SKY130 core. `make sizes` runs the least-area search
 again and rewrites the committed sizes (minutes on SKY130, longer on SG13G2, where it searches a
 second time for the nearest miss), and `make bench` times the search on SKY130. A build never runs the search: netlists and layouts come from the committed sizes.
 `make fits` characterises both kits again and rewrites `isabias/kits/*_fit.tcl`; `make fits-check`
@@ -51,6 +52,7 @@ extracted netlist over corners, and the planted faults. Its last line is the ver
 | `bin/isabias size designs/bias_generator.tcl --kit sky130 --ratio 2` | the least-area search: the chosen point and ten runners-up with their area split, written to `designs/bias_generator_sky130.sizes.tcl` (`--ratio` holds the bank ratio to 1, 2 or 4; `--unmet nearest` writes the point that misses fewest rules when none meets every rule, and lists the misses in the file) |
 | `bin/isabias area designs/bias_generator.tcl --kit sky130 [--sizes FILE]` | the search's area estimate of a sizes file, hand-written or searched |
 | `bin/isabias check designs/bias_generator.tcl --kit sky130` | ngspice `.op` of the emitted netlist at `typical` and `slow_cold` against the predicted node voltages and branch currents (10% limit), with `VDS - VDSAT` of every mirror, cascode and feed device (`--listed signoff/pending` keeps listed misses open) |
+| `bin/isabias margins designs/bias_generator.tcl --kit sky130` | `VDS - VDSAT` of every mirror, cascode and feed device at `slow_cold` and `fast_85c`, from the schematic bench `core_margins` run by `signoff sim ... --schematic` (`--from FILE` reads a saved output); a device under 50 mV or missing fails |
 | `bin/isabias bench designs/bias_generator.tcl --kit sky130` | points evaluated by the search, its run time, and the ngspice runs that a brute-force sweep would need |
 
 Temperatures are given with their unit (`--temp 300K` or `--temp 27C`), and currents and

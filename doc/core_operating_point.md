@@ -33,6 +33,26 @@ committed with this note.
 At `slow_cold` the tightest device is MN2, with 101 mV across it, and MNC2 has 169 mV. The
 margins over ngspice's own `VDSAT` are printed by `bin/isabias check` (`doc/sizing.md`).
 
+## Margins
+
+`make margins` runs the schematic bench `core_margins` through `signoff sim ... --schematic` and
+judges `VDS - VDSAT` of every mirror, cascode and feed device, with ngspice's own `VDSAT`, at
+`slow_cold` and `fast_85c`. The bench reads two copies of the core, at codes 0 and 7, 40 us
+after a power-up from zero, and each device's margin is the lesser of the two. It runs on the
+schematic because extraction renumbers the devices; the extracted netlist adds wiring
+capacitance only, so its operating point is the schematic's. From the run of 2026-12-25:
+
+| Device | slow_cold | fast_85c |
+| --- | --- | --- |
+| MP1, MP2 | 798 mV, 1147 mV | 1120 mV, 943 mV |
+| MNC1, MNC2 | 419 mV, 62 mV | 241 mV, 399 mV |
+| MN1, MN2 (first unit) | 120 mV, 74 mV | 145 mV, 92 mV |
+| MBP (`vcn` feed), MVN (`vcp` feed) | 589 mV, 172 mV | 852 mV, 487 mV |
+
+The tightest device is MNC2 at `slow_cold` and code 7, 62 mV from `VDSAT`. `bin/isabias check`
+reads the same figures from its own deck at the code that the model picks (code 6 at
+`slow_cold`): 75 mV for MNC2 and 87 mV for MN2, between this bench's two codes.
+
 ## Hand calculation at typical
 
 The loop sets `VGS(MN1) - VGS(MN2) = I R`. The resistance at code 4 is RF, three segments and
