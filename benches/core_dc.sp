@@ -19,7 +19,7 @@ vb1 b1 0 0
 vb2 b2 0 0
 xcontrol request pd vdd pd_control
 xdecoder b0 b1 b2 trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 trim_t6 trim_t7 vdd trim_decoder
-xdut vdd 0 vsr pd trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 trim_t6 trim_t7 ng pg vcn vcp bias_core
+xdut vdd 0 vsr pd trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 trim_t6 trim_t7 ng pg vcn vcp vsw bias_core
 btemperature temperature 0 v=temper
 
 .control

@@ -10,8 +10,8 @@ vrequest request 0 0
 vlow low 0 0
 vhigh high 0 pwl(0 0 10u {vdd})
 xcontrol request pd vdd pd_control
-xlow vdd 0 lowsr pd low low low low low low low lowng lowpg lowvcn lowvcp bias_core
-xhigh vdd 0 highsr pd high high high high high high high highng highpg highvcn highvcp bias_core
+xlow vdd 0 lowsr pd low low low low low low low lowng lowpg lowvcn lowvcp lowvsw bias_core
+xhigh vdd 0 highsr pd high high high high high high high highng highpg highvcn highvcp highvsw bias_core
 
 .control
 save i(vlowsr) i(vhighsr)

@@ -10,15 +10,15 @@ vlow low 0 0
 vhigh high 0 {vdd}
 xcontrol request pd vdd pd_control
 xdecoder low low high trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 trim_t6 trim_t7 vdd trim_decoder
-xdut vdd 0 vsr pd trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 trim_t6 trim_t7 ng pg vcn vcp bias_core
+xdut vdd 0 vsr pd trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 trim_t6 trim_t7 ng pg vcn vcp vsw bias_core
 
 .control
 tran 0.1u 42u uic
-foreach node ng pg vcn vcp
+foreach node ng pg vcn vcp vsw
   meas tran point find v($node) at=40u
   echo op_v_$node = $&point
 end
-foreach node vsw x1 x2 rs su
+foreach node x1 x2 rs su
   meas tran point find v(xdut.$node) at=40u
   echo op_v_$node = $&point
 end

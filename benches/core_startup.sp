@@ -32,10 +32,10 @@ xcontrol_kicked request_low pd_kicked vdd_kicked pd_control
 vb b 0 0
 xdecoder b b b t1 t2 t3 t4 t5 t6 t7 vdd_kicked trim_decoder
 
-xramp vdd_ramp 0 vsr_ramp pd_ramp t1 t2 t3 t4 t5 t6 t7 ng_ramp pg_ramp vcn_ramp vcp_ramp bias_core
-xrelease vdd_release 0 vsr_release pd_release t1 t2 t3 t4 t5 t6 t7 ng_release pg_release vcn_release vcp_release bias_core
-xpulse vdd_pulse 0 vsr_pulse pd_pulse t1 t2 t3 t4 t5 t6 t7 ng_pulse pg_pulse vcn_pulse vcp_pulse bias_core
-xkicked vdd_kicked 0 vsr_kicked pd_kicked t1 t2 t3 t4 t5 t6 t7 ng_kicked pg_kicked vcn_kicked vcp_kicked bias_core
+xramp vdd_ramp 0 vsr_ramp pd_ramp t1 t2 t3 t4 t5 t6 t7 ng_ramp pg_ramp vcn_ramp vcp_ramp vsw_ramp bias_core
+xrelease vdd_release 0 vsr_release pd_release t1 t2 t3 t4 t5 t6 t7 ng_release pg_release vcn_release vcp_release vsw_release bias_core
+xpulse vdd_pulse 0 vsr_pulse pd_pulse t1 t2 t3 t4 t5 t6 t7 ng_pulse pg_pulse vcn_pulse vcp_pulse vsw_pulse bias_core
+xkicked vdd_kicked 0 vsr_kicked pd_kicked t1 t2 t3 t4 t5 t6 t7 ng_kicked pg_kicked vcn_kicked vcp_kicked vsw_kicked bias_core
 
 .control
 * Steps are held to 0.2 us. With 0.5 us steps one layout (RF 0.69/7.81 at fast_85c) let the ramp

@@ -1,7 +1,7 @@
 design bias_generator
 
 cell bias_core {
-    ports vdd vss vsr pd trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 trim_t6 trim_t7 ng pg vcn vcp
+    ports vdd vss vsr pd trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 trim_t6 trim_t7 ng pg vcn vcp vsw
 
     # POWER-DOWN HEADER
     mos MH   pmos header    vsw pd  vdd vdd

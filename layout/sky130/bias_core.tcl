@@ -827,7 +827,7 @@ foreach name $port_names {
 }
 
 # Inner nets that the benches probe
-foreach name {vsw su x1 x2 rs} {
+foreach name {su x1 x2 rs} {
     if {![dict exists $places $name]} {
         error "inner net $name has no metal to carry its label"
     }
