@@ -12,13 +12,17 @@ all: netlists layout
 # Built from the committed sizes; a build never runs the search, so a fault that edits a size
 # stays in the build.
 KITS := sky130 sg13g2
-NETLISTS := $(foreach kit,$(KITS),netlists/$(kit)/bias_core.spice netlists/$(kit)/bias_core_trim.spice)
+NETLISTS := $(foreach kit,$(KITS),netlists/$(kit)/bias_core.spice netlists/$(kit)/bias_core_trim.spice netlists/$(kit)/bias_generator.spice)
 
 netlists: $(NETLISTS)
 
 netlists/%/bias_core.spice: $(DESIGN) designs/bias_generator_%.sizes.tcl isabias/isabias.tcl isabias/kits/%.tcl
 	mkdir -p $(@D)
 	bin/isabias netlist $(DESIGN) --kit $* -o $@
+
+netlists/%/bias_generator.spice: $(DESIGN) designs/bias_generator_%.sizes.tcl isabias/isabias.tcl isabias/kits/%.tcl
+	mkdir -p $(@D)
+	bin/isabias netlist $(DESIGN) --kit $* --cell bias_generator -o $@
 
 netlists/%/bias_core_trim.spice: $(DESIGN) designs/bias_generator_%.sizes.tcl isabias/isabias.tcl
 	mkdir -p $(@D)
@@ -41,10 +45,11 @@ check: netlists
 	@status=0; for kit in $(KITS); do bin/isabias check $(DESIGN) --kit $$kit --listed signoff/pending || status=1; done; exit $$status
 
 # MARGIN CHECK
-# VDS - VDSAT of every mirror, cascode and feed device on the schematic at slow_cold and
-# fast_85c; any device under 50 mV, or missing, fails.
+# VDS - VDSAT of every mirror, cascode, feed and bank device on the schematic at slow_cold and
+# fast_85c. A device under 50 mV fails unless signoff/pending lists it, and a missing one fails.
 margins: netlists
-	bin/isabias margins $(DESIGN) --kit sky130
+	bin/isabias margins $(DESIGN) --kit sky130 --cell bias_core --listed signoff/pending
+	bin/isabias margins $(DESIGN) --kit sky130 --cell bias_generator --listed signoff/pending
 
 # LAYOUT
 layout: build/gds/sky130/bias_core.gds

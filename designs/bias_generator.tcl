@@ -52,3 +52,43 @@ cell bias_core {
         mos MS4 nmos startup_inject vcp su vss vss
     }
 }
+
+cell bias_generator {
+    ports vdd vss pd trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 trim_t6 trim_t7 isnk1 isnk2 isnk3 isnk4 isrc1 isrc2 isrc3 isrc4
+
+    inst CORE bias_core vdd vss vss pd trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 trim_t6 trim_t7 ng pg vcn vcp vsw
+
+    # SINK REFERENCE
+    # A cascoded PMOS copy of the core on vsw feeds the reference, whose gate is taken at the top
+    # of its cascode (wide-swing form).
+    mos MFP  pmos feed_sink         fp  pg  vsw vdd
+    mos MFPC pmos feed_sink_cascode gn  vcp fp  vdd
+    mos MRNC nmos bank_cascode_n    gn  vcn rn  vss
+    mos MRN  nmos bank_n            rn  gn  vss vss
+
+    # SOURCE REFERENCE
+    # Fed by a cascoded NMOS copy of the sink reference, so that no bank copies the core's
+    # weak-inversion devices.
+    mos MFNC nmos bank_cascode_n    gp  vcn fn  vss
+    mos MFN  nmos bank_n            fn  gn  vss vss
+    mos MRPC pmos bank_cascode_p    gp  vcp rp  vdd
+    mos MRP  pmos bank_p            rp  gp  vdd vdd
+
+    # OUTPUTS
+    # Each output is two mirror units behind two cascode units.
+    foreach index {1 2 3 4} {
+        mos MSN$index  nmos bank_n         sn$index    gn  vss          vss -repeat 2
+        mos MSNC$index nmos bank_cascode_n isnk$index  vcn sn$index     vss -repeat 2
+        mos MSP$index  pmos bank_p         sp$index    gp  vdd          vdd -repeat 2
+        mos MSPC$index pmos bank_cascode_p isrc$index  vcp sp$index     vdd -repeat 2
+    }
+
+    # POWER-DOWN
+    # The core pulls ng and vcn down itself. gn goes to vss, and gp and vcp go to vdd, which
+    # takes the inverted pd.
+    mos MPD3 nmos pulldown gn  pd  vss vss
+    mos MIN  nmos pulldown pdb pd  vss vss
+    mos MIP  pmos pullup   pdb pd  vdd vdd
+    mos MPU1 pmos pullup   gp  pdb vdd vdd
+    mos MPU2 pmos pullup   vcp pdb vdd vdd
+}

@@ -23,6 +23,7 @@ size feed_sink          w 4      l 4
 size feed_sink_cascode  w 4      l 0.5
 size header             w 4      l 0.15
 size pulldown           w 0.42   l 0.5
+size pullup             w 0.42   l 0.5
 size trim_switch        w 16     l 0.15
 size startup_pull       w 0.42   l 8
 size startup_inject     w 0.42   l 1

@@ -155,9 +155,10 @@ The shared design review's bank findings, BK1 to BK5, with what covers each here
      - high
      - The cascode bias is sized for the densest device on its gate, or the feed's cascode is
        wide and short.
-     - The margin check, once the bank's devices are in the bench; ``dc.iout_min_ua`` at
-       ``slow_0c``.
-     - Not built (bank).
+     - ``make margins`` (bench ``margins`` of the block, naming MFP and MFPC);
+       ``dc.iout_min_ua`` at ``slow_0c``.
+     - Open. In the bank's first netlist MFP keeps 27.9 mV at ``slow_cold`` and its cascode
+       673 mV. The dc bench is not built.
    * - BK2
      - With bias diodes at five times the unit's density the sinks kept 9 to 28 mV and the
        sources were 31 to 36 mV into triode.
@@ -167,16 +168,18 @@ The shared design review's bank findings, BK1 to BK5, with what covers each here
        checked by an own schematic bench.
      - ``make margins`` in CI (bench ``core_margins``, tcltest ``margins-1`` to ``margins-15``,
        with cases at 50.01 and 49.99 mV).
-     - Built for the core, whose tightest device is MNC2 at 62 mV. The bank's devices are not
-       built yet.
+     - Built. The core holds (MNC2 at 62 mV). The bank's PMOS side misses at both corners
+       (MRP and the source units at ``slow_cold``, the source cascodes at ``fast_85c``), listed
+       with their figures in ``signoff/pending`` (``doc/bank.md``).
    * - BK3
      - A PMOS copy of ``pg`` on ``vdd`` reads 13 to 18% high and conducts 110 uA in power-down.
      - high
      - Every PMOS copy of ``pg`` on ``vsw``; each cascode bias referenced to the rail of the
        devices that it cascodes.
      - ``dc.pd_na`` and ``dc.change_pct`` of the block.
-     - Holds in the core (MBP on ``vsw``). The bank's feed needs ``vsw`` as a port of
-       ``bias_core``, which it does not have yet.
+     - Every PMOS copy of ``pg`` (MP1, MP2, MBP, MFP) is on ``vsw``, which ``bias_core`` now
+       brings out as a port (tcltest ``netlist-25``). The source cascodes on ``vdd`` take
+       ``vcp`` from the core's diode on ``vsw``, which is open, and the dc bench is not built.
    * - BK4
      - The SG13G2 core planned before the sizing search and the SG13G2 netlists would be sized
        by hand with no record.

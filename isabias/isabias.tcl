@@ -139,11 +139,12 @@ proc isabias::describe_design {var name} {
 proc isabias::describe_cell {var name body} {
     upvar 1 $var design
     set sizes [dict get $design sizes]
-    set cell [dict create ports {} devices {}]
+    set cell [dict create ports {} devices {} instances {}]
     set commands {}
     foreach command {ports mos res} {
         dict set commands $command [list isabias::describe_$command cell $sizes]
     }
+    dict set commands inst [list isabias::describe_inst cell [dict get $design cells]]
     evaluate "cell $name" $body $commands [dict get $sizes values]
     if {[llength [dict get $cell ports]] == 0} {
         fail "cell $name has no ports"
@@ -172,6 +173,22 @@ proc isabias::describe_res {var sizes name kind size a b sub args} {
     add_device cell $sizes $name $kind $size [list $a $b $sub] $args
 }
 
+# An instance of a cell described earlier, its nets in the order of that cell's ports.
+proc isabias::describe_inst {var cells name cell args} {
+    upvar 1 $var body
+    if {![dict exists $cells $cell]} {
+        fail "instance $name: no cell '$cell' is described before it"
+    }
+    set ports [dict get $cells $cell ports]
+    if {[llength $args] != [llength $ports]} {
+        fail "instance $name: cell $cell has [llength $ports] ports, not [llength $args]"
+    }
+    if {[dict exists $body instances $name] || [dict exists $body devices $name]} {
+        fail "instance $name is described twice"
+    }
+    dict set body instances $name [dict create cell $cell nets $args]
+}
+
 proc isabias::add_device {var sizes name kind size nets options} {
     upvar 1 $var cell
     if {![dict exists $sizes devices $size]} {
@@ -187,7 +204,7 @@ proc isabias::add_device {var sizes name kind size nets options} {
     if {![string is integer -strict $repeat] || $repeat < 1} {
         fail "device $name: -repeat takes a whole number of 1 or more, not '$repeat'"
     }
-    if {[dict exists $cell devices $name]} {
+    if {[dict exists $cell devices $name] || [dict exists $cell instances $name]} {
         fail "device $name is described twice"
     }
     dict set cell devices $name [dict create kind $kind size $size nets $nets repeat $repeat]
@@ -246,12 +263,34 @@ proc isabias::device_model {spec size name} {
     fail "device $name: no model for $key = $wanted (the kit has [join [dict keys [dict get $spec model]] {, }])"
 }
 
+# The cell's subcircuit, after those of the cells that it instantiates, each once.
 proc isabias::netlist {design kit cell {title ""}} {
+    set order {}
+    netlist_order $design $cell order
+    set lines [list $title]
+    foreach name $order {
+        lappend lines {*}[subcircuit $design $kit $name]
+    }
+    return [join $lines \n]\n
+}
+
+proc isabias::netlist_order {design cell var} {
+    upvar 1 $var order
     if {![dict exists $design cells $cell]} {
         fail "no cell '$cell' in design [dict get $design name]"
     }
+    dict for {name instance} [dict get $design cells $cell instances] {
+        set child [dict get $instance cell]
+        if {$child ni $order} {
+            netlist_order $design $child order
+        }
+    }
+    lappend order $cell
+}
+
+proc isabias::subcircuit {design kit cell} {
     set body [dict get $design cells $cell]
-    set lines [list $title ".subckt $cell [join [dict get $body ports]]"]
+    set lines [list ".subckt $cell [join [dict get $body ports]]"]
 
     # Sizes are in um; a kit whose models take metres names the suffix.
     set unit [expr {[dict exists $kit size_unit] ? [dict get $kit size_unit] : ""}]
@@ -276,8 +315,11 @@ proc isabias::netlist {design kit cell {title ""}} {
             lappend lines "$instance [join [dict get $device nets]] $model [join $parameters]"
         }
     }
+    dict for {name instance} [dict get $body instances] {
+        lappend lines "X$name [join [dict get $instance nets]] [dict get $instance cell]"
+    }
     lappend lines ".ends $cell"
-    return [join $lines \n]\n
+    return $lines
 }
 
 # COMMAND LINE

@@ -396,7 +396,7 @@ test size-33 {the sizes text names its generator and reads back with the point's
         [dict get $values K] [dict get $values bank_ratio] [dict get $values pmos_cascode] \
         [expr {[dict get $values core_target_ua] == [format %.4g [expr {[dict get $least_point core] * 1e6}]]}] \
         [dict keys [dict get [isabias::load_design $design_path $path] cells]]
-} -result {1 8 2 0 1 bias_core}
+} -result {1 8 2 0 1 {bias_core bias_generator}}
 
 # NEAREST MISS
 

@@ -18,6 +18,7 @@ kit sg13g2 {
     overhead  {nmos 2.0 pmos 2.0 rhigh 1.5}
     fixed_size header         {w 4 l 0.13}
     fixed_size pulldown       {w 0.42 l 0.5}
+    fixed_size pullup         {w 0.42 l 0.5}
     fixed_size trim_switch    {w 16 l 0.13}
     fixed_size startup_pull   {w 0.42 l 8}
     fixed_size startup_inject {w 0.42 l 1}

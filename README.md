@@ -7,7 +7,8 @@ The tool is proved on one block: a self-biased beta-multiplier current reference
 power-down and a 3-bit trim, feeding four cascoded 5 uA sinks and four sources.
 
 Today the reference core `bias_core` is built on SKY130 from the sizes that the least-area search
-chose: netlist, Magic layout, benches and sign-off. isabias has its hand relations (the Widlar
+chose: netlist, Magic layout, benches and sign-off. The block `bias_generator` with its bank has
+a first netlist and a margin check (`doc/bank.md`). isabias has its hand relations (the Widlar
 source, its MOS counterpart and the beta multiplier), fitted device models of both kits, the
 least-area search and an operating-point check against ngspice. SG13G2 has netlists from a hand
 trial of its core, because no SG13G2 point passes the search yet (`doc/sizing.md`). The bank, the
@@ -22,7 +23,7 @@ top cell and the SG13G2 layout are on the open list (`signoff/pending`).
 
 `make signoff` runs the sign-off on every configuration, and `bash .ci/run` does what CI does.
 `make check` runs the operating-point check on both kits, and `make margins` the margin check of
-the SKY130 core. `make sizes` runs the least-area search
+the SKY130 core and of the block's first netlist. `make sizes` runs the least-area search
 again and rewrites the committed sizes (minutes on SKY130, longer on SG13G2, where it searches a
 second time for the nearest miss), and `make bench` times the search on SKY130. A build never runs the search: netlists and layouts come from the committed sizes.
 `make fits` characterises both kits again and rewrites `isabias/kits/*_fit.tcl`; `make fits-check`
@@ -41,7 +42,7 @@ extracted netlist over corners, and the planted faults. Its last line is the ver
 
 | Command | Result |
 | --- | --- |
-| `bin/isabias netlist designs/bias_generator.tcl --kit sky130` | the `bias_core` subcircuit for the kit |
+| `bin/isabias netlist designs/bias_generator.tcl --kit sky130 [--cell bias_generator]` | the `bias_core` subcircuit for the kit, or the block with the core under it |
 | `bin/isabias params designs/bias_generator.tcl --kit sky130` | the values of the sizes file as `.param` lines (the trim target that the benches read) |
 | `bin/isabias widlar --iref 1m --iout 10u` | the bipolar Widlar's R2 (or I0 with `--r2`), its supply sensitivity, and the Current Sources lecture's example beside our figure |
 | `bin/isabias rule-of-thumb` | `VT ln(Iref/I0)` for the lecture's four ratios |
@@ -52,7 +53,7 @@ extracted netlist over corners, and the planted faults. Its last line is the ver
 | `bin/isabias size designs/bias_generator.tcl --kit sky130 --ratio 2` | the least-area search: the chosen point and ten runners-up with their area split, written to `designs/bias_generator_sky130.sizes.tcl` (`--ratio` holds the bank ratio to 1, 2 or 4; `--unmet nearest` writes the point that misses fewest rules when none meets every rule, and lists the misses in the file) |
 | `bin/isabias area designs/bias_generator.tcl --kit sky130 [--sizes FILE]` | the search's area estimate of a sizes file, hand-written or searched |
 | `bin/isabias check designs/bias_generator.tcl --kit sky130` | ngspice `.op` of the emitted netlist at `typical` and `slow_cold` against the predicted node voltages and branch currents (10% limit), with `VDS - VDSAT` of every mirror, cascode and feed device (`--listed signoff/pending` keeps listed misses open) |
-| `bin/isabias margins designs/bias_generator.tcl --kit sky130` | `VDS - VDSAT` of every mirror, cascode and feed device at `slow_cold` and `fast_85c`, from the schematic bench `core_margins` run by `signoff sim ... --schematic` (`--from FILE` reads a saved output); a device under 50 mV or missing fails |
+| `bin/isabias margins designs/bias_generator.tcl --kit sky130 [--cell bias_generator]` | `VDS - VDSAT` of every mirror, cascode, feed and bank device at `slow_cold` and `fast_85c`, from the schematic bench `core_margins` or `margins` run by `signoff sim ... --schematic` (`--from DIR` reads the runs of an earlier one); a device under 50 mV or missing fails, and `--listed signoff/pending` keeps listed misses open |
 | `bin/isabias bench designs/bias_generator.tcl --kit sky130` | points evaluated by the search, its run time, and the ngspice runs that a brute-force sweep would need |
 
 Temperatures are given with their unit (`--temp 300K` or `--temp 27C`), and currents and
