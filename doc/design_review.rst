@@ -158,7 +158,7 @@ The shared design review's bank findings, BK1 to BK5, with what covers each here
      - ``make margins`` (bench ``margins`` of the block, naming MFP and MFPC);
        ``dc.iout_min_ua`` at ``slow_0c``.
      - Open. In the bank's first netlist MFP keeps 27.9 mV at ``slow_cold`` and its cascode
-       673 mV. The dc bench is not built.
+       673 mV. On the schematic ``dc.iout_min_ua`` is 3.902 uA at ``slow_0c``, over 3.25 uA.
    * - BK2
      - With bias diodes at five times the unit's density the sinks kept 9 to 28 mV and the
        sources were 31 to 36 mV into triode.
@@ -179,7 +179,8 @@ The shared design review's bank findings, BK1 to BK5, with what covers each here
      - ``dc.pd_na`` and ``dc.change_pct`` of the block.
      - Every PMOS copy of ``pg`` (MP1, MP2, MBP, MFP) is on ``vsw``, which ``bias_core`` now
        brings out as a port (tcltest ``netlist-25``). The source cascodes on ``vdd`` take
-       ``vcp`` from the core's diode on ``vsw``, which is open, and the dc bench is not built.
+       ``vcp`` from the core's diode on ``vsw``, which is open. On the schematic ``dc.pd_na``
+       is 71.1 nA at ``fast_hot`` and ``dc.change_pct`` 1.25% at ``slow_cold``.
    * - BK4
      - The SG13G2 core planned before the sizing search and the SG13G2 netlists would be sized
        by hand with no record.

@@ -143,4 +143,65 @@ test dc-8 {with no core current the bench prints no trim code and no current} -b
     list [figures $output trim_code] [figures $output icore_ua]
 } -result {{} {}}
 
+# BLOCK DC MEASUREMENT
+
+# The stand-in block gives each output base + step times the code plus its own offset, in uA,
+# with a slope across its window (per unit of place, from the bottom to the top) and a slope with
+# supply in percent a volt. The supply draws the four sources' currents and 10 uA more, or 500 nA
+# with pd high.
+proc block_dc_figures {offsets {window_slopes {}} {supply_slope 1.0} {missing ""}} {
+    global supply
+    set code_expression "(v(b0)/1.8 + 2*v(b1)/1.8 + 4*v(b2)/1.8)"
+    set lines [list "vdd vdd 0 dc 1.98 pwl(0 0 10u 1.62 30u 1.62 31u 1.8 90u 1.8 91u 1.98 112u 1.98)" \
+        "vplace place 0 pwl(0 0.5 50u 0.5 51u 0 70u 0 71u 1 90u 1 91u 0.5 112u 0.5)" \
+        "vrequest request 0 0" "vb0 b0 0 0" "vb1 b1 0 0" "vb2 b2 0 0" "btemperature temperature 0 v=temper"]
+    set sources {}
+    foreach output {vs1 vs2 vs3 vs4 vr1 vr2 vr3 vr4} offset $offsets slope [concat $window_slopes [lrepeat 8 0]] {
+        if {$output eq $missing} continue
+        set current "1e-6*(4.0 + 0.1*$code_expression + $offset)*(1 + 0.01*$supply_slope*(v(vdd) - 1.8))*(1 + $slope*(v(place) - 0.5))"
+        lappend lines "$output n$output 0 0" "b$output 0 n$output i = $current"
+        if {[string match vr* $output]} {
+            lappend sources "i($output)"
+        }
+    }
+    lappend lines "bsupply vdd 0 i = ([join $sources +] + 10e-6)*(1 - v(request)/1.98) + 500e-9*v(request)/1.98"
+    set deck [bench_on dc.sp [join $lines \n] [dict replace $supply output_target_ua 4.32] 27]
+    set output [run_ngspice [scratch_dir block_dc] $deck]
+    set result {}
+    foreach name {trim_code trim_monotonic iout_min_ua iout_max_ua compliance_pct change_pct idd_ua pd_na} {
+        set value [lindex [figures $output $name] 0]
+        dict set result $name [expr {$value eq "" ? "" : [format %.4g $value]}]
+    }
+    return $result
+}
+
+test block-dc-1 {equal outputs: nearest code, least and greatest alike, supply change, supply and power-down currents} -body {
+    block_dc_figures {0 0 0 0 0 0 0 0}
+} -result {trim_code 3 trim_monotonic 1 iout_min_ua 4.3 iout_max_ua 4.3 compliance_pct 0 change_pct 0.36 idd_ua 10 pd_na 500}
+
+test block-dc-2 {the least and greatest of eight unequal outputs, in one order and the other} -body {
+    set one [block_dc_figures {0 -0.3 0 0 0 0 0.4 0}]
+    set other [block_dc_figures {0 0.4 0 0 0 0 -0.3 0}]
+    list [dict get $one iout_min_ua] [dict get $one iout_max_ua] [dict get $other iout_min_ua] [dict get $other iout_max_ua]
+} -result {4 4.7 4 4.7}
+
+test block-dc-3 {an output just under 3.25 uA reads just under it} -body {
+    # The low output pulls the mean down, so the trim takes code 5: 4.5 - 1.251 = 3.249 uA.
+    dict get [block_dc_figures {0 0 0 0 0 -1.251 0 0}] iout_min_ua
+} -result 3.249
+
+test block-dc-4 {the largest change across the window is taken, given to either output} -body {
+    list [dict get [block_dc_figures {0 0 0 0 0 0 0 0} {0 0.0201 0 0 0 -0.01}] compliance_pct] \
+        [dict get [block_dc_figures {0 0 0 0 0 0 0 0} {0 -0.01 0 0 0 0.0201}] compliance_pct]
+} -result {2.01 2.01}
+
+test block-dc-5 {a supply slope just past 3% over the range reads just past it} -body {
+    # 8.37% a volt over 0.36 V is 3.013% of the nominal output.
+    dict get [block_dc_figures {0 0 0 0 0 0 0 0} {} 8.37] change_pct
+} -result 3.013
+
+test block-dc-6 {with one output missing the bench prints no figure} -body {
+    block_dc_figures {0 0 0 0 0 0 0 0} {} 1.0 vr4
+} -result {trim_code {} trim_monotonic {} iout_min_ua {} iout_max_ua {} compliance_pct {} change_pct {} idd_ua {} pd_na {}}
+
 cleanupTests

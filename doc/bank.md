@@ -2,9 +2,9 @@
 
 The bank is described in `designs/bias_generator.tcl` as the cell `bias_generator`, which holds
 the core as the instance `CORE` and the four sinks and four sources. Its sizes are the bank units
-that the least-area search picked with the core (`doc/sizing.md`). It has a netlist and the
-margin check, but no dc, start-up or mismatch bench yet, so none of the specification's rows is
-measured on it.
+that the least-area search picked with the core (`doc/sizing.md`). It has a netlist, a dc
+bench and the margin check. The start-up and mismatch benches and the layout are not built yet,
+so the rows are measured on the schematic only (sign-off's `ROW/schematic` items).
 
 ## Topology
 
@@ -54,3 +54,38 @@ figure, and `make margins` fails if any other device falls under 50 mV or a list
 `vcp` comes from the core's diode MVP on `vsw`, so the source cascodes on `vdd` are biased from
 the other rail, about 10 mV apart while the core runs. BK3 asks for a bias referenced to the rail
 of the devices that it cascodes, which is still open.
+
+## Figures on the schematic
+
+`benches/dc.sp` trims the block in production order: each code at `trim_temp` and `vdd_nom`,
+judged on the mean of the eight outputs in the middle of their windows, the nearest to the
+4.18 uA target taken. At the corner's temperature it then holds `vdd_min`, `vdd_nom` with the
+outputs at the middle, the bottom and the top of their windows, and `vdd_max`, and last reads
+the supply current with `pd` high. From `signoff run signoff/bias_generator_sky130.toml` on
+2026-12-25 (every row met on the schematic):
+
+| Row | Limit | Worst | Where |
+| --- | --- | --- | --- |
+| `iout_low` | at least 3.25 uA | 3.902 uA | slow_0c |
+| `iout_high` | at most 6.75 uA | 4.808 uA | fast_85c |
+| `supply_change` | at most 3% | 1.25% | slow_cold |
+| `compliance` | at most 2% | 0.52% | slow_cold |
+| `supply_current` | at most 30 uA | 15.2 uA | fast_hot |
+| `powerdown_current` | at most 1000 nA | 71.1 nA | fast_hot |
+| `trim_monotonic` | 1 | 1 | every corner |
+
+The compliance row passes with the source units in triode, as review finding BK2 warned: a
+triode mirror behind a working cascode still holds its output, so only the margin check sees it.
+
+## Supply current against a hand figure
+
+Every branch that `vdd` feeds carries a known share of the core current `Ic`: the core's two
+branches (2 `Ic`), the `vcn` and `vcp` feeds (`Ic`/2 each, half the mirror and the unit), the
+sink reference feed MFP (`Ic`, the mirror's size) and the source reference MRP (`Ic`, fed by MFN,
+the sink reference's size), with the start-up pull-up MS1 on top. The sinks draw from their
+loads and the sources' currents are taken off, so `idd = 5 Ic + I(MS1)`. At `typical` the trim
+takes code 5, where the outputs give 4.20 uA, so `Ic` = 2.10 uA, and MS1 draws 1.37 uA
+(`doc/core_operating_point.md`, at code 4). The hand figure is 5 x 2.10 + 1.37 = 11.87 uA,
+against 12.18 uA from the dc bench, 2.5% under it. The bench's own arithmetic is held by tcltest
+`block-dc-1` to `block-dc-6` on a stand-in block with a known supply current.
+
