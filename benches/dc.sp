@@ -81,14 +81,15 @@ while code < 8
   tran 0.1u 52u uic
   let sum = 0
   let count = 0
+  * Each reading has a name of its own, so that a failed measure leaves no stale value.
   foreach output vs1 vs2 vs3 vs4 vr1 vr2 vr3 vr4
     let found = 0
-    meas tran reading find i($output) at=50u
-    let found = reading*0 + 1
+    meas tran reading_$output find i($output) at=50u
+    let found = reading_$output*0 + 1
     if found eq 0
       let complete = 0
     else
-      let sum = sum + reading
+      let sum = sum + reading_$output
       let count = count + 1
     end
   end
@@ -130,12 +131,17 @@ tran 0.1u 112u uic
 let first = 1
 foreach output vs1 vs2 vs3 vs4 vr1 vr2 vr3 vr4
   let found = 0
-  meas tran at_low find i($output) at=30u
-  meas tran at_nominal find i($output) at=50u
-  meas tran at_bottom find i($output) at=70u
-  meas tran at_top find i($output) at=90u
-  meas tran at_high find i($output) at=110u
-  let found = at_low*0 + at_nominal*0 + at_bottom*0 + at_top*0 + at_high*0 + 1
+  meas tran low_$output find i($output) at=30u
+  meas tran nominal_$output find i($output) at=50u
+  meas tran bottom_$output find i($output) at=70u
+  meas tran top_$output find i($output) at=90u
+  meas tran high_$output find i($output) at=110u
+  let found = low_$output*0 + nominal_$output*0 + bottom_$output*0 + top_$output*0 + high_$output*0 + 1
+  let at_low = low_$output
+  let at_nominal = nominal_$output
+  let at_bottom = bottom_$output
+  let at_top = top_$output
+  let at_high = high_$output
   if found eq 0
     let complete = 0
   else

@@ -247,6 +247,23 @@ Findings while building
      - ``spec:core_startup`` at every corner.
      - Fixed for this layout. Any transient can still find the false state, so a running value
        far off the prediction must be read as a bench failure, not as a design figure.
+   * - B5
+     - The block's start-up bench, with four copies of the block, found the false state in its
+       ramp too: at 0.2 us steps the kicked copy at ``slow_0c`` and code 7 (85 V across RF), and
+       at 0.1 us steps the kicked, ramp and pulse copies at ``slow_cold`` and code 0 (``rs`` at
+       85 kV). The outputs then read 23 to 110 nA, which looked like a start-up failure.
+     - high
+     - The block bench holds 0.1 us steps and reads the peak of every copy's ``rs``. A run where
+       one leaves the rails prints ``false_state_code`` and no start-up time.
+     - tcltest ``block-startup-7``; ``spec:startup`` on the schematic.
+     - Open. The row stays unmeasured at ``slow_cold`` (``signoff/pending``).
+   * - B6
+     - A stand-in case with one output of the kicked copy missing still printed a start-up time,
+       because a failed measure left the previous output's reading under the same name.
+     - medium
+     - Every reading in the block benches has a name of its own.
+     - tcltest ``block-startup-6`` and ``block-dc-7``.
+     - Fixed.
 
 Review of the changes to the plan
 ---------------------------------

@@ -204,4 +204,70 @@ test block-dc-6 {with one output missing the bench prints no figure} -body {
     block_dc_figures {0 0 0 0 0 0 0 0} {} 1.0 vr4
 } -result {trim_code {} trim_monotonic {} iout_min_ua {} iout_max_ua {} compliance_pct {} change_pct {} idd_ua {} pd_na {}}
 
+test block-dc-7 {with a sink missing, not the last output, the bench prints no figure either} -body {
+    dict get [block_dc_figures {0 0 0 0 0 0 0 0} {} 1.0 vs2] iout_min_ua
+} -result {}
+
+# BLOCK START-UP MEASUREMENT
+
+# Every output of each copy is a step to its final value at a chosen delay after the copy's
+# event; an output given as {delay final} overrides the copy's own. The kicked copy's outputs give
+# the running value of 4.2 uA. The core's rs sits at 0.06 V, or at a given level in one copy.
+proc block_startup_figures {delays {odd {}} {missing ""} {false_copy ""}} {
+    set lines {}
+    foreach copy {ramp release pulse kicked} event {10e-6 210e-6 1050e-6 0} delay [concat $delays 0] {
+        set level [expr {$copy eq $false_copy ? 100 : 0.06}]
+        lappend lines ".subckt standin_$copy port" "xcore port standin_core_$copy" "rpg pg port 1k" ".ends" \
+            ".subckt standin_core_$copy port" "vrs rs 0 $level" "rrs rs port 1meg" ".ends" "x$copy n_$copy standin_$copy" "rport_$copy n_$copy 0 1k"
+        foreach output {vs1 vs2 vs3 vs4 vr1 vr2 vr3 vr4} {
+            if {"${output}_$copy" eq $missing} continue
+            set shape [list $delay 4.2]
+            if {[dict exists $odd ${output}_$copy]} {
+                set shape [dict get $odd ${output}_$copy]
+            }
+            lassign $shape wait final
+            set before [expr {$event + $wait*1e-6 - 10e-9}]
+            set after [expr {$event + $wait*1e-6}]
+            set name ${output}_$copy
+            if {$copy eq "kicked"} {
+                lappend lines "$name n$name 0 0" "i$name 0 n$name dc ${final}u"
+            } else {
+                lappend lines "$name n$name 0 0" "i$name 0 n$name pwl(0 0 $before 0 $after ${final}u)"
+            }
+        }
+    }
+    lappend lines "btemperature temperature 0 v=temper" "vb0 b0 0 0" "vb1 b1 0 0" "vb2 b2 0 0"
+    set deck [bench_on startup.sp [join $lines \n] {vdd 1.8 output_target_ua 4.18 trim_temp 27} 27]
+    set output [run_ngspice [scratch_dir block_startup] $deck]
+    list [lmap value [figures $output time_us] {format %.2f $value}] [figures $output false_state_code]
+}
+
+test block-startup-1 {the worst output of the three copies is the start-up time, at both codes} -body {
+    block_startup_figures {5 2 3} {vr3_release {7 4.2}}
+} -result {{7.00 7.00} {}}
+
+test block-startup-2 {the worst is the largest given to another copy and output} -body {
+    block_startup_figures {7 2 3} {vs2_pulse {5 4.2}}
+} -result {{7.00 7.00} {}}
+
+test block-startup-3 {an output that settles just past 20 us reads just past 20 us} -body {
+    block_startup_figures {1 1 1} {vs4_ramp {20.5 4.2}}
+} -result {{20.50 20.50} {}}
+
+test block-startup-4 {an output that ends just outside the band has not started} -body {
+    block_startup_figures {1 1 1} {vr1_release {1 4.42}}
+} -result {{100.00 100.00} {}}
+
+test block-startup-5 {an output that ends just inside the band settles at its delay} -body {
+    block_startup_figures {1 1 1} {vr1_release {4 4.40}}
+} -result {{4.00 4.00} {}}
+
+test block-startup-6 {with one output of the kicked copy missing the bench prints no time} -body {
+    block_startup_figures {1 1 1} {} vs3_kicked
+} -result {{} {}}
+
+test block-startup-7 {a copy whose rs leaves the rails voids the run} -body {
+    block_startup_figures {1 1 1} {} "" pulse
+} -result {{} {0 0}}
+
 cleanupTests

@@ -1,0 +1,232 @@
+* bias_generator start-up bench: supply ramp and power-down releases, every output against a kicked copy
+.include $ROOT/benches/digital/trim_decoder.sp
+.include $ROOT/benches/digital/pd_control.sp
+
+.csparam settle_band=0.05
+.csparam run_length=100e-6
+.csparam vdd_level={vdd}
+.csparam target={output_target_ua*1e-6}
+.csparam trim_temperature={trim_temp}
+
+* Four copies of the block start from zero together (uic), as in core_startup.sp: copy ramp sees
+* the supply ramp, copy release leaves a settled power-down, copy pulse leaves a 1 ms power-down
+* after running, and copy kicked has the core's pg pulled down for 5 us, so it runs whatever the
+* start-up does. Every output of a copy must reach the same output of the kicked copy. The
+* outputs sit in the middle of their windows.
+vramp vdd_ramp 0 pwl(0 0 10u {vdd})
+vrelease vdd_release 0 pwl(0 0 10u {vdd})
+vpulse vdd_pulse 0 pwl(0 0 10u {vdd})
+vkicked vdd_kicked 0 pwl(0 0 10u {vdd})
+ikick xkicked.pg 0 pwl(0 0 12u 0 12.1u 20u 17u 20u 17.1u 0)
+
+vrequest_low request_low 0 0
+vrequest_release request_release 0 pwl(0 {vdd} 210u {vdd} 210.01u 0)
+vrequest_pulse request_pulse 0 pwl(0 0 50u 0 50.01u {vdd} 1050u {vdd} 1050.01u 0)
+xcontrol_ramp request_low pd_ramp vdd_ramp pd_control
+xcontrol_release request_release pd_release vdd_release pd_control
+xcontrol_pulse request_pulse pd_pulse vdd_pulse pd_control
+xcontrol_kicked request_low pd_kicked vdd_kicked pd_control
+
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+xdecoder b0 b1 b2 t1 t2 t3 t4 t5 t6 t7 vdd_kicked trim_decoder
+btemperature temperature 0 v=temper
+
+* Outputs: a 0 V source in each, positive out of a source and into a sink
+bsink_ramp sink_ramp 0 v = 0.5*(sink_min + v(vdd_ramp))
+bsource_ramp source_ramp 0 v = 0.5*(v(vdd_ramp) - source_headroom)
+vs1_ramp sink_ramp k1_ramp 0
+vs2_ramp sink_ramp k2_ramp 0
+vs3_ramp sink_ramp k3_ramp 0
+vs4_ramp sink_ramp k4_ramp 0
+vr1_ramp o1_ramp source_ramp 0
+vr2_ramp o2_ramp source_ramp 0
+vr3_ramp o3_ramp source_ramp 0
+vr4_ramp o4_ramp source_ramp 0
+xramp vdd_ramp 0 pd_ramp t1 t2 t3 t4 t5 t6 t7 k1_ramp k2_ramp k3_ramp k4_ramp o1_ramp o2_ramp o3_ramp o4_ramp bias_generator
+
+bsink_release sink_release 0 v = 0.5*(sink_min + v(vdd_release))
+bsource_release source_release 0 v = 0.5*(v(vdd_release) - source_headroom)
+vs1_release sink_release k1_release 0
+vs2_release sink_release k2_release 0
+vs3_release sink_release k3_release 0
+vs4_release sink_release k4_release 0
+vr1_release o1_release source_release 0
+vr2_release o2_release source_release 0
+vr3_release o3_release source_release 0
+vr4_release o4_release source_release 0
+xrelease vdd_release 0 pd_release t1 t2 t3 t4 t5 t6 t7 k1_release k2_release k3_release k4_release o1_release o2_release o3_release o4_release bias_generator
+
+bsink_pulse sink_pulse 0 v = 0.5*(sink_min + v(vdd_pulse))
+bsource_pulse source_pulse 0 v = 0.5*(v(vdd_pulse) - source_headroom)
+vs1_pulse sink_pulse k1_pulse 0
+vs2_pulse sink_pulse k2_pulse 0
+vs3_pulse sink_pulse k3_pulse 0
+vs4_pulse sink_pulse k4_pulse 0
+vr1_pulse o1_pulse source_pulse 0
+vr2_pulse o2_pulse source_pulse 0
+vr3_pulse o3_pulse source_pulse 0
+vr4_pulse o4_pulse source_pulse 0
+xpulse vdd_pulse 0 pd_pulse t1 t2 t3 t4 t5 t6 t7 k1_pulse k2_pulse k3_pulse k4_pulse o1_pulse o2_pulse o3_pulse o4_pulse bias_generator
+
+bsink_kicked sink_kicked 0 v = 0.5*(sink_min + v(vdd_kicked))
+bsource_kicked source_kicked 0 v = 0.5*(v(vdd_kicked) - source_headroom)
+vs1_kicked sink_kicked k1_kicked 0
+vs2_kicked sink_kicked k2_kicked 0
+vs3_kicked sink_kicked k3_kicked 0
+vs4_kicked sink_kicked k4_kicked 0
+vr1_kicked o1_kicked source_kicked 0
+vr2_kicked o2_kicked source_kicked 0
+vr3_kicked o3_kicked source_kicked 0
+vr4_kicked o4_kicked source_kicked 0
+xkicked vdd_kicked 0 pd_kicked t1 t2 t3 t4 t5 t6 t7 k1_kicked k2_kicked k3_kicked k4_kicked o1_kicked o2_kicked o3_kicked o4_kicked bias_generator
+
+.control
+setplot const
+let corner_temperature = 0
+let mean = vector(8)
+let codes = vector(2)
+let worst = vector(2)*0
+let attempt = 0
+let code = 0
+let chosen = 0
+let complete = 1
+
+* CORNER TEMPERATURE
+op
+let corner_temperature = v(temperature)
+
+* TRIM SEARCH
+* As in dc.sp, on the kicked copy at trim_temp: the code whose mean output comes nearest the
+* target. The supply is the corner's here, where dc.sp trims at vdd_nom.
+while code < 8
+  let bit0 = code - 2*floor(code/2)
+  let bit1 = floor(code/2) - 2*floor(code/4)
+  let bit2 = floor(code/4)
+  let level0 = bit0*vdd_level
+  let level1 = bit1*vdd_level
+  let level2 = bit2*vdd_level
+  alter vb0 dc = $&level0
+  alter vb1 dc = $&level1
+  alter vb2 dc = $&level2
+  option temp=$&trim_temperature
+  tran 0.1u 42u uic
+  let sum = 0
+  let count = 0
+  * Each reading has a name of its own, so that a failed measure leaves no stale value.
+  foreach output vs1 vs2 vs3 vs4 vr1 vr2 vr3 vr4
+    let found = 0
+    meas tran reading_$output find i({$output}_kicked) at=40u
+    let found = reading_$output*0 + 1
+    if found eq 1
+      let sum = sum + reading_$output
+      let count = count + 1
+    end
+  end
+  if count eq 8
+    let const.mean[code] = sum/8
+  else
+    let complete = 0
+  end
+  let code = code + 1
+end
+let error = abs(const.mean - target)
+let best = error[0]
+let code = 1
+while code < 8
+  if error[code] < best
+    let best = error[code]
+    let chosen = code
+  end
+  let code = code + 1
+end
+
+* START-UP AT THE CHOSEN CODE AND AT CODE 0
+* Code 0 puts every segment in, so the core starts at its least current. Steps are held to
+* 0.1 us: at 0.2 us the kicked copy landed on the res_xhigh_po false state during the ramp at
+* slow_0c and code 7 (85 V across RF), as core_startup.sp describes. The state can still be
+* found, so a run where any copy's rs leaves the rails gives no figure.
+let const.codes[0] = chosen
+let const.codes[1] = 0
+let attempt = 0
+while attempt < 2
+  let code = const.codes[attempt]
+  let bit0 = code - 2*floor(code/2)
+  let bit1 = floor(code/2) - 2*floor(code/4)
+  let bit2 = floor(code/4)
+  let level0 = bit0*vdd_level
+  let level1 = bit1*vdd_level
+  let level2 = bit2*vdd_level
+  alter vb0 dc = $&level0
+  alter vb1 dc = $&level1
+  alter vb2 dc = $&level2
+  option temp=$&corner_temperature
+  tran 0.1u 1150u 0 0.1u uic
+  foreach copy ramp release pulse kicked
+    let found = 0
+    meas tran peak_$copy max v(x{$copy}.xcore.rs)
+    let found = peak_$copy*0 + 1
+    if found eq 0
+      let complete = 0
+    else
+      if peak_$copy > vdd_level
+        let complete = 0
+        echo "false_state_code = $&code"
+      end
+    end
+  end
+  let index = vector(length(time))
+  let event_ramp = 10e-6
+  let event_release = 210e-6
+  let event_pulse = 1050e-6
+
+  * The time is the last sample outside the band after the event. An output that ends outside
+  * the band has not started, and reads the run length.
+  foreach output vs1 vs2 vs3 vs4 vr1 vr2 vr3 vr4
+    let found = 0
+    meas tran running_$output find i({$output}_kicked) at=1150u
+    let found = running_$output*0 + 1
+    let running = running_$output
+    if found eq 0
+      let complete = 0
+    else
+      foreach copy ramp release pulse
+        let found = 0
+        let event = event_$copy
+        let finish = event + run_length
+        meas tran final_{$output}_{$copy} find i({$output}_{$copy}) at=$&finish
+        let found = final_{$output}_{$copy}*0 + 1
+        let final = final_{$output}_{$copy}
+        if found eq 0
+          let complete = 0
+        else
+          let current = i({$output}_{$copy})
+          let outside = (abs(current - running) gt settle_band*abs(running)) * (time ge event) * (time le finish)
+          let last = vecmax(outside*index)
+          let settle = time[last] - event
+          if settle < 0
+            let settle = 0
+          end
+          if abs(final - running) gt settle_band*abs(running)
+            let settle = run_length
+          end
+          if settle > const.worst[attempt]
+            let const.worst[attempt] = settle
+          end
+        end
+      end
+    end
+  end
+  let attempt = attempt + 1
+end
+
+if complete eq 1
+  let chosen_us = const.worst[0]*1e6
+  let least_us = const.worst[1]*1e6
+  echo "startup_code = $&chosen"
+  echo "time_us = $&chosen_us"
+  echo "time_us = $&least_us"
+end
+.endc
+.end

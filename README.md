@@ -8,8 +8,8 @@ power-down and a 3-bit trim, feeding four cascoded 5 uA sinks and four sources.
 
 Today the reference core `bias_core` is built on SKY130 from the sizes that the least-area search
 chose: netlist, Magic layout, benches and sign-off. The block `bias_generator` with its bank has
-a first netlist, a dc bench that measures its rows on the schematic, and a margin check
-(`doc/bank.md`). isabias has its hand relations (the Widlar
+a first netlist, dc and start-up benches that measure its rows on the schematic, and a margin
+check (`doc/bank.md`). isabias has its hand relations (the Widlar
 source, its MOS counterpart and the beta multiplier), fitted device models of both kits, the
 least-area search and an operating-point check against ngspice. SG13G2 has netlists from a hand
 trial of its core, because no SG13G2 point passes the search yet (`doc/sizing.md`). The bank, the

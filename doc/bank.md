@@ -2,9 +2,9 @@
 
 The bank is described in `designs/bias_generator.tcl` as the cell `bias_generator`, which holds
 the core as the instance `CORE` and the four sinks and four sources. Its sizes are the bank units
-that the least-area search picked with the core (`doc/sizing.md`). It has a netlist, a dc
-bench and the margin check. The start-up and mismatch benches and the layout are not built yet,
-so the rows are measured on the schematic only (sign-off's `ROW/schematic` items).
+that the least-area search picked with the core (`doc/sizing.md`). It has a netlist, a dc bench,
+a start-up bench and the margin check. The mismatch bench and the layout are not built yet, so
+the rows are measured on the schematic only (sign-off's `ROW/schematic` items).
 
 ## Topology
 
@@ -88,4 +88,15 @@ takes code 5, where the outputs give 4.20 uA, so `Ic` = 2.10 uA, and MS1 draws 1
 (`doc/core_operating_point.md`, at code 4). The hand figure is 5 x 2.10 + 1.37 = 11.87 uA,
 against 12.18 uA from the dc bench, 2.5% under it. The bench's own arithmetic is held by tcltest
 `block-dc-1` to `block-dc-6` on a stand-in block with a known supply current.
+
+## Start-up
+
+`benches/startup.sp` runs four copies of the block from zero as the core's start-up bench does
+(a supply ramp, a release from a settled power-down, a release after a 1 ms power-down, and a
+copy whose core `pg` is pulled down for 5 us), and judges every output of each copy against the
+same output of the kicked copy, within 5%. It runs at the code that its own trim search picks at
+`trim_temp` and at code 0. From `signoff run` on 2026-12-25, every output starts within 2.4 us at
+every corner and both codes but one: at `slow_cold` and code 0 three copies land on the
+res_xhigh_po false state during the ramp (review finding B5), and the bench gives no figure
+there. That corner stays in `signoff/pending`.
 
