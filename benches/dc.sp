@@ -57,6 +57,7 @@ let change = 0
 let delivered = 0
 let idd = 0
 let leakage = 0
+let off_greatest = 0
 let complete = 1
 
 * CORNER TEMPERATURE
@@ -190,6 +191,8 @@ let delivered = source1 + source2 + source3 + source4
 let idd = (-supply - delivered)*1e6
 
 * POWER-DOWN
+* The supply current at the bottom of the windows, and the greatest output current in the
+* middle of them.
 alter vrequest dc = $&vdd_top
 option temp=$&corner_temperature
 tran 0.1u 72u uic
@@ -200,6 +203,19 @@ if found eq 0
   let complete = 0
 end
 let leakage = -pd_supply*1e9
+foreach output vs1 vs2 vs3 vs4 vr1 vr2 vr3 vr4
+  let found = 0
+  meas tran off_$output find i($output) at=50u
+  let found = off_$output*0 + 1
+  if found eq 0
+    let complete = 0
+  else
+    if abs(off_$output) > off_greatest
+      let off_greatest = abs(off_$output)
+    end
+  end
+end
+let off_na = off_greatest*1e9
 
 * FIGURES
 if complete eq 1
@@ -213,6 +229,7 @@ if complete eq 1
   echo "change_pct = $&change"
   echo "idd_ua = $&idd"
   echo "pd_na = $&leakage"
+  echo "pd_out_na = $&off_na"
 end
 .endc
 .end

@@ -257,6 +257,20 @@ Findings while building
        one leaves the rails prints ``false_state_code`` and no start-up time.
      - tcltest ``block-startup-7``; ``spec:startup`` on the schematic.
      - Open. The row stays unmeasured at ``slow_cold`` (``signoff/pending``).
+   * - B7
+     - A mutation probe removed MPD1 (the ``ng`` pull-down) and MPD2 (the ``vcn`` pull-down).
+       Rerun on the block's schematic dc bench (2026-12-25), every row stays met: the power-down
+       supply current moves from 71.1 to 65.0 nA (MPD1) and 71.1 nA (MPD2) at ``fast_hot``, and
+       the greatest output current with ``pd`` high stays under 0.22 nA. With the header MH off,
+       ``vsw`` is fed only by MH's leakage, so nothing that ``ng`` or ``vcn`` could turn on draws
+       more, and the bank's own gates are pulled to their off rails by MPD3, MPU1 and MPU2.
+     - medium
+     - None yet. The analysis says both are redundant for the power-down current. Their part in
+       a release from power-down (``ng`` and ``vcn`` at ``vss`` when ``pd`` falls) is not yet
+       shown by a run without them, so they stay until the start-up benches are rerun without
+       them.
+     - Not covered: no row sees either removal.
+     - Open.
    * - B6
      - A stand-in case with one output of the kicked copy missing still printed a start-up time,
        because a failed measure left the previous output's reading under the same name.

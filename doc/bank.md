@@ -73,6 +73,11 @@ the supply current with `pd` high. From `signoff run signoff/bias_generator_sky1
 | `supply_current` | at most 30 uA | 15.2 uA | fast_hot |
 | `powerdown_current` | at most 1000 nA | 71.1 nA | fast_hot |
 | `trim_monotonic` | 1 | 1 | every corner |
+| `powerdown_output` (own) | at most 125 nA | 0.167 nA | fast_hot |
+
+`powerdown_output` is the greatest output current with `pd` high and each output in the middle
+of its window. With `pd` high `gn` goes to `vss` and `gp` and `vcp` to `vdd`, so an output passes
+only its own off devices' leakage, and each may take an eighth of the block's 1000 nA limit.
 
 The compliance row passes with the source units in triode, as review finding BK2 warned: a
 triode mirror behind a working cascode still holds its output, so only the margin check sees it.
