@@ -91,7 +91,8 @@ Findings of the plan review
      - Fault ``resistor_halved`` on the committed sizes (``spec:core_current_high``); tcltest
        ``size-8`` to ``size-15`` (bank rule and supply current), ``size-26`` and ``size-27``
        (the patched build keeps the halved lengths).
-     - Search built. Fault runs in sign-off on SKY130 with the searched sizes.
+     - Search built. Fault runs in sign-off on SKY130 with the searched sizes, on the core and,
+       as ``block_resistor_halved``, on the block's ``iout_high`` on the schematic.
 
 Cases of the second review
 --------------------------

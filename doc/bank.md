@@ -105,3 +105,12 @@ every corner and both codes but one: at `slow_cold` and code 0 three copies land
 res_xhigh_po false state during the ramp (review finding B5), and the bench gives no figure
 there. That corner stays in `signoff/pending`.
 
+## Faults
+
+Both planted faults also run against the block, on its rows on the schematic until it has a
+layout. `block_resistor_halved` applies `tests/faults/resistor_halved.patch` and is caught by
+`iout_high` on the schematic, with 8.94 uA at `fast_85c` (`signoff run --only faults`,
+2026-12-25). `block_startup_removed` applies `tests/faults/startup_removed.patch` against
+`startup` on the schematic, which cannot catch it while the row itself is unmeasured at
+`slow_cold` (finding B5).
+
