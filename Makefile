@@ -16,15 +16,15 @@ NETLISTS := $(foreach kit,$(KITS),netlists/$(kit)/bias_core.spice netlists/$(kit
 
 netlists: $(NETLISTS)
 
-netlists/%/bias_core.spice: $(DESIGN) designs/bias_generator_%.sizes.tcl isabias/isabias.tcl isabias/kits/%.tcl
+netlists/%/bias_core.spice: $(DESIGN) designs/bias_generator_%.sizes.tcl $(wildcard designs/*.hand.tcl) isabias/isabias.tcl isabias/kits/%.tcl
 	mkdir -p $(@D)
 	bin/isabias netlist $(DESIGN) --kit $* -o $@
 
-netlists/%/bias_generator.spice: $(DESIGN) designs/bias_generator_%.sizes.tcl isabias/isabias.tcl isabias/kits/%.tcl
+netlists/%/bias_generator.spice: $(DESIGN) designs/bias_generator_%.sizes.tcl $(wildcard designs/*.hand.tcl) isabias/isabias.tcl isabias/kits/%.tcl
 	mkdir -p $(@D)
 	bin/isabias netlist $(DESIGN) --kit $* --cell bias_generator -o $@
 
-netlists/%/bias_core_trim.spice: $(DESIGN) designs/bias_generator_%.sizes.tcl isabias/isabias.tcl
+netlists/%/bias_core_trim.spice: $(DESIGN) designs/bias_generator_%.sizes.tcl $(wildcard designs/*.hand.tcl) isabias/isabias.tcl
 	mkdir -p $(@D)
 	bin/isabias params $(DESIGN) --kit $* -o $@
 
@@ -54,7 +54,7 @@ margins: netlists
 # LAYOUT
 layout: build/gds/sky130/bias_core.gds
 
-build/gds/sky130/bias_core.gds: layout/sky130/bias_core.tcl $(DESIGN) designs/bias_generator_sky130.sizes.tcl isabias/isabias.tcl
+build/gds/sky130/bias_core.gds: layout/sky130/bias_core.tcl $(DESIGN) designs/bias_generator_sky130.sizes.tcl $(wildcard designs/bias_generator_sky130.hand.tcl) isabias/isabias.tcl
 	mkdir -p build/gds/sky130 build/magic/sky130
 	cd build/magic/sky130 && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sky130/bias_core.tcl < /dev/null > magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
 	test -s $@

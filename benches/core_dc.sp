@@ -11,6 +11,10 @@
 * and each figure is read at the end of a hold. The kit's res_xhigh_po turns negative at tens of
 * volts, and an operating point can land on a false state that such a resistor holds up with a
 * switch, even with no supply, so no figure comes from an operating point.
+* The holds are read with Gear integration: with the trapezoidal rule the extracted core at the
+* slow corners rang by some 3 nA from one time point to the next in the first hold, which read
+* as 0.023% of drift at slow_cold (review finding B10).
+.option method=gear
 vdd vdd 0 dc {vdd_max} pwl(0 0 10u {vdd_min} 30u {vdd_min} 31u {vdd_nom} 50u {vdd_nom} 51u {vdd_max} 70u {vdd_max})
 vsr vsr 0 0
 vrequest request 0 0

@@ -4,6 +4,7 @@
 
 .csparam settle_band=0.05
 .csparam run_length=100e-6
+.csparam vdd_level={vdd}
 
 * Four copies start from zero together (uic). Copy ramp sees the supply ramp, copy release leaves
 * a settled power-down, and copy pulse leaves a 1 ms power-down after running. Copy kicked has its
@@ -38,10 +39,61 @@ xpulse vdd_pulse 0 vsr_pulse pd_pulse t1 t2 t3 t4 t5 t6 t7 ng_pulse pg_pulse vcn
 xkicked vdd_kicked 0 vsr_kicked pd_kicked t1 t2 t3 t4 t5 t6 t7 ng_kicked pg_kicked vcn_kicked vcp_kicked vsw_kicked bias_core
 
 .control
-* Steps are held to 0.2 us. With 0.5 us steps one layout (RF 0.69/7.81 at fast_85c) let the ramp
-* land on the res_xhigh_po model's negative-resistance branch, 89 V across RF, which no 1.98 V
-* supply can reach.
-tran 0.1u 1150u 0 0.2u uic
+* FALSE STATE
+* The res_xhigh_po body resistance falls with the voltage across it and turns negative past some
+* tens of volts, so a step can carry the solution onto a state that no supply within the rails
+* can reach (review finding B5): with 0.5 us steps RF of one layout took 89 V at fast_85c, and
+* with 0.2 us steps the ramp copy took 311 V across the chain at slow_0c, with 19 mA out of vsr.
+* A run in which any copy's rs leaves the rails or its vsr passes over 100 uA (some thirty times
+* the greatest core current of any corner) is run again with the next step, at most three
+* times; the run that is used prints its step, and a corner where all three land there gives no
+* figure.
+setplot const
+let steps = vector(3)
+let steps[0] = 0.2e-6
+let steps[1] = 0.15e-6
+let steps[2] = 0.1e-6
+let attempt = 0
+let step = 0
+let step_us = 0
+let clean = 0
+while attempt < 3
+  let step = const.steps[attempt]
+  tran 0.1u 1150u 0 $&step uic
+  let clean = 1
+  foreach copy ramp release pulse kicked
+    let found = 0
+    meas tran high_$copy max v(x{$copy}.rs)
+    meas tran low_$copy min v(x{$copy}.rs)
+    meas tran most_$copy max i(vsr_$copy)
+    meas tran least_$copy min i(vsr_$copy)
+    let found = high_$copy*0 + low_$copy*0 + most_$copy*0 + least_$copy*0 + 1
+    if found eq 0
+      let clean = 0
+    else
+      if high_$copy > vdd_level
+        let clean = 0
+      end
+      if low_$copy < -vdd_level
+        let clean = 0
+      end
+      if most_$copy > 100e-6
+        let clean = 0
+      end
+      if least_$copy < -100e-6
+        let clean = 0
+      end
+    end
+  end
+  if clean eq 1
+    let step_us = step*1e6
+    echo "step_us = $&step_us"
+    break
+  end
+  let step_us = step*1e6
+  echo "false_state_step_us = $&step_us"
+  let const.attempt = const.attempt + 1
+end
 
 * A figure is printed only when every current that it rests on was found, because the
 * arithmetic below would otherwise go on with stale or zero vectors.
@@ -49,7 +101,7 @@ let complete = 0
 
 * RUNNING VALUE
 meas tran running find i(vsr_kicked) at=1150u
-let complete = running*0 + 1
+let complete = running*0 + clean
 let running_ua = running*1e6
 
 * SETTLING AFTER EACH EVENT
@@ -91,18 +143,22 @@ foreach copy ramp release pulse
 end
 
 * POWER-DOWN OF A RUNNING CORE
+* The supply current and the NMOS gate ng of the pulse copy, 950 us into its power-down.
 let found = 0
 meas tran pd_supply find i(vpulse) at=1000u
-let found = pd_supply*0 + 1
+meas tran pd_gate find v(ng_pulse) at=1000u
+let found = pd_supply*0 + pd_gate*0 + 1
 if found eq 0
   let complete = 0
 end
 
 if complete eq 1
   let leakage = -pd_supply*1e9
+  let gate_mv = pd_gate*1e3
   echo "running_ua = $&running_ua"
   echo "time_us = $&worst"
   echo "pd_na = $&leakage"
+  echo "pd_ng_mv = $&gate_mv"
 end
 .endc
 .end

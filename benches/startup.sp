@@ -11,8 +11,12 @@
 * Four copies of the block start from zero together (uic), as in core_startup.sp: copy ramp sees
 * the supply ramp, copy release leaves a settled power-down, copy pulse leaves a 1 ms power-down
 * after running, and copy kicked has the core's pg pulled down for 5 us, so it runs whatever the
-* start-up does. Every output of a copy must reach the same output of the kicked copy. The
-* outputs sit in the middle of their windows.
+* start-up does. Once running, copy release also leaves a 5 us power-down at 1045 us (event
+* blip), long enough for MPD1 to take ng down and too short for vcn to fall far through MBN, so
+* the pull-up, whose gates are on vcn, restarts the core at part strength (review finding B7).
+* Copy ramp sees a 50 ns power-down ending at 1045.06 us (event glitch), which can leave vcn
+* charged before the core latches (finding D2). Every output of a copy must reach the same
+* output of the kicked copy. The outputs sit in the middle of their windows.
 vramp vdd_ramp 0 pwl(0 0 10u {vdd})
 vrelease vdd_release 0 pwl(0 0 10u {vdd})
 vpulse vdd_pulse 0 pwl(0 0 10u {vdd})
@@ -20,9 +24,10 @@ vkicked vdd_kicked 0 pwl(0 0 10u {vdd})
 ikick xkicked.pg 0 pwl(0 0 12u 0 12.1u 20u 17u 20u 17.1u 0)
 
 vrequest_low request_low 0 0
-vrequest_release request_release 0 pwl(0 {vdd} 210u {vdd} 210.01u 0)
+vrequest_release request_release 0 pwl(0 {vdd} 210u {vdd} 210.01u 0 1040u 0 1040.01u {vdd} 1045u {vdd} 1045.01u 0)
 vrequest_pulse request_pulse 0 pwl(0 0 50u 0 50.01u {vdd} 1050u {vdd} 1050.01u 0)
-xcontrol_ramp request_low pd_ramp vdd_ramp pd_control
+vrequest_ramp request_ramp 0 pwl(0 0 1045u 0 1045.01u {vdd} 1045.05u {vdd} 1045.06u 0)
+xcontrol_ramp request_ramp pd_ramp vdd_ramp pd_control
 xcontrol_release request_release pd_release vdd_release pd_control
 xcontrol_pulse request_pulse pd_pulse vdd_pulse pd_control
 xcontrol_kicked request_low pd_kicked vdd_kicked pd_control
@@ -88,7 +93,16 @@ let corner_temperature = 0
 let mean = vector(8)
 let codes = vector(2)
 let worst = vector(2)*0
+let blip = vector(2)*0
+let glitch = vector(2)*0
 let attempt = 0
+let retry = 0
+let step = 0
+let step_us = 0
+let steps = vector(3)
+let steps[0] = 0.1e-6
+let steps[1] = 0.07e-6
+let steps[2] = 0.13e-6
 let code = 0
 let chosen = 0
 let complete = 1
@@ -145,8 +159,10 @@ end
 * START-UP AT THE CHOSEN CODE AND AT CODE 0
 * Code 0 puts every segment in, so the core starts at its least current. Steps are held to
 * 0.1 us: at 0.2 us the kicked copy landed on the res_xhigh_po false state during the ramp at
-* slow_0c and code 7 (85 V across RF), as core_startup.sp describes. The state can still be
-* found, so a run where any copy's rs leaves the rails gives no figure.
+* slow_0c and code 7 (85 V across RF), as core_startup.sp describes. A run where any copy's rs
+* leaves the rails or its supply passes 1 mA (some sixty times the block's greatest supply
+* current) is run again with the next step, at most three times; the run that is used prints
+* its step, and a code where all three land there gives no figure.
 let const.codes[0] = chosen
 let const.codes[1] = 0
 let attempt = 0
@@ -162,24 +178,49 @@ while attempt < 2
   alter vb1 dc = $&level1
   alter vb2 dc = $&level2
   option temp=$&corner_temperature
-  tran 0.1u 1150u 0 0.1u uic
-  foreach copy ramp release pulse kicked
-    let found = 0
-    meas tran peak_$copy max v(x{$copy}.xcore.rs)
-    let found = peak_$copy*0 + 1
-    if found eq 0
-      let complete = 0
-    else
-      if peak_$copy > vdd_level
-        let complete = 0
-        echo "false_state_code = $&code"
+  let retry = 0
+  let clean = 0
+  while retry < 3
+    let step = const.steps[retry]
+    tran 0.1u 1150u 0 $&step uic
+    let clean = 1
+    foreach copy ramp release pulse kicked
+      let found = 0
+      meas tran peak_$copy max v(x{$copy}.xcore.rs)
+      meas tran floor_$copy min v(x{$copy}.xcore.rs)
+      meas tran drawn_$copy min i(v$copy)
+      let found = peak_$copy*0 + floor_$copy*0 + drawn_$copy*0 + 1
+      if found eq 0
+        let clean = 0
+      else
+        if peak_$copy > vdd_level
+          let clean = 0
+        end
+        if floor_$copy < -vdd_level
+          let clean = 0
+        end
+        if drawn_$copy < -1e-3
+          let clean = 0
+        end
       end
     end
+    let step_us = step*1e6
+    if clean eq 1
+      echo "step_us_code$&code = $&step_us"
+      break
+    end
+    echo "false_state_code$&code = $&step_us"
+    let retry = retry + 1
+  end
+  if clean eq 0
+    let complete = 0
   end
   let index = vector(length(time))
   let event_ramp = 10e-6
   let event_release = 210e-6
   let event_pulse = 1050e-6
+  let event_blip = 1045e-6
+  let event_glitch = 1045.06e-6
 
   * The time is the last sample outside the band after the event. An output that ends outside
   * the band has not started, and reads the run length.
@@ -191,13 +232,24 @@ while attempt < 2
     if found eq 0
       let complete = 0
     else
-      foreach copy ramp release pulse
+      * The blip is an event of copy release and the glitch one of copy ramp; the events are
+      * counted, since the control language compares no strings.
+      let which = 0
+      foreach what ramp release pulse blip glitch
+        set copy = $what
+        if which eq 3
+          set copy = release
+        end
+        if which eq 4
+          set copy = ramp
+        end
+        let which = which + 1
         let found = 0
-        let event = event_$copy
+        let event = event_$what
         let finish = event + run_length
-        meas tran final_{$output}_{$copy} find i({$output}_{$copy}) at=$&finish
-        let found = final_{$output}_{$copy}*0 + 1
-        let final = final_{$output}_{$copy}
+        meas tran final_{$output}_{$what} find i({$output}_{$copy}) at=$&finish
+        let found = final_{$output}_{$what}*0 + 1
+        let final = final_{$output}_{$what}
         if found eq 0
           let complete = 0
         else
@@ -214,6 +266,16 @@ while attempt < 2
           if settle > const.worst[attempt]
             let const.worst[attempt] = settle
           end
+          if which eq 4
+            if settle > const.blip[attempt]
+              let const.blip[attempt] = settle
+            end
+          end
+          if which eq 5
+            if settle > const.glitch[attempt]
+              let const.glitch[attempt] = settle
+            end
+          end
         end
       end
     end
@@ -227,6 +289,15 @@ if complete eq 1
   echo "startup_code = $&chosen"
   echo "time_us = $&chosen_us"
   echo "time_us = $&least_us"
+  * The short power-downs' own worst at each code, within the times above
+  let blip_chosen_us = const.blip[0]*1e6
+  let blip_least_us = const.blip[1]*1e6
+  echo "blip_us = $&blip_chosen_us"
+  echo "blip_us = $&blip_least_us"
+  let glitch_chosen_us = const.glitch[0]*1e6
+  let glitch_least_us = const.glitch[1]*1e6
+  echo "glitch_us = $&glitch_chosen_us"
+  echo "glitch_us = $&glitch_least_us"
 end
 .endc
 .end

@@ -4,9 +4,10 @@ cell bias_core {
     ports vdd vss vsr pd trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 trim_t6 trim_t7 ng pg vcn vcp vsw
 
     # POWER-DOWN HEADER
+    # MPD1 holds ng at vss in power-down, so the core leaves every power-down from one state
+    # (review finding D3). vcn needs no pull-down of its own (finding B7).
     mos MH   pmos header    vsw pd  vdd vdd
     mos MPD1 nmos pulldown  ng  pd  vss vss
-    mos MPD2 nmos pulldown  vcn pd  vss vss
 
     # PMOS MIRROR
     # Where the stack leaves room (SG13G2) the mirror is cascoded on vcp.
@@ -39,13 +40,23 @@ cell bias_core {
     # CASCODE BIAS
     mos MBP  pmos feed_p    vcn pg  vsw vdd
     mos MBN  nmos diode_n   vcn vcn vss vss
+    # vcp sits on the rail of the devices that it cascodes: the core's PMOS cascodes on vsw where
+    # there are any, otherwise the bank's sources on vdd (review finding BK3).
     mos MVN  nmos feed_n    vcp ng  vss vss
-    mos MVP  pmos diode_p   vcp vcp vsw vdd
+    if {$pmos_cascode} {
+        mos MVP  pmos diode_p   vcp vcp vsw vdd
+    } else {
+        mos MVP  pmos diode_p   vcp vcp vdd vdd
+    }
 
     # START-UP
-    # With the PMOS side cascoded on vcp, a second injector on su pulls vcp down, or a long
-    # power-down leaves the cascodes off at release.
-    mos MS1  pmos startup_pull su  vss vsw vdd
+    # The pull-up is two devices in series with their gates on vcn, so it is fully on while vcn
+    # sits at vss and carries under 0.2 uA once the core runs (finding B9). After a short
+    # power-down vcn has fallen only part way through MBN, and the pull-up starts the core at
+    # part strength (finding B7). With the PMOS side cascoded on vcp, a second injector on su
+    # pulls vcp down, or a long power-down leaves the cascodes off at release.
+    mos MS1  pmos startup_pull sm  vcn vsw vdd
+    mos MS5  pmos startup_pull su  vcn sm  vdd
     mos MS2  nmos startup_inject pg su vss vss
     mos MS3  nmos startup_sense su ng vss vss
     if {$pmos_cascode} {
@@ -84,8 +95,8 @@ cell bias_generator {
     }
 
     # POWER-DOWN
-    # The core pulls ng and vcn down itself. gn goes to vss, and gp and vcp go to vdd, which
-    # takes the inverted pd.
+    # The core pulls ng down itself. gn goes to vss, and gp and vcp go to vdd, which takes the
+    # inverted pd.
     mos MPD3 nmos pulldown gn  pd  vss vss
     mos MIN  nmos pulldown pdb pd  vss vss
     mos MIP  pmos pullup   pdb pd  vdd vdd

@@ -158,8 +158,8 @@ The shared design review's bank findings, BK1 to BK5, with what covers each here
        wide and short.
      - ``make margins`` (bench ``margins`` of the block, naming MFP and MFPC);
        ``dc.iout_min_ua`` at ``slow_0c``.
-     - Open. In the bank's first netlist MFP keeps 27.9 mV at ``slow_cold`` and its cascode
-       673 mV. On the schematic ``dc.iout_min_ua`` is 3.902 uA at ``slow_0c``, over 3.25 uA.
+     - Fixed on the schematic. MFPC is 40/0.25 (finding B8), and MFP keeps 137 mV at
+       ``slow_cold``. ``dc.iout_min_ua`` is 3.977 uA at ``slow_0c``, over 3.25 uA.
    * - BK2
      - With bias diodes at five times the unit's density the sinks kept 9 to 28 mV and the
        sources were 31 to 36 mV into triode.
@@ -169,19 +169,20 @@ The shared design review's bank findings, BK1 to BK5, with what covers each here
        checked by an own schematic bench.
      - ``make margins`` in CI (bench ``core_margins``, tcltest ``margins-1`` to ``margins-15``,
        with cases at 50.01 and 49.99 mV).
-     - Built. The core holds (MNC2 at 62 mV). The bank's PMOS side misses at both corners
-       (MRP and the source units at ``slow_cold``, the source cascodes at ``fast_85c``), listed
-       with their figures in ``signoff/pending`` (``doc/bank.md``).
+     - Fixed on the schematic. Every device keeps 50 mV or more at both corners, the least
+       being MNC2 at 62 mV (``slow_cold``), the source cascodes at 67 mV (``fast_85c``) and the
+       source units at 70 mV (``slow_cold``). The PMOS side needed the hand sizes of finding B8.
    * - BK3
      - A PMOS copy of ``pg`` on ``vdd`` reads 13 to 18% high and conducts 110 uA in power-down.
      - high
      - Every PMOS copy of ``pg`` on ``vsw``; each cascode bias referenced to the rail of the
        devices that it cascodes.
      - ``dc.pd_na`` and ``dc.change_pct`` of the block.
-     - Every PMOS copy of ``pg`` (MP1, MP2, MBP, MFP) is on ``vsw``, which ``bias_core`` now
-       brings out as a port (tcltest ``netlist-25``). The source cascodes on ``vdd`` take
-       ``vcp`` from the core's diode on ``vsw``, which is open. On the schematic ``dc.pd_na``
-       is 71.1 nA at ``fast_hot`` and ``dc.change_pct`` 1.25% at ``slow_cold``.
+     - Fixed on the schematic. Every PMOS copy of ``pg`` (MP1, MP2, MBP, MFP) is on ``vsw``,
+       which ``bias_core`` brings out as a port (tcltest ``netlist-25``). Where the core's PMOS
+       mirror is not cascoded (SKY130), ``vcp`` serves only the sources on ``vdd``, and its
+       diode MVP sits on ``vdd`` too. ``dc.pd_na`` is 68.8 nA at ``fast_hot`` and
+       ``dc.change_pct`` 1.69% at ``slow_cold``.
    * - BK4
      - The SG13G2 core planned before the sizing search and the SG13G2 netlists would be sized
        by hand with no record.
@@ -254,24 +255,34 @@ Findings while building
        at 0.1 us steps the kicked, ramp and pulse copies at ``slow_cold`` and code 0 (``rs`` at
        85 kV). The outputs then read 23 to 110 nA, which looked like a start-up failure.
      - high
-     - The block bench holds 0.1 us steps and reads the peak of every copy's ``rs``. A run where
-       one leaves the rails prints ``false_state_code`` and no start-up time.
-     - tcltest ``block-startup-7``; ``spec:startup`` on the schematic.
-     - Open. The row stays unmeasured at ``slow_cold`` (``signoff/pending``).
+     - Both start-up benches read the peak of every copy's ``rs`` and its supply current. A run
+       where one leaves the rails (or draws over 1 mA in the block, 100 uA in the core) is run
+       again at the next of three steps, and prints the step that it used. Where all three
+       land there, the run prints no time.
+     - tcltest ``block-startup-7`` to ``block-startup-9`` and ``startup-8`` to ``startup-14``;
+       ``spec:startup`` on the schematic and ``spec:core_startup``.
+     - Fixed. In the sign-off run of 2026-12-25 every corner of both benches ran clean at its
+       first step, and ``spec:startup`` is measured at every corner.
    * - B7
-     - A mutation probe removed MPD1 (the ``ng`` pull-down) and MPD2 (the ``vcn`` pull-down).
-       Rerun on the block's schematic dc bench (2026-12-25), every row stays met: the power-down
-       supply current moves from 71.1 to 65.0 nA (MPD1) and 71.1 nA (MPD2) at ``fast_hot``, and
-       the greatest output current with ``pd`` high stays under 0.22 nA. With the header MH off,
-       ``vsw`` is fed only by MH's leakage, so nothing that ``ng`` or ``vcn`` could turn on draws
-       more, and the bank's own gates are pulled to their off rails by MPD3, MPU1 and MPU2.
+     - A mutation probe removed MPD1 (the ``ng`` pull-down) and MPD2 (the ``vcn`` pull-down)
+       with no row failing. Without MPD2, ``vcn`` falls only through the diode MBN, so after a
+       short power-down the pull-up of finding B9 starts the core at part strength: the block's
+       start-up after a 5 us power-down took 9.29 us at ``slow_cold`` and code 0, against
+       6.34 us with MPD2, and every other row stayed met (sign-off run without MPD2,
+       2026-12-25). With MPD2 in, removing MPD1 let ``ng`` rise in a power-down while the
+       cascodes were off, and MVN drew 1687 nA from ``vdd`` through MVP 950 us into the
+       power-down at ``fast_hot`` (``signoff sim ... core_startup --schematic``). With MPD2 out,
+       removing MPD1 leaves ``ng`` at 278 mV at ``fast_hot`` and 273 mV at ``slow_cold`` 950 us
+       into the power-down, with 116 nA of supply current, and every row met.
      - medium
-     - None yet. The analysis says both are redundant for the power-down current. Their part in
-       a release from power-down (``ng`` and ``vcn`` at ``vss`` when ``pd`` falls) is not yet
-       shown by a run without them, so they stay until the start-up benches are rerun without
-       them.
-     - Not covered: no row sees either removal.
-     - Open.
+     - MPD2 is removed: no row needs it, and the power-down current does not depend on ``vcn``
+       (MH is off and the bank's gates have their own pull-downs). MPD1 stays, for the reason of
+       finding D3, with an own row on ``ng`` in power-down and a fault that removes it. The
+       start-up bench holds a 5 us power-down of a running block.
+     - ``[[fault]]`` ``ng_pulldown_removed``, caught by ``spec:core_powerdown_gate`` (own row,
+       50 mV); ``spec:startup`` (the blip of the release copy); tcltest ``block-startup-10`` to
+       ``block-startup-14``.
+     - Fixed.
    * - B6
      - A stand-in case with one output of the kicked copy missing still printed a start-up time,
        because a failed measure left the previous output's reading under the same name.
@@ -279,6 +290,41 @@ Findings while building
      - Every reading in the block benches has a name of its own.
      - tcltest ``block-startup-6`` and ``block-dc-7``.
      - Fixed.
+   * - B8
+     - The search placed ``vcp`` with its closed-form ``VDSAT`` (finding S5), and its bank left
+       the source units (5/8) 5 mV into triode at ``slow_cold`` and their cascodes (5/0.5) 21 mV
+       into triode at ``fast_85c``, with MRP at 0.3 mV and the sink feed MFP at 28 mV.
+     - high
+     - Hand sizes for the PMOS side, the sink feed's cascode and the ``vcp`` diode (units 20/8,
+       cascodes 10/0.5, MFPC 40/0.25, MVP 3.5/8), written in a hand file that ``bin/isabias``
+       lays over the searched sizes and names in each netlist's title (``doc/bank.md``).
+     - ``make margins``; tcltest ``netlist-26`` to ``netlist-31`` for the hand file.
+     - Fixed on the schematic. The search's own model of the PMOS side is still the closed
+       form, so a new search would not find these sizes.
+   * - B9
+     - The plan's pull-up MS1, gate on ``vss``, drew 0.75 to 2.14 uA at the running point
+       against the plan's 0.1 uA (C6). With its gate on ``vcn`` a single 0.42/8 device still
+       drew 0.31 uA at ``fast_hot``.
+     - medium
+     - Two 0.42/8 devices in series (MS1 and MS5) with their gates on ``vcn``. Off, ``vcn`` sits
+       at ``vss`` and the pull-up is fully on; running, ``vcn`` holds both near their threshold.
+       The search's supply model still counts the pull-up with its gate on ``vss``, which
+       overstates the supply current.
+     - ``spec:startup_pull`` (own row, 0.2 uA); ``spec:core_startup``, ``spec:startup``,
+       ``spec:core_startup_off``.
+     - Fixed. The extracted core's pull-up carries 0.164 uA at ``fast_hot`` and 0.02 uA at
+       ``typical``, and every start-up row is met.
+   * - B10
+     - Terminal currents of a few nA or less, read in a transient with the trapezoidal rule,
+       rang from one time point to the next on the extracted core: the replica of MS3 read
+       0.12 uA at ``slow_cold`` where its model current was some 0.2 nA, and the dc bench's first
+       supply hold read 0.023% of drift at ``slow_cold`` from a 3 nA ring.
+     - medium
+     - The core dc bench runs with Gear integration, and the pull-up current is the replica's
+       channel current from the model rather than the current in its drain lead.
+     - ``spec:core_hold_settled``, ``spec:startup_pull``.
+     - Fixed in those two benches. The block benches read currents of 4 uA and more, and their
+       power-down figures are not compared with a second reading yet.
 
 Review of the changes to the plan
 ---------------------------------
@@ -341,10 +387,10 @@ The reviewer ran proxy decks of the core from that description.
    * - C6
      - MS1 0.42/8 draws 0.75 to 2.1 uA against the plan's 0.1 uA.
      - low
-     - Kept, because longer PMOS bins fail ngspice's checks at -40 C; the supply budget of
-       ``doc/core_sizing.md`` counts it.
-     - ``dc.idd_ua`` of the block (not built).
-     - Accepted; stays a budget item.
+     - First kept as a budget item, because longer PMOS bins fail ngspice's checks at -40 C.
+       Then replaced by the pull-up of finding B9.
+     - ``spec:startup_pull``.
+     - Fixed (finding B9).
    * - C7
      - A slow but legal start-up could bias the first supply hold of the dc bench.
      - low
@@ -540,11 +586,127 @@ those of a later run of the search.
      - None. The estimate and the drawn area of the hand-chosen and the searched SKY130 cores
        are set side by side in ``doc/sizing.md``.
      - Not covered by a test.
-     - Open for the block. On the committed core the estimate is 1867 um2 against 1841 um2
-       drawn, and 2113 um2 against 2007 um2 for the hand-chosen core before it.
+     - Open for the block. On the searched core the estimate was 1867 um2 against 1841 um2
+       drawn, and 2113 um2 against 2007 um2 for the hand-chosen core before it. The hand sizes
+       of findings B8 and B9 (a second 0.42/8 pull-up device and a 3.5/8 ``vcp`` diode) brought
+       the drawn core to 2208 um2, which the estimate, still 1867 um2, does not follow.
    * - S10
      - The closed forms leave out the reverse current of the loop's devices.
      - low
      - None in the screen. The full solve that confirms each point carries it.
      - Not covered by a case of its own.
      - Open in the screen.
+
+Review of the bank and start-up changes
+---------------------------------------
+
+The two-device pull-up on ``vcn``, the ``vcp`` diode on ``vdd``, the bank's hand sizes, the
+removal of MPD2 and the bench numerics were put to one reviewer who had no part in them, with
+only the requirements, the plan and a description of the changes. The reviewer ran proxy decks
+of the core with an ideal 21.5 kOhm resistor, guessed sizes where the description gave none, and
+Gear integration, and a proxy of the bank with ideal currents. The proxy read 18.7 nA of
+pull-up current at ``typical`` and 171 nA at ``fast_hot``, against 21 nA and 164 nA here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 25 20 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - D1
+     - At ``slow_cold`` the start-up can lift ``ng`` (so MS3 turns the pull-up's effect off)
+       before ``vcn`` has risen far enough for the core's cascodes to conduct. With an ideal
+       capacitor on ``vcn`` the proxy started 12.2 us after the ramp with 0.85 pF, 54 us with
+       1 pF and not within 100 us with 2 pF. The plan's pull-up on ``vss`` failed the same way
+       (96 us with 1 pF). With 4 to 16 real 12/0.5 cascode units on ``vcn`` in place of the
+       capacitor, the proxy started within some 9 us of the ramp's start.
+     - high
+     - Proposed: an NMOS cascode on ``vcn`` in series with MS3, so that ``su`` can fall only
+       once the cascodes conduct, and a ``vcn`` capacitance sweep with a margin of two.
+     - ``spec:startup`` on the schematic, whose ``vcn`` carries the bank's 18 cascode units
+       (some 108 um2 of gate): 9.27 us worst at ``slow_cold``.
+     - Open. Not seen in the block's schematic bench. The extracted block of the next issue
+       must be run, and no capacitance sweep has been made.
+   * - D2
+     - After power-down pulses of 15 to 100 ns the proxy restarted in 4.4 to 7.7 us at
+       ``slow_cold`` (0.3 us with the plan's pull-up), because the kick through MBP had charged
+       ``vcn`` before the core latched. Supply dips from 1.62 V to 0 to 1.0 V for 1 to 50 us
+       restarted in 1.9 to 8.0 us. All are under 20 us, and no bench held either case.
+     - medium
+     - A power-down of 50 ns in the block's start-up bench. Supply dips are not in a bench.
+     - ``spec:startup`` (the ``glitch`` event of the ramp copy).
+     - Partly fixed. The glitch restarts the block within 5.71 us at ``slow_cold`` (sign-off
+       run of 2026-12-25). The supply dip is open.
+   * - D3
+     - Without MPD1 (and with MPD2) the proxy took 51 us to restart after a 100 us power-down
+       at ``slow_cold``, because ``ng`` rose during the power-down while ``vcn`` was at ``vss``,
+       and MS3 held ``su`` low. Without MPD2, ``vcn`` reaches ``vss`` only after a long
+       power-down, longer than a bench can run, so the same state can follow one.
+     - medium
+     - MPD1 stays. An own row holds ``ng`` within 50 mV of ``vss`` 950 us into a power-down of
+       a running core, so that the core leaves every power-down from one state (finding B7).
+     - ``spec:core_powerdown_gate``; ``[[fault]]`` ``ng_pulldown_removed``.
+     - Fixed.
+   * - D4
+     - Without MPD2 the proxy restarted in 3.6 to 6.0 us at ``slow_cold`` against 0.78 us with
+       it after long power-downs, and gained nothing after pulses shorter than the kick. The
+       reviewer would keep MPD2.
+     - low
+     - MPD2 stays out, because no row needs it (finding B7). Its cost is start-up time, which
+       ``spec:startup`` holds.
+     - ``spec:startup``, ``spec:core_startup``.
+     - Accepted.
+   * - D5
+     - The source cascodes' margin at ``fast_85c`` depends on the share of ``Ic`` that MVN
+       feeds to MVP: at ``Ic``/2 every device kept 66 mV or more in the proxy, and at ``Ic`` the
+       source cascodes fell to 29 mV at 2.1 uA. Silicon's resistor coefficient raises ``Ic`` at
+       85 C beyond the simulated figure.
+     - medium
+     - MVN is half the unit's width (5/1 against 10/1), so it feeds ``Ic``/2.
+     - ``make margins`` at the simulated ``Ic``.
+     - Fixed at the simulated current. The margin at the model card's 85 C current is not
+       run (the architecture's known model gap).
+   * - D6
+     - The running pull-up carries 171 nA at ``fast_hot`` in the proxy against the 0.2 uA row,
+       15 to 20% of margin before mismatch.
+     - low
+     - A mismatch run of the row.
+     - ``spec:startup_pull`` at the nominal point only.
+     - Open until the ``mc`` bench exists.
+   * - D7
+     - No injection while running was found for supply steps between 1.62 and 1.98 V in 1 and
+       100 ns at ``fast_hot``, ``typical`` and ``slow_cold`` (``su`` at 5 mV or less).
+     - none
+     - None.
+     - ``spec:core_supply_change``, ``spec:core_startup_off``.
+     - No change needed.
+   * - D8
+     - The replica of MS3 equals the pull-up current only at dc, reads neither ``su`` nor MS2,
+       and would draw its own mismatch sample in a mismatch run. Gear integration damps real
+       ringing and must stay out of start-up transients.
+     - low
+     - Gear stays in the dc holds of ``core_dc`` only. The ``mc`` bench must leave the
+       replica's mismatch off.
+     - ``spec:startup_pull``, ``spec:core_startup_off`` (``su``).
+     - Open for the ``mc`` bench.
+   * - D9
+     - MFPC cascodes a device on ``vsw`` from a ``vcp`` referenced to ``vdd``, an exception to
+       the bank review's rule that each cascode bias follows the rail of the devices that it
+       cascodes. The two rails differ by the header's drop, some 10 mV.
+     - low
+     - Recorded as an exception. MFP keeps 137 mV and MFPC 605 mV at ``slow_cold``.
+     - ``make margins``.
+     - Accepted.
+   * - D10
+     - On entering power-down, ``vsw`` falls and couples ``pg`` and ``su`` to -0.2 to -0.37 V at
+       ``slow_cold`` and ``pg`` to -0.14 V at ``fast_hot`` in the proxy, near forward bias of
+       their n+ drain junctions.
+     - low
+     - None yet.
+     - Not covered.
+     - Open, to be read on the extracted block.
+

@@ -3,6 +3,7 @@ namespace eval isabias::check {
     variable cell bias_core
     variable limit 0.10
     variable false_limit 0.01
+    variable rail_margin 0.1
     variable ramp 10u
     variable step 0.1u
     variable settle 40u
@@ -323,14 +324,38 @@ proc isabias::check::read_figures {output plan analysis} {
 }
 
 # The transient's figures replace every .op figure when the core currents of the two differ by
-# more than 1%, because the high-value poly resistor can hold .op in a false state.
-proc isabias::check::pick {op tran} {
+# more than 1%, because the high-value poly resistor can hold .op in a false state. A step of the
+# transient can land on such a state too (review findings B4 and B5), so a solution with a node
+# more than rail_margin outside the supply rails is false whichever analysis gave it.
+proc isabias::check::off_rails {figures vdd} {
+    variable rail_margin
+    set outside {}
+    dict for {name value} $figures {
+        if {[string match v(*) $name] && ($value > $vdd + $rail_margin || $value < -$rail_margin)} {
+            lappend outside $name
+        }
+    }
+    return $outside
+}
+
+proc isabias::check::pick {op tran vdd} {
     variable false_limit
     set op_core [dict get $op i(vsr)]
     set tran_core [dict get $tran i(vsr)]
-    set false [expr {abs($op_core - $tran_core) > $false_limit * abs($tran_core)}]
-    dict create source [expr {$false ? "tran" : "op"}] figures [expr {$false ? $tran : $op}] \
-        op_core $op_core tran_core $tran_core
+    set op_outside [off_rails $op $vdd]
+    set tran_outside [off_rails $tran $vdd]
+    if {[llength $op_outside] && [llength $tran_outside]} {
+        isabias::fail "both the .op and the transient are in a false state, with [lindex $op_outside 0] and [lindex $tran_outside 0] outside the rails"
+    }
+    if {[llength $tran_outside]} {
+        set source op
+    } elseif {[llength $op_outside]} {
+        set source tran
+    } else {
+        set source [expr {abs($op_core - $tran_core) > $false_limit * abs($tran_core) ? "tran" : "op"}]
+    }
+    dict create source $source figures [expr {$source eq "tran" ? $tran : $op}] \
+        op_core $op_core tran_core $tran_core tran_false [expr {[llength $tran_outside] > 0}]
 }
 
 proc isabias::check::simulated {plan values} {
@@ -450,6 +475,8 @@ proc isabias::check::report {corner code choice result} {
         [show i(vsr) [dict get $choice op_core]] [show i(vsr) [dict get $choice tran_core]] [string map {u " us"} $settle]]
     if {[dict get $choice source] eq "tran"} {
         lappend lines "The .op is in a false state, so every figure below is taken from the transient."
+    } elseif {[dict get $choice tran_false]} {
+        lappend lines "The transient is in a false state, with a node outside the rails, so every figure below is taken from the .op."
     } else {
         lappend lines "Every figure below is taken from the .op."
     }
@@ -490,7 +517,7 @@ proc isabias::check::verdict {failures} {
 
 proc isabias::check::simulate {folder kit corner code ports plan netlist cell title} {
     set output [isabias::char::run $folder $kit [deck $kit $corner $code $ports $plan $netlist $cell $title]]
-    pick [read_figures $output $plan op] [read_figures $output $plan tran]
+    pick [read_figures $output $plan op] [read_figures $output $plan tran] [dict get $corner vdd]
 }
 
 proc isabias::check::run_corner {design kit corner folder origin predictor} {

@@ -62,7 +62,8 @@ proc isabias::core_guess {design fit conditions code} {
     set mirror [dict get $sizes mirror_p]
     set pmos [fit_at $fit pmos [dict get $mirror w] [dict get $mirror l] $celsius $process]
     set source_gate [gate_for $pmos [dict get $mirror w] [dict get $mirror l] $current 0.0 gate]
-    set guess [dict create vsw [expr {$vdd - 0.005}] rs [expr {$current * $r}] su 0.005]
+    # sm, between the two pull-up devices, sits near vsw while the stack passes little current.
+    set guess [dict create vsw [expr {$vdd - 0.005}] rs [expr {$current * $r}] su 0.005 sm [expr {$vdd - 0.3}]]
     dict set guess ng [gate_for $nmos $w $l $current 0.0 gate]
     dict set guess pg [expr {$vdd - $source_gate}]
     set diode [dict get $sizes diode_n]

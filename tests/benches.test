@@ -26,23 +26,49 @@ test decoder-1 {every code raises that many lines from t1 up, each at the decode
 # START-UP MEASUREMENT
 
 # Each copy's current is a step to its final value at a chosen delay after its event; the kicked
-# copy gives the running value of 2 uA.
-proc startup_figures {ramp release pulse} {
+# copy gives the running value of 2 uA. Each copy's rs sits at 0.06 V, or at a given level in one
+# copy; a pulse of current out of one copy's vsr stands for a false state's current. The pulse
+# copy's ng sits at ng_level, or is missing when that is empty.
+proc startup_lines {ramp release pulse {odd_copy ""} {rs_level 0.06} {spike 0} {ng_level 0.0377}} {
     set lines {}
+    foreach copy {ramp release pulse kicked} {
+        set level [expr {$copy eq $odd_copy ? $rs_level : 0.06}]
+        lappend lines ".subckt standin_$copy" "vrs rs 0 $level" ".ends" "x$copy standin_$copy"
+    }
     foreach copy {ramp release pulse} event {10e-6 210e-6 1050e-6} shape [list $ramp $release $pulse] {
         lassign $shape delay final
         set before [expr {$event + $delay*1e-6 - 10e-9}]
         set after [expr {$event + $delay*1e-6}]
         lappend lines "vsr_$copy vsr_$copy 0 0" \
             "i$copy 0 vsr_$copy pwl(0 0 $before 0 $after ${final}u)"
+        if {$copy eq $odd_copy && $spike != 0} {
+            lappend lines "ispike_$copy 0 vsr_$copy pwl(0 0 5u 0 5.1u ${spike}u 6u ${spike}u 6.1u 0)"
+        }
+    }
+    if {$ng_level ne ""} {
+        lappend lines "vng_pulse ng_pulse 0 $ng_level"
     }
     lappend lines "vsr_kicked vsr_kicked 0 0" "ikicked 0 vsr_kicked dc 2u" \
         "vpulse vdd_pulse 0 1.8" "ileak vdd_pulse 0 pwl(0 0 50u 0 50.1u 300n 1050u 300n 1050.1u 0)"
-    set deck [bench_on core_startup.sp [join $lines \n] {vdd 1.8} 27]
-    set output [run_ngspice [scratch_dir startup] $deck]
+    join $lines \n
+}
+
+proc startup_output {args} {
+    run_ngspice [scratch_dir startup] [bench_on core_startup.sp [startup_lines {*}$args] {vdd 1.8} 27]
+}
+
+proc startup_figures {args} {
+    set output [startup_output {*}$args]
     lmap name {time_us_ramp time_us_release time_us_pulse time_us pd_na} {
         format %.2f [lindex [figures $output $name] 0]
     }
+}
+
+# The steps that the bench tried: those that it left, then the one that it used.
+proc startup_steps {args} {
+    set output [startup_output {*}$args]
+    list [figures $output false_state_step_us] [figures $output step_us] \
+        [lmap value [figures $output time_us] {format %.1f $value}]
 }
 
 test startup-1 {each copy settles at its delay and the worst is the largest} -body {
@@ -71,9 +97,53 @@ test startup-6 {a copy that ends just inside the band settles at its delay} -bod
 
 test startup-7 {with no running copy the bench prints no start-up time} -body {
     set lines [list "vsr_ramp vsr_ramp 0 0" "iramp 0 vsr_ramp dc 2u"]
+    foreach copy {ramp release pulse kicked} {
+        lappend lines ".subckt standin_$copy" "vrs rs 0 0.06" ".ends" "x$copy standin_$copy"
+    }
     set output [run_ngspice [scratch_dir startup_missing] [bench_on core_startup.sp [join $lines \n] {vdd 1.8} 27]]
     figures $output time_us
 } -result {}
+
+test startup-8 {a clean run is used at the first step} -body {
+    startup_steps {1 2} {1 2} {1 2}
+} -result {{} 0.2 1.0}
+
+test startup-9 {an rs just past vdd in every run leaves all three steps and no figure} -body {
+    startup_steps {1 2} {1 2} {1 2} pulse 1.81
+} -result {{0.2 0.15 0.1} {} {}}
+
+test startup-10 {an rs just inside vdd is no false state} -body {
+    startup_steps {1 2} {1 2} {1 2} pulse 1.79
+} -result {{} 0.2 1.0}
+
+test startup-11 {an rs just past the lower rail is a false state} -body {
+    startup_steps {1 2} {1 2} {1 2} ramp -1.81
+} -result {{0.2 0.15 0.1} {} {}}
+
+test startup-12 {a vsr current just past 100 uA either way is a false state} -body {
+    list [lindex [startup_steps {1 2} {1 2} {1 2} release 0.06 101] 0] \
+        [lindex [startup_steps {1 2} {1 2} {1 2} release 0.06 -101] 0]
+} -result {{0.2 0.15 0.1} {0.2 0.15 0.1}}
+
+test startup-13 {a vsr current just under 100 uA is no false state} -body {
+    lindex [startup_steps {1 2} {1 2} {1 2} release 0.06 99] 1
+} -result 0.2
+
+test startup-14 {a copy with no rs gives no figure} -body {
+    set lines [string map {"vrs rs 0 0.06" "vrs other 0 0.06"} [startup_lines {1 2} {1 2} {1 2}]]
+    set output [run_ngspice [scratch_dir startup_no_rs] [bench_on core_startup.sp $lines {vdd 1.8} 27]]
+    figures $output time_us
+} -result {}
+
+test startup-15 {the pulse copy's ng in its power-down is read in mV} -body {
+    set output [startup_output {1 2} {1 2} {1 2} "" 0.06 0 0.0377]
+    format %.2f [figures $output pd_ng_mv]
+} -result 37.70
+
+test startup-16 {with the pulse copy's ng missing the bench prints no figure} -body {
+    set output [startup_output {1 2} {1 2} {1 2} "" 0.06 0 ""]
+    list [figures $output pd_ng_mv] [figures $output pd_na] [figures $output time_us]
+} -result {{} {} {}}
 
 # DC MEASUREMENT
 
@@ -213,10 +283,15 @@ test block-dc-7 {with a sink missing, not the last output, the bench prints no f
 # Every output of each copy is a step to its final value at a chosen delay after the copy's
 # event; an output given as {delay final} overrides the copy's own. The kicked copy's outputs give
 # the running value of 4.2 uA. The core's rs sits at 0.06 V, or at a given level in one copy.
-proc block_startup_figures {delays {odd {}} {missing ""} {false_copy ""}} {
+# The outputs of copy release fall to zero over its short power-down from 1040 to 1045 us and
+# step back at a delay of blip after it, and those of copy ramp over its 50 ns power-down, back at
+# a delay of glitch after 1045.06 us.
+proc block_startup_run {delays {odd {}} {missing ""} {false_copy ""} {rs_level 100} {drawn 0} {blip 0} {glitch 0}} {
     set lines {}
     foreach copy {ramp release pulse kicked} event {10e-6 210e-6 1050e-6 0} delay [concat $delays 0] {
-        set level [expr {$copy eq $false_copy ? 100 : 0.06}]
+        set level [expr {$copy eq $false_copy ? $rs_level : 0.06}]
+        set supply_current [expr {$copy eq $false_copy ? $drawn : 0}]
+        lappend lines "v$copy vdd_$copy 0 1.8" "idrawn_$copy vdd_$copy 0 pwl(0 0 5u 0 5.1u ${supply_current}u 6u ${supply_current}u 6.1u 0)"
         lappend lines ".subckt standin_$copy port" "xcore port standin_core_$copy" "rpg pg port 1k" ".ends" \
             ".subckt standin_core_$copy port" "vrs rs 0 $level" "rrs rs port 1meg" ".ends" "x$copy n_$copy standin_$copy" "rport_$copy n_$copy 0 1k"
         foreach output {vs1 vs2 vs3 vs4 vr1 vr2 vr3 vr4} {
@@ -231,6 +306,12 @@ proc block_startup_figures {delays {odd {}} {missing ""} {false_copy ""}} {
             set name ${output}_$copy
             if {$copy eq "kicked"} {
                 lappend lines "$name n$name 0 0" "i$name 0 n$name dc ${final}u"
+            } elseif {$copy eq "release"} {
+                set back [expr {1045e-6 + $blip*1e-6}]
+                lappend lines "$name n$name 0 0" "i$name 0 n$name pwl(0 0 $before 0 $after ${final}u 1040u ${final}u 1040.01u 0 [expr {$back - 10e-9}] 0 $back ${final}u)"
+            } elseif {$copy eq "ramp"} {
+                set back [expr {1045.06e-6 + $glitch*1e-6}]
+                lappend lines "$name n$name 0 0" "i$name 0 n$name pwl(0 0 $before 0 $after ${final}u 1045u ${final}u 1045.01u 0 [expr {$back - 5e-9}] 0 $back ${final}u)"
             } else {
                 lappend lines "$name n$name 0 0" "i$name 0 n$name pwl(0 0 $before 0 $after ${final}u)"
             }
@@ -238,8 +319,22 @@ proc block_startup_figures {delays {odd {}} {missing ""} {false_copy ""}} {
     }
     lappend lines "btemperature temperature 0 v=temper" "vb0 b0 0 0" "vb1 b1 0 0" "vb2 b2 0 0"
     set deck [bench_on startup.sp [join $lines \n] {vdd 1.8 output_target_ua 4.18 trim_temp 27} 27]
-    set output [run_ngspice [scratch_dir block_startup] $deck]
-    list [lmap value [figures $output time_us] {format %.2f $value}] [figures $output false_state_code]
+    return [run_ngspice [scratch_dir block_startup] $deck]
+}
+
+# The start-up times at both codes and the false states that the run printed
+proc block_startup_figures {args} {
+    set output [block_startup_run {*}$args]
+    list [lmap value [figures $output time_us] {format %.2f $value}] \
+        [concat [figures $output false_state_code0] [figures $output false_state_code2]]
+}
+
+# The start-up times at both codes and the blip's and the glitch's own times
+proc block_blip_figures {delays blip {odd {}} {glitch 0}} {
+    set output [block_startup_run $delays $odd "" "" 100 0 $blip $glitch]
+    list [lmap value [figures $output time_us] {format %.2f $value}] \
+        [lmap value [figures $output blip_us] {format %.2f $value}] \
+        [lmap value [figures $output glitch_us] {format %.2f $value}]
 }
 
 test block-startup-1 {the worst output of the three copies is the start-up time, at both codes} -body {
@@ -266,8 +361,37 @@ test block-startup-6 {with one output of the kicked copy missing the bench print
     block_startup_figures {1 1 1} {} vs3_kicked
 } -result {{} {}}
 
-test block-startup-7 {a copy whose rs leaves the rails voids the run} -body {
+test block-startup-7 {a copy whose rs leaves the rails in every run at all three steps voids the run} -body {
     block_startup_figures {1 1 1} {} "" pulse
-} -result {{} {0 0}}
+} -result {{} {0.1 0.07 0.13 0.1 0.07 0.13}}
+
+test block-startup-8 {an rs just past either rail is a false state, and just inside it is not} -body {
+    list [block_startup_figures {1 1 1} {} "" ramp 1.81] [block_startup_figures {1 1 1} {} "" ramp -1.81] \
+        [block_startup_figures {1 1 1} {} "" ramp 1.79]
+} -result {{{} {0.1 0.07 0.13 0.1 0.07 0.13}} {{} {0.1 0.07 0.13 0.1 0.07 0.13}} {{1.00 1.00} {}}}
+
+test block-startup-9 {a copy's supply just past 1 mA is a false state, and just under it is not} -body {
+    list [block_startup_figures {1 1 1} {} "" release 0.06 1010] [block_startup_figures {1 1 1} {} "" release 0.06 990]
+} -result {{{} {0.1 0.07 0.13 0.1 0.07 0.13}} {{1.00 1.00} {}}}
+
+test block-startup-10 {an output of copy release that settles 25 us after the short power-down sets both figures} -body {
+    block_blip_figures {5 2 3} 25
+} -result {{25.00 25.00} {25.00 25.00} {0.00 0.00}}
+
+test block-startup-11 {a blip quicker than another copy's start-up leaves the worst to that copy} -body {
+    block_blip_figures {7 2 3} 4
+} -result {{7.00 7.00} {4.00 4.00} {0.00 0.00}}
+
+test block-startup-12 {outputs still off at the end of the run after the blip have not started} -body {
+    block_blip_figures {1 1 1} 120
+} -result {{100.00 100.00} {100.00 100.00} {0.00 0.00}}
+
+test block-startup-13 {an output of copy ramp that settles 21 us after the glitch sets the time and its own figure} -body {
+    block_blip_figures {5 2 3} 4 {} 21
+} -result {{21.00 21.00} {4.00 4.00} {21.00 21.00}}
+
+test block-startup-14 {a glitch quicker than the blip leaves the worst to the blip} -body {
+    block_blip_figures {1 1 1} 9 {} 6
+} -result {{9.00 9.00} {9.00 9.00} {6.00 6.00}}
 
 cleanupTests

@@ -90,19 +90,19 @@ test check-7 {the closing line counts and names every figure beyond 10%} -body {
 # FALSE OPERATING POINT
 
 test check-8 {.op core currents 0.99% above and below the transient keep the .op} -body {
-    list [dict get [isabias::check::pick {i(vsr) 2.0198e-6 v(ng) 0.5} {i(vsr) 2e-6 v(ng) 0.6}] source] \
-        [dict get [isabias::check::pick {i(vsr) 1.9802e-6 v(ng) 0.5} {i(vsr) 2e-6 v(ng) 0.6}] source]
+    list [dict get [isabias::check::pick {i(vsr) 2.0198e-6 v(ng) 0.5} {i(vsr) 2e-6 v(ng) 0.6} 1.8] source] \
+        [dict get [isabias::check::pick {i(vsr) 1.9802e-6 v(ng) 0.5} {i(vsr) 2e-6 v(ng) 0.6} 1.8] source]
 } -result {op op}
 
 test check-9 {.op core currents 1.01% above and below the transient take every figure from the transient} -body {
-    set high [isabias::check::pick {i(vsr) 2.0202e-6 v(ng) 0.5} {i(vsr) 2e-6 v(ng) 0.6}]
-    set low [isabias::check::pick {i(vsr) 1.9798e-6 v(ng) 0.5} {i(vsr) 2e-6 v(ng) 0.6}]
+    set high [isabias::check::pick {i(vsr) 2.0202e-6 v(ng) 0.5} {i(vsr) 2e-6 v(ng) 0.6} 1.8]
+    set low [isabias::check::pick {i(vsr) 1.9798e-6 v(ng) 0.5} {i(vsr) 2e-6 v(ng) 0.6} 1.8]
     list [dict get $high source] [dict get $high figures] [dict get $low source] [dict get $low figures]
 } -result {tran {i(vsr) 2e-6 v(ng) 0.6} tran {i(vsr) 2e-6 v(ng) 0.6}}
 
 test check-37 {the report says when every figure comes from the transient} -body {
     set corner {name slow_cold process ss vdd 1.62 celsius -40 res high cap high}
-    set choice [isabias::check::pick {i(vsr) 1.0e-6} {i(vsr) 2.0e-6}]
+    set choice [isabias::check::pick {i(vsr) 1.0e-6} {i(vsr) 2.0e-6} 1.8]
     set simulated [dict create nodes {} currents {vsr 2.0e-6} margins {MN1 {vds 0.2 vdsat 0.05}}]
     set predicted [dict create code 6 nodes {} currents {vsr 2.1e-6} margins {MN1 {vds 0.25 vdsat 0.05}}]
     set text [isabias::check::report $corner 6 $choice [isabias::check::compare $predicted $simulated]]
@@ -111,12 +111,36 @@ test check-37 {the report says when every figure comes from the transient} -body
 
 test check-38 {the report closes each corner with its count, worst figure and source} -body {
     set corner {name slow_cold process ss vdd 1.62 celsius -40 res high cap high}
-    set choice [isabias::check::pick {i(vsr) 1.0e-6} {i(vsr) 2.0e-6}]
+    set choice [isabias::check::pick {i(vsr) 1.0e-6} {i(vsr) 2.0e-6} 1.8]
     set simulated [dict create nodes {ng 0.5} currents {vsr 2.0e-6} margins {MN1 {vds 0.2 vdsat 0.05}}]
     set predicted [dict create code 6 nodes {ng 0.6} currents {vsr 2.1e-6} margins {MN1 {vds 0.25 vdsat 0.05}}]
     set lines [split [isabias::check::report $corner 6 $choice [isabias::check::compare $predicted $simulated]] \n]
     list [lsearch -inline -regexp $lines {^MN1 }] [lsearch -inline -regexp $lines {^slow_cold: }]
 } -result {{MN1              0.2000     0.0500       0.1500       0.2000} {slow_cold: 1 of 2 figures beyond 10% (v(ng)), worst v(ng) at 20.00%, figures from the transient}}
+
+test check-39 {a transient node just past the upper rail is a false state and the .op is taken} -body {
+    set past [isabias::check::pick {i(vsr) 2e-6 v(rs) 0.06} {i(vsr) 250e-6 v(rs) 1.9001} 1.8]
+    set inside [isabias::check::pick {i(vsr) 2e-6 v(rs) 0.06} {i(vsr) 250e-6 v(rs) 1.8999} 1.8]
+    list [dict get $past source] [dict get $past tran_false] [dict get $inside source] [dict get $inside tran_false]
+} -result {op 1 tran 0}
+
+test check-40 {an .op node just under the lower rail is a false state, and just above it is not} -body {
+    set past [isabias::check::pick {i(vsr) 2e-6 v(r1) -0.1001} {i(vsr) 2e-6 v(r1) 0.004} 1.8]
+    set inside [isabias::check::pick {i(vsr) 2e-6 v(r1) -0.0999} {i(vsr) 2e-6 v(r1) 0.004} 1.8]
+    list [dict get $past source] [dict get $inside source]
+} -result {tran op}
+
+test check-41 {with both analyses outside the rails the check fails} -body {
+    isabias::check::pick {i(vsr) 2e-6 v(rs) 2.5} {i(vsr) 250e-6 v(x2) -0.5} 1.8
+} -returnCodes error -match glob -result {*both the .op and the transient are in a false state*v(rs)*v(x2)*}
+
+test check-42 {the report says when every figure comes from the .op because the transient is false} -body {
+    set corner {name slow_cold process ss vdd 1.62 celsius -40 res high cap high}
+    set choice [isabias::check::pick {i(vsr) 2.0e-6 v(rs) 0.05} {i(vsr) 259e-6 v(rs) 174e3} 1.62]
+    set simulated [dict create nodes {rs 0.05} currents {vsr 2.0e-6} margins {MN1 {vds 0.2 vdsat 0.05}}]
+    set predicted [dict create code 6 nodes {rs 0.05} currents {vsr 2.0e-6} margins {MN1 {vds 0.2 vdsat 0.05}}]
+    lindex [split [isabias::check::report $corner 6 $choice [isabias::check::compare $predicted $simulated]] \n] 2
+} -result {The transient is in a false state, with a node outside the rails, so every figure below is taken from the .op.}
 
 # NGSPICE OUTPUT
 

@@ -449,7 +449,7 @@ proc nmos_group {names} {
 }
 
 # Pull-downs and cascodes
-nmos_group {MPD1 MPD2 MNC1 MNC2}
+nmos_group {MPD1 MNC1 MNC2}
 
 # MATCHED ARRAY
 # Dummy, K/2 units of MN2, MN1, K/2 units of MN2, dummy, in a ring of substrate tap whose lower side is
@@ -678,7 +678,7 @@ if {[net MP1 s] ne [net MP2 s] || [net MP1 g] ne [net MP2 g] || [sizing MP1] ne 
 set top_row {}
 set upper {}
 set cursor [grid 0.3]
-foreach {name gate_via} {MH west MP1 middle MBP middle MVP middle MS1 middle MBN middle} {
+foreach {name gate_via} {MH west MP1 middle MBP middle MVP middle MS5 middle MS1 middle MBN middle} {
     if {![present $name]} {
         continue
     }
@@ -734,12 +734,29 @@ foreach item $top_row {
 }
 
 # CHANNEL
+# A port with a single drop gets a stub that lengthens its track 0.7 um past the drop, so that
+# its label can sit on the track clear of the via. The stub has no drop of its own.
+proc stubs {terminals} {
+    set count [dict create]
+    foreach terminal $terminals {
+        dict incr count [lindex $terminal 0]
+    }
+    set stubs {}
+    foreach terminal $terminals {
+        lassign $terminal net x
+        if {$net in $::port_names && [dict get $count $net] == 1} {
+            lappend stubs [list $net [expr {$x + [grid 0.7]}]]
+        }
+    }
+    return $stubs
+}
+
 # The top row slides right to the offset that leaves no cycle of drops and needs the fewest tracks.
 set channel_floor [expr {$nmos_top + [grid 0.3]}]
 set best {}
 for {set shift 0} {$shift <= [grid 4]} {incr shift [grid 0.05]} {
     set shifted [lmap terminal $upper {lreplace $terminal 1 1 [expr {[lindex $terminal 1] + $shift}]}]
-    if {[catch {plan $shifted $lower} found]} {
+    if {[catch {plan [concat $shifted [stubs [concat $shifted $lower]]] $lower} found]} {
         continue
     }
     if {$best eq "" || [llength [lindex $found 0]] < [llength [lindex $best 1 0]]} {
@@ -799,7 +816,8 @@ if {[llength $missing]} {
 
 # PORTS
 # A label on a track sits between two of its vias, since Magic moves a label onto a contact under it.
-foreach {channel terminals} [list $wires [concat $upper $lower] $trim_wires [concat $trim_upper $trim_lower]] {
+set stub_nets [lmap stub [stubs [concat $upper $lower]] {lindex $stub 0}]
+foreach {channel terminals stubbed} [list $wires [concat $upper $lower] 1 $trim_wires [concat $trim_upper $trim_lower] 0] {
     dict for {name wire} $channel {
         lassign $wire y
         set xs [lsort -integer -unique [lmap terminal $terminals {
@@ -809,6 +827,9 @@ foreach {channel terminals} [list $wires [concat $upper $lower] $trim_wires [con
             if {$b - $a >= [grid 0.6] && ![dict exists $places $name]} {
                 dict set places $name [list [expr {($a + $b) / 2}] $y]
             }
+        }
+        if {$stubbed && $name in $stub_nets && ![dict exists $places $name]} {
+            dict set places $name [list [expr {[lindex $xs 0] + [grid 0.35]}] $y]
         }
     }
 }

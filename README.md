@@ -7,13 +7,14 @@ The tool is proved on one block: a self-biased beta-multiplier current reference
 power-down and a 3-bit trim, feeding four cascoded 5 uA sinks and four sources.
 
 Today the reference core `bias_core` is built on SKY130 from the sizes that the least-area search
-chose: netlist, Magic layout, benches and sign-off. The block `bias_generator` with its bank has
-a first netlist, dc and start-up benches that measure its rows on the schematic, and a margin
-check (`doc/bank.md`). isabias has its hand relations (the Widlar
-source, its MOS counterpart and the beta multiplier), fitted device models of both kits, the
-least-area search and an operating-point check against ngspice. SG13G2 has netlists from a hand
-trial of its core, because no SG13G2 point passes the search yet (`doc/sizing.md`). The bank, the
-top cell and the SG13G2 layout are on the open list (`signoff/pending`).
+chose, with a few hand sizes laid over them: netlist, Magic layout, benches and sign-off. The
+block `bias_generator` with its bank has a netlist, and dc, start-up and margin benches that
+measure every locked row but copy mismatch on the schematic (`doc/bank.md`). isabias has its hand
+relations (the Widlar source, its MOS counterpart and the beta multiplier), fitted device models
+of both kits, the least-area search and an operating-point check against ngspice. SG13G2 has
+netlists from a hand trial of its core, because no SG13G2 point passes the search yet
+(`doc/sizing.md`). The block's layout and mismatch bench and the SG13G2 layout are on the open
+list (`signoff/pending`).
 
 ## Set-up
 
@@ -24,7 +25,7 @@ top cell and the SG13G2 layout are on the open list (`signoff/pending`).
 
 `make signoff` runs the sign-off on every configuration, and `bash .ci/run` does what CI does.
 `make check` runs the operating-point check on both kits, and `make margins` the margin check of
-the SKY130 core and of the block's first netlist. `make sizes` runs the least-area search
+the SKY130 core and of the block. `make sizes` runs the least-area search
 again and rewrites the committed sizes (minutes on SKY130, longer on SG13G2, where it searches a
 second time for the nearest miss), and `make bench` times the search on SKY130. A build never runs the search: netlists and layouts come from the committed sizes.
 `make fits` characterises both kits again and rewrites `isabias/kits/*_fit.tcl`; `make fits-check`
@@ -69,7 +70,7 @@ non-zero exit.
 
 | Folder | Contents |
 | --- | --- |
-| `designs/` | the description and the committed sizes of each kit |
+| `designs/` | the description, the generated sizes of each kit and the hand sizes laid over them (`*.hand.tcl`) |
 | `isabias/`, `bin/` | the Tcl package and its command, with the kit tables in `isabias/kits/` |
 | `netlists/sky130/`, `netlists/sg13g2/` | generated netlists, committed |
 | `layout/sky130/` | Magic Tcl layout scripts; GDS goes to `build/` and is never committed |

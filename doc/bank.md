@@ -1,59 +1,87 @@
-# Bank, first netlist (SKY130)
+# Bank and top cell (SKY130)
 
-The bank is described in `designs/bias_generator.tcl` as the cell `bias_generator`, which holds
-the core as the instance `CORE` and the four sinks and four sources. Its sizes are the bank units
-that the least-area search picked with the core (`doc/sizing.md`). It has a netlist, a dc bench,
-a start-up bench and the margin check. The mismatch bench and the layout are not built yet, so
-the rows are measured on the schematic only (sign-off's `ROW/schematic` items).
+The top cell `bias_generator` holds the reference core as the instance `CORE` and the bank of
+four sinks and four sources. It is described in `designs/bias_generator.tcl` and has a netlist, a
+dc bench, a start-up bench and a margin bench. It has no layout and no mismatch bench yet, so the
+locked rows are measured on the schematic only (sign-off's `ROW/schematic` items).
 
 ## Topology
 
 Both references are in the wide-swing cascode form, with the reference's gate taken at the top
 of its cascode, so that the mirror device in the reference and in every output sees the same
-drain voltage.
+drain voltage. Each output is two mirror units behind two cascode units, so it carries twice the
+core current `Ic`, 4.18 uA at the trim target.
 
-| Devices | Role | Size (um) |
-| --- | --- | --- |
-| MFP, MFPC | cascoded PMOS copy of the core on `vsw`, feeding the sink reference | 4/4, 4/0.5 |
-| MRN, MRNC | sink reference and its cascode on `vcn`, gate `gn` | 12/4, 12/0.5 |
-| MFN, MFNC | cascoded NMOS copy of the sink reference, feeding the source reference | 12/4, 12/0.5 |
-| MRP, MRPC | source reference on `vdd` and its cascode on `vcp`, gate `gp` | 5/8, 5/0.5 |
-| MSN1 ... MSN4, MSNC1 ... MSNC4 | sinks, each two units behind two cascode units | 2 x 12/4, 2 x 12/0.5 |
-| MSP1 ... MSP4, MSPC1 ... MSPC4 | sources, each two units behind two cascode units | 2 x 5/8, 2 x 5/0.5 |
-| MPD3 | pulls `gn` to `vss` in power-down | 0.42/0.5 |
-| MIN, MIP | inverter giving `pdb` | 0.42/0.5 each |
-| MPU1, MPU2 | pull `gp` and `vcp` to `vdd` in power-down | 0.42/0.5 |
+| Devices | Role | Size (um) | Sizes from |
+| --- | --- | --- | --- |
+| MFP, MFPC | cascoded PMOS copy of the core on `vsw`, feeding the sink reference | 4/4, 40/0.25 | search, hand |
+| MRN, MRNC | sink reference and its cascode on `vcn`, gate `gn` | 12/4, 12/0.5 | search |
+| MFN, MFNC | cascoded NMOS copy of the sink reference, feeding the source reference | 12/4, 12/0.5 | search |
+| MRP, MRPC | source reference on `vdd` and its cascode on `vcp`, gate `gp` | 20/8, 10/0.5 | hand |
+| MSN1 ... MSN4, MSNC1 ... MSNC4 | sinks, each two units behind two cascode units | 2 x 12/4, 2 x 12/0.5 | search |
+| MSP1 ... MSP4, MSPC1 ... MSPC4 | sources, each two units behind two cascode units | 2 x 20/8, 2 x 10/0.5 | hand |
+| MVP (in the core) | `vcp` diode on `vdd`, fed by MVN | 3.5/8 | hand |
+| MPD3 | pulls `gn` to `vss` in power-down | 0.42/0.5 | kit table |
+| MIN, MIP | inverter giving `pdb` | 0.42/0.5 each | kit table |
+| MPU1, MPU2 | pull `gp` and `vcp` to `vdd` in power-down | 0.42/0.5 | kit table |
 
-MFP is the only PMOS copy of `pg` in the bank, and it sits on `vsw`, which `bias_core` brings out
-as a port for it (review finding BK3). Each output copies the reference by two, so the output
-current is twice the core's, 4.18 uA at the trim target.
+The NMOS side and the feed MFP keep the sizes that the least-area search wrote
+(`designs/bias_generator_sky130.sizes.tcl`, `doc/sizing.md`). The PMOS side, the sink feed's
+cascode and the `vcp` diode are set by the hand calculation below and written in
+`designs/bias_generator_sky130.hand.tcl`, which `bin/isabias` lays over the searched sizes and
+names in every netlist's title line (review finding B8).
+
+Every PMOS copy of `pg` (MP1, MP2, MBP, MFP) has its source on `vsw`, which `bias_core` brings
+out as a port. The source units and MRP sit on `vdd`, and on SKY130, where the core's PMOS
+mirror is not cascoded, `vcp` serves only them, so its diode MVP has its source on `vdd` too
+(review finding BK3). Where the core's mirror is cascoded on `vcp`, the form that the plan gives
+SG13G2, MVP stays on `vsw` (tcltest `netlist-32`). The SG13G2 hand trial has no PMOS cascodes
+yet, so both kits' netlists have MVP on `vdd`.
+
+## PMOS side by hand
+
+The search placed `vcp` with its closed-form `VDSAT` (finding S5) and left the first netlist's
+source units (5/8) 5 mV into triode at `slow_cold` and their cascodes (5/0.5) 21 mV into triode at
+`fast_85c`. A source at the bottom of its window, 0.5 V below `vdd`, splits those 0.5 V between
+its unit and its cascode, and both need `VDSAT + 50 mV`. The unit's share is set by `vcp`:
+`VSD(MSP) = VSG(MVP) - VSG(MSPC)`.
+
+With the first netlist's units the unit ran at a `VDSAT` of 224 mV at `slow_cold` and the cascode
+at 129 mV at `fast_85c`. In strong inversion `VDSAT` falls with the square root of `W/L` at a
+given current, so four times the unit's width (20/8) should bring the unit to about 112 mV and
+twice the cascode's width (10/0.5) the cascode to about 91 mV. That leaves
+`0.5 V - 112 mV - 91 mV - 100 mV`, about 0.2 V, for the spread of the split over the corners,
+which the first netlist did not have. The margin bench at code 7 reads 117 mV for the unit at
+`slow_cold` and 98 mV for the cascode at `fast_85c`, within 5% and 8% of the hand figures
+(`signoff sim signoff/bias_generator_sky130.toml` of a copy of the margin bench that also prints
+`VDS` and `VDSAT`, on the schematic, 2026-12-25). The `vcp` diode was widened from 2/8 to 3.5/8,
+which lowers `VSG(MVP)` and moves the split toward the cascode. With it the split is
+188/312 mV at `slow_cold` and 335/165 mV at `fast_85c` (unit/cascode, code 7).
+
+The sink feed MFP copies the core at the core's own density, denser than the sink units on the
+same `vcp`. Its cascode was made wide and short (40/0.25) instead of raising `vcp`, as the bank
+review asked (BK1). The NMOS side needed no change.
 
 ## Margins
 
-`make margins` also runs the block's schematic bench `margins`, which holds every sink at
-`sink_min` (0.5 V) and every source at `source_headroom` (0.5 V) below `vdd`, the ends of the
-compliance window, and reads two copies of the block at codes 0 and 7. From the run of
-2026-12-25, the devices under 50 mV (the lesser of the two codes, code 7 for each):
+`make margins` runs the block's schematic bench `margins`, which holds every sink at `sink_min`
+(0.5 V) and every source at `source_headroom` (0.5 V) below `vdd`, the ends of the compliance
+window, and reads two copies of the block at codes 0 and 7. It fails when any device is under
+50 mV or missing. From `make margins` on 2026-12-25, the least margin of each group (the lesser
+of the two codes):
 
-| Device | slow_cold | fast_85c |
+| Devices | slow_cold | fast_85c |
 | --- | --- | --- |
-| MFP (sink reference feed) | 27.9 mV | 80.7 mV |
-| MFNC (source reference feed cascode) | 25.6 mV | 318.8 mV |
-| MRP (source reference) | 0.3 mV | 27.1 mV |
-| MSP1 ... MSP4 (source units) | -4.8 mV | 12.2 mV |
-| MSPC1 ... MSPC4 (source cascodes) | 204.5 mV | -21.1 mV |
+| MFP, MFPC (sink reference feed) | 137 mV, 605 mV | 242 mV, 781 mV |
+| MRN, MRNC (sink reference) | 88 mV, 451 mV | 88 mV, 296 mV |
+| MFN, MFNC (source reference feed) | 86 mV, 147 mV | 91 mV, 538 mV |
+| MRP, MRPC (source reference) | 75 mV, 1021 mV | 140 mV, 718 mV |
+| MSN, MSNC (sink units and cascodes) | 87 mV, 303 mV | 88 mV, 216 mV |
+| MSP, MSPC (source units and cascodes) | 70 mV, 252 mV | 136 mV, 67 mV |
 
-The sinks, their cascodes, the sink reference and the feed MFN keep 85 mV or more at both
-corners. The PMOS side does not: the 5/8 source unit runs at a `VDSAT` of 224 mV at `slow_cold`,
-and its cascode at `fast_85c` has 108 mV across it against a `VDSAT` of 129 mV, so with these
-units no `vcp` serves both corners. This is the
-failing case of review finding BK2, and the search missed it because it placed `vcp` with its
-closed-form `VDSAT` (finding S5). Each of the sixteen misses stands in `signoff/pending` with its
-figure, and `make margins` fails if any other device falls under 50 mV or a listed one is met.
-
-`vcp` comes from the core's diode MVP on `vsw`, so the source cascodes on `vdd` are biased from
-the other rail, about 10 mV apart while the core runs. BK3 asks for a bias referenced to the rail
-of the devices that it cascodes, which is still open.
+The tightest are the source cascodes at `fast_85c` (67 mV) and the source units at `slow_cold`
+(70 mV). The core's own devices are in `doc/core_operating_point.md`, with MNC2 at 62 mV at
+`slow_cold` the tightest of the block.
 
 ## Figures on the schematic
 
@@ -66,32 +94,30 @@ the supply current with `pd` high. From `signoff run signoff/bias_generator_sky1
 
 | Row | Limit | Worst | Where |
 | --- | --- | --- | --- |
-| `iout_low` | at least 3.25 uA | 3.902 uA | slow_0c |
-| `iout_high` | at most 6.75 uA | 4.808 uA | fast_85c |
-| `supply_change` | at most 3% | 1.25% | slow_cold |
-| `compliance` | at most 2% | 0.52% | slow_cold |
-| `supply_current` | at most 30 uA | 15.2 uA | fast_hot |
-| `powerdown_current` | at most 1000 nA | 71.1 nA | fast_hot |
+| `iout_low` | at least 3.25 uA | 3.977 uA | slow_0c |
+| `iout_high` | at most 6.75 uA | 4.858 uA | fast_85c |
+| `supply_change` | at most 3% | 1.69% | slow_cold |
+| `compliance` | at most 2% | 0.84% | slow_cold |
+| `startup` | at most 20 us | 9.27 us | slow_cold |
+| `supply_current` | at most 30 uA | 13.76 uA | fast_hot |
+| `powerdown_current` | at most 1000 nA | 68.8 nA | fast_hot |
 | `trim_monotonic` | 1 | 1 | every corner |
-| `powerdown_output` (own) | at most 125 nA | 0.167 nA | fast_hot |
+| `powerdown_output` (own) | at most 125 nA | 0.348 nA | fast_hot |
 
 `powerdown_output` is the greatest output current with `pd` high and each output in the middle
 of its window. With `pd` high `gn` goes to `vss` and `gp` and `vcp` to `vdd`, so an output passes
 only its own off devices' leakage, and each may take an eighth of the block's 1000 nA limit.
 
-The compliance row passes with the source units in triode, as review finding BK2 warned: a
-triode mirror behind a working cascode still holds its output, so only the margin check sees it.
-
 ## Supply current against a hand figure
 
-Every branch that `vdd` feeds carries a known share of the core current `Ic`: the core's two
-branches (2 `Ic`), the `vcn` and `vcp` feeds (`Ic`/2 each, half the mirror and the unit), the
-sink reference feed MFP (`Ic`, the mirror's size) and the source reference MRP (`Ic`, fed by MFN,
-the sink reference's size), with the start-up pull-up MS1 on top. The sinks draw from their
-loads and the sources' currents are taken off, so `idd = 5 Ic + I(MS1)`. At `typical` the trim
-takes code 5, where the outputs give 4.20 uA, so `Ic` = 2.10 uA, and MS1 draws 1.37 uA
-(`doc/core_operating_point.md`, at code 4). The hand figure is 5 x 2.10 + 1.37 = 11.87 uA,
-against 12.18 uA from the dc bench, 2.5% under it. The bench's own arithmetic is held by tcltest
+Every branch that `vdd` feeds carries a known share of `Ic`: the core's two branches (2 `Ic`),
+the `vcn` and `vcp` feeds (`Ic`/2 each, half the mirror and half the unit), the sink reference
+feed MFP (`Ic`, the mirror's size) and the source reference MRP (`Ic`, fed by MFN, the sink
+reference's size), with the start-up pull-up on top. The sinks draw from their loads and the
+sources' currents are taken off, so `idd = 5 Ic + I(pull-up)`. At `typical` the trim takes
+code 5, where the outputs give 4.26 uA, so `Ic` = 2.13 uA, and the pull-up carries about
+0.02 uA (`core_op`, code 4). The hand figure is 5 x 2.13 + 0.02 = 10.67 uA, against 10.90 uA from
+the dc bench in the same run, 2.1% under it. The bench's own arithmetic is held by tcltest
 `block-dc-1` to `block-dc-6` on a stand-in block with a known supply current.
 
 ## Start-up
@@ -99,18 +125,38 @@ against 12.18 uA from the dc bench, 2.5% under it. The bench's own arithmetic is
 `benches/startup.sp` runs four copies of the block from zero as the core's start-up bench does
 (a supply ramp, a release from a settled power-down, a release after a 1 ms power-down, and a
 copy whose core `pg` is pulled down for 5 us), and judges every output of each copy against the
-same output of the kicked copy, within 5%. It runs at the code that its own trim search picks at
-`trim_temp` and at code 0. From `signoff run` on 2026-12-25, every output starts within 2.4 us at
-every corner and both codes but one: at `slow_cold` and code 0 three copies land on the
-res_xhigh_po false state during the ramp (review finding B5), and the bench gives no figure
-there. That corner stays in `signoff/pending`.
+same output of the kicked copy, within 5%. Once running, the release copy also sees a 5 us
+power-down (the blip) and the ramp copy a 50 ns one (the glitch), each judged from its release.
+The bench runs at the code that its own trim search picks at `trim_temp` and at code 0, and
+prints the blip's and the glitch's own times beside the worst.
+
+A step of the transient can carry the solution onto the res_xhigh_po false state (review
+finding B5). A run in which any copy's `rs` leaves the rails or its supply passes 1 mA is run
+again at the next step (0.1, 0.07 and 0.13 us), and the run used prints its step. From the
+sign-off run of 2026-12-25, every corner ran clean at 0.1 us:
+
+| Corner | Worst (code) | Blip | Glitch |
+| --- | --- | --- | --- |
+| typical | 4.50 us (0) | 4.50 us | 2.80 us |
+| slow_cold | 9.27 us (0) | 9.27 us | 5.71 us |
+| fast_hot | 2.94 us (0) | 2.94 us | 2.08 us |
+| slow_0c | 6.94 us (0) | 6.94 us | 4.24 us |
+| fast_85c | 3.21 us (0) | 3.21 us | 2.15 us |
+
+The blip sets the worst at every corner. After it `vcn` has fallen only part way through MBN,
+so the pull-up, whose gates are on `vcn`, restarts the core at part strength. With the `vcn`
+pull-down MPD2 in place the blip at `slow_cold` and code 0 took 6.34 us (`signoff sim ... startup
+--corner slow_cold --schematic`, 2026-12-25). Review finding B7 explains why MPD2 was taken out.
 
 ## Faults
 
-Both planted faults also run against the block, on its rows on the schematic until it has a
-layout. `block_resistor_halved` applies `tests/faults/resistor_halved.patch` and is caught by
-`iout_high` on the schematic, with 8.94 uA at `fast_85c` (`signoff run --only faults`,
-2026-12-25). `block_startup_removed` applies `tests/faults/startup_removed.patch` against
-`startup` on the schematic, which cannot catch it while the row itself is unmeasured at
-`slow_cold` (finding B5).
+The core's three faults run against its rows after extraction and the block's two against its
+rows on the schematic. From the sign-off run of 2026-12-25:
 
+| Fault | Patch | Caught by | Worst |
+| --- | --- | --- | --- |
+| `startup_removed` | MS2 removed | `core_startup` | 100 us (no start) at typical |
+| `ng_pulldown_removed` | MPD1 removed | `core_powerdown_gate` | 278 mV at fast_hot |
+| `resistor_halved` | RF at half its length | `core_current_high` | 4.54 uA at fast_85c |
+| `block_resistor_halved` | RF at half its length | `iout_high` on the schematic | 9.03 uA at fast_85c |
+| `block_startup_removed` | MS2 removed | `startup` on the schematic | 100 us (no start) at typical |

@@ -10,28 +10,41 @@ committed with this note.
 
 | Node | typical (tt, 1.80 V, 27 C) | slow_cold (ss, high R, 1.62 V, -40 C) |
 | --- | --- | --- |
-| `vsw` | 1.794 V | 1.615 V |
+| `vsw` | 1.796 V | 1.616 V |
 | `ng` (MN1 and MN2 gates) | 0.575 V | 0.627 V |
-| `pg` (PMOS mirror gate) | 0.556 V | 0.320 V |
+| `pg` (PMOS mirror gate) | 0.558 V | 0.322 V |
 | `vcn` | 0.760 V | 0.785 V |
-| `vcp` | 0.444 V | 0.246 V |
+| `vcp` (diode MVP on `vdd`) | 0.519 V | 0.299 V |
 | `x1` (MN1 drain) | 0.186 V | 0.155 V |
 | `x2` (MN2 drain) | 0.186 V | 0.151 V |
 | `rs` (top of R) | 61.8 mV | 50.4 mV |
-| `su` | 6.7 mV | 4.0 mV |
+| `su` | 0.095 mV | 0.001 mV |
 
 ## Branch currents
 
 | Branch | typical | slow_cold | How |
 | --- | --- | --- | --- |
 | core branch, MN2 (in `vsr`) | 1.999 uA | 1.419 uA | measured |
-| supply, from `vdd` | 7.36 uA | 4.95 uA | measured |
+| supply, from `vdd` | 6.03 uA | 4.22 uA | measured |
 | MN1 branch | 2.00 uA | 1.42 uA | equal to MN2 through the 1:1 mirror |
 | `vcn` feed MBP, `vcp` feed MVN | 1.00 uA each | 0.71 uA each | half of the core branch by ratio |
-| start-up pull-up MS1 | 1.37 uA | 0.69 uA | supply less the four branches above |
+| start-up pull-up MS1 and MS5 | 0.021 uA | 0.0002 uA | model current of a replica of MS3 (`startup_pull_ua`) |
 
-At `slow_cold` the tightest device is MN2, with 101 mV across it, and MNC2 has 169 mV. The
-margins over ngspice's own `VDSAT` are printed by `bin/isabias check` (`doc/sizing.md`).
+The four branches and the pull-up add up to 6.02 uA at `typical` against 6.03 uA measured, and to
+4.26 uA at `slow_cold` against 4.22 uA. At `slow_cold` the tightest device is MN2, with 101 mV
+across it, and MNC2 has 171 mV. The margins over ngspice's own `VDSAT` are printed by
+`bin/isabias check` (`doc/sizing.md`).
+
+The pull-up's gates sit on `vcn`, 0.8 to 1.2 V under `vsw`, and the upper device's source falls
+until the pair carries only a small current, so `su` stays within a fraction of a millivolt of
+`vss`. At `fast_hot` the pull-up
+carries 0.164 uA, the greatest of the five corners and the figure of the own row
+`startup_pull`. The replica was compared with the devices themselves on the schematic, where
+their names survive: a copy of the bench that also reads the model currents of MS1, MS5 and MS3
+gave 0.01685 uA for each at `typical` and 0.1493 uA at `fast_hot`, against 0.01685 and
+0.1500 uA from the replica in the same runs (`signoff sim ... --schematic`, 2026-12-25). The
+replica reads its model current, not the current in its drain lead, for the reason of review
+finding B10.
 
 ## Margins
 
@@ -44,12 +57,13 @@ capacitance only, so its operating point is the schematic's. From the run of 202
 
 | Device | slow_cold | fast_85c |
 | --- | --- | --- |
-| MP1, MP2 | 798 mV, 1147 mV | 1120 mV, 943 mV |
-| MNC1, MNC2 | 419 mV, 62 mV | 241 mV, 399 mV |
+| MP1, MP2 | 800 mV, 1147 mV | 1123 mV, 943 mV |
+| MNC1, MNC2 | 419 mV, 64 mV | 241 mV, 403 mV |
 | MN1, MN2 (first unit) | 120 mV, 74 mV | 145 mV, 92 mV |
-| MBP (`vcn` feed), MVN (`vcp` feed) | 589 mV, 172 mV | 852 mV, 487 mV |
+| MBP (`vcn` feed), MVN (`vcp` feed) | 591 mV, 233 mV | 855 mV, 603 mV |
 
-The tightest device is MNC2 at `slow_cold` and code 7, 62 mV from `VDSAT`. `bin/isabias check`
+The tightest device is MNC2 at `slow_cold` and code 7, 64 mV from `VDSAT` (62 mV inside the
+block, whose bank loads `vcn` and `vcp`). `bin/isabias check`
 reads the same figures from its own deck at the code that the model picks (code 6 at
 `slow_cold`): 75 mV for MNC2 and 87 mV for MN2, between this bench's two codes.
 
@@ -86,15 +100,26 @@ From `signoff run signoff/bias_generator_sky130.toml` on 2026-12-25, on the extr
 | `core_trim_reach` | 1 | 1 | every corner |
 | `core_trim_monotonic` | 1 | 1 | every corner |
 | `core_supply_change` | within 1.5% | 0.52% | slow_cold |
-| `core_powerdown_current` | at most 1000 nA | 95.5 nA | fast_hot |
-| `core_powerdown_after_run` | at most 1000 nA | 95.4 nA | fast_hot |
-| `core_hold_settled` | at most 0.02% | 0.0047% | slow_cold |
-| `core_startup_off` | at most 100 mV | 7.3 mV | fast_hot |
-| `core_startup` | at most 20 us | 0.21 us | slow_0c |
+| `core_powerdown_current` | at most 1000 nA | 72.2 nA | fast_hot |
+| `core_powerdown_after_run` | at most 1000 nA | 64.9 nA | fast_hot |
+| `core_powerdown_gate` (own) | at most 50 mV | 0.16 mV | fast_hot |
+| `core_hold_settled` | at most 0.02% | 0 | every corner |
+| `core_startup_off` | at most 100 mV | 0.33 mV | fast_hot |
+| `core_startup` | at most 20 us | 3.19 us | slow_cold |
+| `startup_pull` (own) | at most 0.2 uA | 0.164 uA | fast_hot |
 
-The cell is 45.7 x 40.3 um (1841 um2) with 217 fF of extracted wiring capacitance. Both planted
-faults are caught: with the resistor halved the core reaches 4.54 uA at `fast_85c`, and with MS2
-removed the corners read from 44.8 us (a start by leakage) to the 100 us run length.
+With Gear integration the dc bench's two readings of each hold agree to every printed digit, so
+`core_hold_settled` reads 0 (review finding B10). The slowest start-up is the release after the
+1 ms power-down at `slow_cold`, where `vcn` has fallen only part way through MBN and the pull-up
+runs below full strength (finding B7).
+
+The cell is 54.8 x 40.3 um (2208 um2). It grew from 45.7 um with the second pull-up device MS5
+and the wider `vcp` diode MVP, both 8 um long, in the top row.
+
+The core's three planted faults are caught (`signoff run`, 2026-12-25). With the resistor
+halved the core reaches 4.54 uA at `fast_85c`. With MS2 removed the corners read from 27.3 us (a
+start by leakage) to the 100 us run length. With MPD1 removed `ng` stays at 146 to 278 mV 950 us
+into the power-down, against the 50 mV of `core_powerdown_gate`.
 
 SKY130 figures over temperature are optimistic, because ngspice applies no temperature
 coefficient to the res_xhigh_po body (isabias architecture, Known model gap). The search's trim

@@ -15,7 +15,8 @@ Both NMOS branches are cascoded by MNC1 and MNC2 on `vcn`, so that MN2's drain n
 MP2 are long (4 um) instead, so that their share of the supply change stays well under 0.5%.
 
 The core and its bias branches run from `vsw`, behind the header MH. With `pd` high MH is off and
-MPD1 and MPD2 pull `ng` and `vcn` to `vss`, so no NMOS holds the supply (R6). The resistor's
+MPD1 pulls `ng` to `vss`, so no NMOS holds the supply (R6). `vcn` falls through its diode MBN
+(review finding B7). The resistor's
 bottom end is the port `vsr`. The block ties it to `vss`, and the core benches measure the core
 branch current in it.
 
@@ -25,18 +26,19 @@ branch current in it.
 | MNC1, MNC2 | NMOS cascodes on `vcn` | 24/0.5 |
 | MP1, MP2 | PMOS mirror | 4/4 |
 | MH | header switch, gate `pd` | 4/0.15 |
-| MPD1, MPD2 | power-down pull-downs on `ng` and `vcn` | 0.42/0.5 |
+| MPD1 | power-down pull-down on `ng` | 0.42/0.5 |
 | MBP, MBN | `vcn` feed (half of MP) and diode | 2/4, 0.42/2 |
-| MVN, MVP | `vcp` feed (half of MN1) and diode | 5/1, 2/8 |
-| MS1 | start-up pull-up on `su`, gate at `vss` | 0.42/8 |
+| MVN, MVP | `vcp` feed (half of MN1) and diode on `vdd` | 5/1, 3.5/8 |
+| MS1, MS5 | start-up pull-up on `su`, in series, gates on `vcn` | 0.42/8 each |
 | MS2 | start-up injector on `pg`, gate `su` | 0.42/1 |
 | MS3 | start-up sense, gate `ng` | 40/1 |
 | RF | fixed resistor, res_xhigh_po 0.69 wide | l = 7.81 |
 | R1 ... R7 | trim segments, res_xhigh_po 5.73 wide | l = 5.65 |
 | MT1 ... MT7 | segment switches on `trim_t1` ... `trim_t7` | 16/0.15 |
 
-The header, the pull-downs, the switches and the start-up devices are fixed sizes of the kit
-table, which the search does not vary.
+The header, the pull-down, the switches and the start-up devices are fixed sizes of the kit
+table, which the search does not vary. MVP is set by hand with the bank's PMOS side
+(`doc/bank.md`).
 
 ## Current and resistor
 
@@ -99,16 +101,23 @@ The figures after extraction, with the operating point at `typical` and `slow_co
 
 ## Start-up sizing
 
-MS1 must stay weaker than MS3 at every corner, or `su` rises with the supply and MS2 injects into
-`pg` while the core runs. A first MS3 of one unit lost to MS1 at `slow_cold` and 1.98 V (`su` at
-0.63 V), and the current moved by 1.7 to 1.8% over the supply range. MS3 of four units holds `su` under
-10 mV at every corner (`core_startup_off`). MS1 is 0.42/8, because the kit's 0.42/20 PMOS bin
-has a negative `pclm` at -40 C in the `ss` corner, which ngspice refuses.
+The pull-up must stay weaker than MS3 at every corner, or `su` rises with the supply and MS2
+injects into `pg` while the core runs. A first MS3 of one unit lost to a pull-up with its gate on
+`vss` at `slow_cold` and 1.98 V (`su` at 0.63 V), and the current moved by 1.7 to 1.8% over the
+supply range. MS3 of four units held `su` under 10 mV at every corner.
+
+That pull-up drew 0.75 to 2.1 uA at the running point, against the plan's 0.1 uA, and could not
+be made longer, because the kit's 0.42/20 PMOS bin has a negative `pclm` at -40 C in the `ss`
+corner, which ngspice refuses. The pull-up is now two 0.42/8 devices in series with their gates
+on `vcn` (review finding B9). While the core is off, `vcn` sits at `vss` and both are fully on.
+Once the core runs they carry 0.164 uA at `fast_hot` and far less elsewhere, and `su` stays
+under 1 mV (`core_startup_off`). One device with its gate on `vcn` still drew 0.31 uA at
+`fast_hot`.
 
 ## Supply current
 
 The core draws twice the core current for its two branches, half of it for each of the `vcn`
-and `vcp` feeds, and the current of MS1, which is far above the 0.1 uA of the plan because MS1
-cannot be made longer. At code 4 the extracted core draws 7.36 uA at `typical`, of which MS1
-takes about 1.4 uA, and 11.37 uA at `fast_hot` (`doc/core_operating_point.md`). Against the
-block's 30 uA this leaves room for the two bank reference branches.
+and `vcp` feeds, and the pull-up's current. At code 4 the extracted core draws 6.03 uA at
+`typical`, of which the pull-up takes 0.02 uA (`doc/core_operating_point.md`). The search's
+supply model still counts the pull-up with its gate on `vss`, so it overstates the supply
+current by up to 2 uA.

@@ -151,6 +151,13 @@ The searched core is 8% smaller drawn and draws 7% less supply current, mostly b
 mirror and the `vcn` feed are a quarter of their earlier size. Its supply change is 0.1 point
 higher, and it is still a third of the core's 1.5% limit.
 
+The table is the comparison made when the search's sizes were first committed. The core has
+changed since: a hand-sized `vcp` diode (3.5/8, on `vdd`), a start-up pull-up of two devices with
+their gates on `vcn`, and no `vcn` pull-down (review findings B7 to B9). Hand sizes live in
+`designs/bias_generator_sky130.hand.tcl`, which `bin/isabias` lays over the generated file and
+names in each netlist's title. The core's present figures are in
+`doc/core_operating_point.md`.
+
 ## Operating-point check
 
 `bin/isabias check designs/bias_generator.tcl --kit KIT` solves the emitted `bias_core` netlist on
@@ -163,21 +170,25 @@ their difference for every mirror, cascode and feed device beside the predicted 
 `--listed signoff/pending`, as `make check` and CI run it, a miss that stands in the open list
 keeps the check open, and an unlisted miss or a listed figure now within 10% fails it.
 
-From `make check` on 2026-12-25 (every figure from the `.op`, which agreed with the transient):
+A node more than 0.1 V outside the rails marks a false state in either analysis. At SKY130
+`slow_cold` the transient from zero now lands on one (259 uA, with `rs` at 174 kV), and the check
+takes its figures from the `.op`, whose core current of 1.65 uA is within 0.5% of the
+model's. tcltest `check-39` to `check-42` hold the rule.
+
+From `make check` on 2026-12-25:
 
 | Kit, corner | Figures beyond 10% | Least margin in ngspice |
 | --- | --- | --- |
-| SKY130, typical (code 5) | `v(su)` -19.0%, `i(MS1)` and `i(MS3)` -12.3% | MN2, 98 mV |
-| SKY130, slow_cold (code 6) | `i(MVN)` and `i(MVP)` +10.05% | MNC2, 75 mV |
+| SKY130, typical (code 5) | `v(su)` -33.1%, `i(MS1)`, `i(MS5)` and `i(MS3)` -26.7% | MN2, 98 mV |
+| SKY130, slow_cold (code 6) | `v(su)` -79.0%, `i(MS1)` -74.1%, `i(MS5)` -76.2%, `i(MS3)` -76.7% | MNC2, 77 mV |
 | SG13G2 trial, typical (code 4) | none | MNC1, -79 mV |
-| SG13G2 trial, slow_cold (code 6) | `v(su)` +11.2% | MN2, -10 mV |
+| SG13G2 trial, slow_cold (code 6) | `v(su)` +19.0% | MN2, -10 mV |
 
-`su` sits a few millivolts above `vss`, with MS3 in deep triode, where the fitted model is
-weakest (finding F8 of the model review), and MS1 runs with its gate far beyond the fit's range.
-The `vcp` feed MVN is half the unit's width, and at `ss` and -40 C the model copies 0.50 of the
-unit where ngspice copies 0.46. Every miss stands in `signoff/pending` with its figures. On
-SKY130 every other figure is within 2.6% at `typical` and 9% at `slow_cold` (`x1` and `x2`, -8.5%
-and -9.0%).
+The pull-up carries some 15 nA at `typical` and 75 pA at `slow_cold`, with its gates on `vcn`,
+deep in weak inversion and below the currents of the fit, and `su` sits microvolts above `vss`
+with MS3 in deep triode, where the fitted model is weakest (finding F8 of the model review).
+Every miss stands in `signoff/pending` with its figures. On SKY130 every other figure is within
+2.6% at `typical` and 10% at `slow_cold` (`i(MVN)`, 9.96%).
 
 The check is held to a hand calculation at one node by tcltest `size-32`: at `typical` the loop
 sets `VGS(MN1) - VGS(MN2) = v(rs)`, and the all-region form with the fitted n, kp, gamma and psi
