@@ -64,7 +64,8 @@ resistances in SPICE notation (`10u`, `11.9k`). The device model and the fits ar
 search, its choice and the check in `doc/sizing.md`.
 
 Bad input (an unknown kit such as `nokit`, a missing or garbled file) ends with a message and a
-non-zero exit.
+non-zero exit. A layout script reads the committed sizes of its kit unless `ISABIAS_SIZES` (a
+sizes file) or `ISABIAS_KIT` is set in the environment, and fails on any kit but its own.
 
 ## Layout of the repository
 
@@ -73,7 +74,7 @@ non-zero exit.
 | `designs/` | the description, the generated sizes of each kit and the hand sizes laid over them (`*.hand.tcl`) |
 | `isabias/`, `bin/` | the Tcl package and its command, with the kit tables in `isabias/kits/` |
 | `netlists/sky130/`, `netlists/sg13g2/` | generated netlists, committed |
-| `layout/sky130/` | Magic Tcl layout scripts; GDS goes to `build/` and is never committed |
+| `layout/sky130/` | one Magic Tcl script for each cell, on the drawing, routing and labelling procedures in `layout/sky130/lib/`; GDS goes to `build/` and is never committed |
 | `benches/` | ngspice benches, with the XSPICE trim decoder and power-down control in `benches/digital/` |
 | `signoff/` | sign-off configuration, locked limits and the open list |
 | `tests/` | tcltest suites, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
