@@ -14,10 +14,12 @@
 * start-up does. Once running, copy release also leaves a 5 us power-down at 1045 us (event
 * blip), long enough for MPD1 to take ng down and too short for vcn to fall far through MBN, so
 * the pull-up, whose gates are on vcn, restarts the core at part strength (review finding B7).
-* Copy ramp sees a 50 ns power-down ending at 1045.06 us (event glitch), which can leave vcn
-* charged before the core latches (finding D2). Every output of a copy must reach the same
-* output of the kicked copy. The outputs sit in the middle of their windows.
-vramp vdd_ramp 0 pwl(0 0 10u {vdd})
+* Copy ramp sees its supply dip to 0.5 V from 600 to 605 us (event dip, from 605.1 us) and a
+* 50 ns power-down ending at 1045.06 us (event glitch); both can leave vcn charged before the
+* core latches (finding D2). The trim lines of every copy come from the kicked copy's decoder,
+* so they do not dip. Every output of a copy must reach the same output of the kicked copy. The
+* outputs sit in the middle of their windows.
+vramp vdd_ramp 0 pwl(0 0 10u {vdd} 600u {vdd} 600.1u 0.5 605u 0.5 605.1u {vdd})
 vrelease vdd_release 0 pwl(0 0 10u {vdd})
 vpulse vdd_pulse 0 pwl(0 0 10u {vdd})
 vkicked vdd_kicked 0 pwl(0 0 10u {vdd})
@@ -95,6 +97,7 @@ let codes = vector(2)
 let worst = vector(2)*0
 let blip = vector(2)*0
 let glitch = vector(2)*0
+let dip = vector(2)*0
 let attempt = 0
 let retry = 0
 let step = 0
@@ -221,6 +224,7 @@ while attempt < 2
   let event_pulse = 1050e-6
   let event_blip = 1045e-6
   let event_glitch = 1045.06e-6
+  let event_dip = 605.1e-6
 
   * The time is the last sample outside the band after the event. An output that ends outside
   * the band has not started, and reads the run length.
@@ -232,15 +236,15 @@ while attempt < 2
     if found eq 0
       let complete = 0
     else
-      * The blip is an event of copy release and the glitch one of copy ramp; the events are
-      * counted, since the control language compares no strings.
+      * The blip is an event of copy release, the glitch and the dip of copy ramp; the events
+      * are counted, since the control language compares no strings.
       let which = 0
-      foreach what ramp release pulse blip glitch
+      foreach what ramp release pulse blip glitch dip
         set copy = $what
         if which eq 3
           set copy = release
         end
-        if which eq 4
+        if which ge 4
           set copy = ramp
         end
         let which = which + 1
@@ -276,6 +280,11 @@ while attempt < 2
               let const.glitch[attempt] = settle
             end
           end
+          if which eq 6
+            if settle > const.dip[attempt]
+              let const.dip[attempt] = settle
+            end
+          end
         end
       end
     end
@@ -298,6 +307,10 @@ if complete eq 1
   let glitch_least_us = const.glitch[1]*1e6
   echo "glitch_us = $&glitch_chosen_us"
   echo "glitch_us = $&glitch_least_us"
+  let dip_chosen_us = const.dip[0]*1e6
+  let dip_least_us = const.dip[1]*1e6
+  echo "dip_us = $&dip_chosen_us"
+  echo "dip_us = $&dip_least_us"
 end
 .endc
 .end

@@ -637,10 +637,13 @@ pull-up current at ``typical`` and 171 nA at ``fast_hot``, against 21 nA and 164
        ``vcn`` before the core latched. Supply dips from 1.62 V to 0 to 1.0 V for 1 to 50 us
        restarted in 1.9 to 8.0 us. All are under 20 us, and no bench held either case.
      - medium
-     - A power-down of 50 ns in the block's start-up bench. Supply dips are not in a bench.
-     - ``spec:startup`` (the ``glitch`` event of the ramp copy).
-     - Partly fixed. The glitch restarts the block within 5.71 us at ``slow_cold`` (sign-off
-       run of 2026-12-25). The supply dip is open.
+     - A power-down of 50 ns and a dip of the supply to 0.5 V for 5 us in the block's start-up
+       bench.
+     - ``spec:startup`` (the ``glitch`` and ``dip`` events of the ramp copy); tcltest
+       ``block-startup-13`` to ``block-startup-15``.
+     - Fixed on the schematic. At ``slow_cold`` the block restarts within 5.73 us of the glitch
+       and 8.06 us of the dip (``signoff sim ... startup --corner slow_cold --schematic``,
+       2026-12-25). Other dip depths and lengths are not run.
    * - D3
      - Without MPD1 (and with MPD2) the proxy took 51 us to restart after a 100 us power-down
        at ``slow_cold``, because ``ng`` rose during the power-down while ``vcn`` was at ``vss``,
@@ -706,7 +709,12 @@ pull-up current at ``typical`` and 171 nA at ``fast_hot``, against 21 nA and 164
        ``slow_cold`` and ``pg`` to -0.14 V at ``fast_hot`` in the proxy, near forward bias of
        their n+ drain junctions.
      - low
-     - None yet.
-     - Not covered.
-     - Open, to be read on the extracted block.
+     - None. On the extracted core, with the pulse copy of the core start-up bench entering its
+       power-down, ``su`` falls to -0.345 V at ``slow_cold`` and -0.206 V at ``fast_hot`` for
+       some tens of nanoseconds, and ``pg`` to no lower than -0.048 V (a copy of the bench that
+       reads the least of each from 50 to 60 us, ``signoff sim``, 2026-12-25). By reasoning,
+       not by a run, a junction forward-biased by 0.35 V at -40 C or 0.21 V when hot, for tens
+       of nanoseconds, conducts too little to matter.
+     - Not covered by a row.
+     - Accepted for the core. The extracted block is not read yet.
 

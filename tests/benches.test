@@ -284,9 +284,10 @@ test block-dc-7 {with a sink missing, not the last output, the bench prints no f
 # event; an output given as {delay final} overrides the copy's own. The kicked copy's outputs give
 # the running value of 4.2 uA. The core's rs sits at 0.06 V, or at a given level in one copy.
 # The outputs of copy release fall to zero over its short power-down from 1040 to 1045 us and
-# step back at a delay of blip after it, and those of copy ramp over its 50 ns power-down, back at
-# a delay of glitch after 1045.06 us.
-proc block_startup_run {delays {odd {}} {missing ""} {false_copy ""} {rs_level 100} {drawn 0} {blip 0} {glitch 0}} {
+# step back at a delay of blip after it, and those of copy ramp over its supply dip from 600 us,
+# back at a delay of dip after 605.1 us, and over its 50 ns power-down, back at a delay of glitch
+# after 1045.06 us.
+proc block_startup_run {delays {odd {}} {missing ""} {false_copy ""} {rs_level 100} {drawn 0} {blip 0} {glitch 0} {dip 0}} {
     set lines {}
     foreach copy {ramp release pulse kicked} event {10e-6 210e-6 1050e-6 0} delay [concat $delays 0] {
         set level [expr {$copy eq $false_copy ? $rs_level : 0.06}]
@@ -311,7 +312,8 @@ proc block_startup_run {delays {odd {}} {missing ""} {false_copy ""} {rs_level 1
                 lappend lines "$name n$name 0 0" "i$name 0 n$name pwl(0 0 $before 0 $after ${final}u 1040u ${final}u 1040.01u 0 [expr {$back - 10e-9}] 0 $back ${final}u)"
             } elseif {$copy eq "ramp"} {
                 set back [expr {1045.06e-6 + $glitch*1e-6}]
-                lappend lines "$name n$name 0 0" "i$name 0 n$name pwl(0 0 $before 0 $after ${final}u 1045u ${final}u 1045.01u 0 [expr {$back - 5e-9}] 0 $back ${final}u)"
+                set dip_back [expr {605.1e-6 + $dip*1e-6}]
+                lappend lines "$name n$name 0 0" "i$name 0 n$name pwl(0 0 $before 0 $after ${final}u 600u ${final}u 600.01u 0 [expr {$dip_back - 5e-9}] 0 $dip_back ${final}u 1045u ${final}u 1045.01u 0 [expr {$back - 5e-9}] 0 $back ${final}u)"
             } else {
                 lappend lines "$name n$name 0 0" "i$name 0 n$name pwl(0 0 $before 0 $after ${final}u)"
             }
@@ -329,12 +331,13 @@ proc block_startup_figures {args} {
         [concat [figures $output false_state_code0] [figures $output false_state_code2]]
 }
 
-# The start-up times at both codes and the blip's and the glitch's own times
-proc block_blip_figures {delays blip {odd {}} {glitch 0}} {
-    set output [block_startup_run $delays $odd "" "" 100 0 $blip $glitch]
+# The start-up times at both codes and the blip's, the glitch's and the dip's own times
+proc block_blip_figures {delays blip {odd {}} {glitch 0} {dip 0}} {
+    set output [block_startup_run $delays $odd "" "" 100 0 $blip $glitch $dip]
     list [lmap value [figures $output time_us] {format %.2f $value}] \
         [lmap value [figures $output blip_us] {format %.2f $value}] \
-        [lmap value [figures $output glitch_us] {format %.2f $value}]
+        [lmap value [figures $output glitch_us] {format %.2f $value}] \
+        [lmap value [figures $output dip_us] {format %.2f $value}]
 }
 
 test block-startup-1 {the worst output of the three copies is the start-up time, at both codes} -body {
@@ -376,22 +379,26 @@ test block-startup-9 {a copy's supply just past 1 mA is a false state, and just 
 
 test block-startup-10 {an output of copy release that settles 25 us after the short power-down sets both figures} -body {
     block_blip_figures {5 2 3} 25
-} -result {{25.00 25.00} {25.00 25.00} {0.00 0.00}}
+} -result {{25.00 25.00} {25.00 25.00} {0.00 0.00} {0.00 0.00}}
 
 test block-startup-11 {a blip quicker than another copy's start-up leaves the worst to that copy} -body {
     block_blip_figures {7 2 3} 4
-} -result {{7.00 7.00} {4.00 4.00} {0.00 0.00}}
+} -result {{7.00 7.00} {4.00 4.00} {0.00 0.00} {0.00 0.00}}
 
 test block-startup-12 {outputs still off at the end of the run after the blip have not started} -body {
     block_blip_figures {1 1 1} 120
-} -result {{100.00 100.00} {100.00 100.00} {0.00 0.00}}
+} -result {{100.00 100.00} {100.00 100.00} {0.00 0.00} {0.00 0.00}}
 
 test block-startup-13 {an output of copy ramp that settles 21 us after the glitch sets the time and its own figure} -body {
     block_blip_figures {5 2 3} 4 {} 21
-} -result {{21.00 21.00} {4.00 4.00} {21.00 21.00}}
+} -result {{21.00 21.00} {4.00 4.00} {21.00 21.00} {0.00 0.00}}
 
 test block-startup-14 {a glitch quicker than the blip leaves the worst to the blip} -body {
     block_blip_figures {1 1 1} 9 {} 6
-} -result {{9.00 9.00} {9.00 9.00} {6.00 6.00}}
+} -result {{9.00 9.00} {9.00 9.00} {6.00 6.00} {0.00 0.00}}
+
+test block-startup-15 {an output of copy ramp that settles 23 us after the supply dip sets the time and its own figure} -body {
+    block_blip_figures {5 2 3} 4 {} 6 23
+} -result {{23.00 23.00} {4.00 4.00} {6.00 6.00} {23.00 23.00}}
 
 cleanupTests
