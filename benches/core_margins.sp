@@ -16,10 +16,10 @@ xhigh vdd 0 highsr pd high high high high high high high highng highpg highvcn h
 .control
 save i(vlowsr) i(vhighsr)
 foreach copy xlow xhigh
-  foreach device xmp1 xmp2 xmbp
+  foreach device xmp1_1 xmp2_1 xmbp
     save @m.{$copy}.{$device}.msky130_fd_pr__pfet_01v8[vds] @m.{$copy}.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
   end
-  foreach device xmnc1 xmnc2 xmn1 xmn2_1 xmvn
+  foreach device xmnc1_1 xmnc2_1 xmn1 xmn2_1 xmvn
     save @m.{$copy}.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.{$copy}.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
   end
 end
@@ -27,7 +27,7 @@ tran 0.1u 42u uic
 
 * MARGINS
 * Magnitudes, so that PMOS and NMOS read alike. A failed measure voids the run.
-foreach device xmp1 xmp2 xmbp
+foreach device xmp1_1 xmp2_1 xmbp
   meas tran vds find @m.xlow.{$device}.msky130_fd_pr__pfet_01v8[vds] at=40u
   meas tran vdsat find @m.xlow.{$device}.msky130_fd_pr__pfet_01v8[vdsat] at=40u
   let margin_mv = (abs(vds) - abs(vdsat))*1e3
@@ -37,7 +37,7 @@ foreach device xmp1 xmp2 xmbp
   let margin_mv = (abs(vds) - abs(vdsat))*1e3
   echo code7_$device = $&margin_mv
 end
-foreach device xmnc1 xmnc2 xmn1 xmn2_1 xmvn
+foreach device xmnc1_1 xmnc2_1 xmn1 xmn2_1 xmvn
   meas tran vds find @m.xlow.{$device}.msky130_fd_pr__nfet_01v8[vds] at=40u
   meas tran vdsat find @m.xlow.{$device}.msky130_fd_pr__nfet_01v8[vdsat] at=40u
   let margin_mv = (abs(vds) - abs(vdsat))*1e3

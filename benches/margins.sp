@@ -16,16 +16,16 @@ xhigh vdd 0 pd high high high high high high high sink sink sink sink source sou
 
 .control
 foreach copy xlow xhigh
-  foreach device xmp1 xmp2 xmbp
+  foreach device xmp1_1 xmp2_1 xmbp
     save @m.{$copy}.xcore.{$device}.msky130_fd_pr__pfet_01v8[vds] @m.{$copy}.xcore.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
   end
-  foreach device xmnc1 xmnc2 xmn1 xmn2_1 xmvn
+  foreach device xmnc1_1 xmnc2_1 xmn1 xmn2_1 xmvn
     save @m.{$copy}.xcore.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.{$copy}.xcore.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
   end
-  foreach device xmfp xmfpc xmrpc xmrp xmsp1_1 xmspc1_1 xmsp2_1 xmspc2_1 xmsp3_1 xmspc3_1 xmsp4_1 xmspc4_1
+  foreach device xmfp xmfpc_1 xmrpc xmrp_1 xmsp1_1 xmspc1_1 xmsp2_1 xmspc2_1 xmsp3_1 xmspc3_1 xmsp4_1 xmspc4_1
     save @m.{$copy}.{$device}.msky130_fd_pr__pfet_01v8[vds] @m.{$copy}.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
   end
-  foreach device xmrnc xmrn xmfnc xmfn xmsn1_1 xmsnc1_1 xmsn2_1 xmsnc2_1 xmsn3_1 xmsnc3_1 xmsn4_1 xmsnc4_1
+  foreach device xmrnc_1 xmrn_1 xmfnc_1 xmfn_1 xmsn1_1 xmsnc1_1 xmsn2_1 xmsnc2_1 xmsn3_1 xmsnc3_1 xmsn4_1 xmsnc4_1
     save @m.{$copy}.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.{$copy}.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
   end
 end
@@ -43,25 +43,25 @@ foreach copy xlow xhigh
     set code = code7
   end
   let index = index + 1
-  foreach device xmp1 xmp2 xmbp
+  foreach device xmp1_1 xmp2_1 xmbp
     meas tran vds find @m.{$copy}.xcore.{$device}.msky130_fd_pr__pfet_01v8[vds] at=40u
     meas tran vdsat find @m.{$copy}.xcore.{$device}.msky130_fd_pr__pfet_01v8[vdsat] at=40u
     let margin_mv = (abs(vds) - abs(vdsat))*1e3
     echo {$code}_$device = $&margin_mv
   end
-  foreach device xmnc1 xmnc2 xmn1 xmn2_1 xmvn
+  foreach device xmnc1_1 xmnc2_1 xmn1 xmn2_1 xmvn
     meas tran vds find @m.{$copy}.xcore.{$device}.msky130_fd_pr__nfet_01v8[vds] at=40u
     meas tran vdsat find @m.{$copy}.xcore.{$device}.msky130_fd_pr__nfet_01v8[vdsat] at=40u
     let margin_mv = (abs(vds) - abs(vdsat))*1e3
     echo {$code}_$device = $&margin_mv
   end
-  foreach device xmfp xmfpc xmrpc xmrp xmsp1_1 xmspc1_1 xmsp2_1 xmspc2_1 xmsp3_1 xmspc3_1 xmsp4_1 xmspc4_1
+  foreach device xmfp xmfpc_1 xmrpc xmrp_1 xmsp1_1 xmspc1_1 xmsp2_1 xmspc2_1 xmsp3_1 xmspc3_1 xmsp4_1 xmspc4_1
     meas tran vds find @m.{$copy}.{$device}.msky130_fd_pr__pfet_01v8[vds] at=40u
     meas tran vdsat find @m.{$copy}.{$device}.msky130_fd_pr__pfet_01v8[vdsat] at=40u
     let margin_mv = (abs(vds) - abs(vdsat))*1e3
     echo {$code}_$device = $&margin_mv
   end
-  foreach device xmrnc xmrn xmfnc xmfn xmsn1_1 xmsnc1_1 xmsn2_1 xmsnc2_1 xmsn3_1 xmsnc3_1 xmsn4_1 xmsnc4_1
+  foreach device xmrnc_1 xmrn_1 xmfnc_1 xmfn_1 xmsn1_1 xmsnc1_1 xmsn2_1 xmsnc2_1 xmsn3_1 xmsnc3_1 xmsn4_1 xmsnc4_1
     meas tran vds find @m.{$copy}.{$device}.msky130_fd_pr__nfet_01v8[vds] at=40u
     meas tran vdsat find @m.{$copy}.{$device}.msky130_fd_pr__nfet_01v8[vdsat] at=40u
     let margin_mv = (abs(vds) - abs(vdsat))*1e3

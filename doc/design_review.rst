@@ -158,7 +158,7 @@ The shared design review's bank findings, BK1 to BK5, with what covers each here
        wide and short.
      - ``make margins`` (bench ``margins`` of the block, naming MFP and MFPC);
        ``dc.iout_min_ua`` at ``slow_0c``.
-     - Fixed on the schematic. MFPC is 40/0.25 (finding B8), and MFP keeps 137 mV at
+     - Fixed on the schematic. MFPC is 40/0.25 (finding B8), and MFP keeps 165 mV at
        ``slow_cold``. ``dc.iout_min_ua`` is 3.977 uA at ``slow_0c``, over 3.25 uA.
    * - BK2
      - With bias diodes at five times the unit's density the sinks kept 9 to 28 mV and the
@@ -170,8 +170,9 @@ The shared design review's bank findings, BK1 to BK5, with what covers each here
      - ``make margins`` in CI (bench ``core_margins``, tcltest ``margins-1`` to ``margins-15``,
        with cases at 50.01 and 49.99 mV).
      - Fixed on the schematic. Every device keeps 50 mV or more at both corners, the least
-       being MNC2 at 62 mV (``slow_cold``), the source cascodes at 67 mV (``fast_85c``) and the
-       source units at 70 mV (``slow_cold``). The PMOS side needed the hand sizes of finding B8.
+       being MN2 at 58 mV (``slow_cold``) and the source cascodes at 63 mV (``fast_85c``), with
+       every device in its fingers (finding B11). The PMOS side needed the hand sizes of finding
+       B8.
    * - BK3
      - A PMOS copy of ``pg`` on ``vdd`` reads 13 to 18% high and conducts 110 uA in power-down.
      - high
@@ -325,6 +326,22 @@ Findings while building
      - ``spec:core_hold_settled``, ``spec:startup_pull``.
      - Fixed in those two benches. The block benches read currents of 4 uA and more, and their
        power-down figures are not compared with a second reading yet.
+   * - B11
+     - The netlist gave each device whole, where the layout draws fingers of at most 10 um (the
+       PMOS mirror in 2 um fingers, the trim switches in 4 um ones), and the kit bins its models
+       by the finger's width. At ``slow_cold`` the extracted core's ``pg`` sat 21 mV, ``vcn``
+       18 mV and ``x1`` and ``x2`` 16 mV from the schematic's, so the schematic's margins did not
+       describe the layout: MN2 read 74 mV on the schematic and 58 mV once its neighbours were
+       modelled in their fingers.
+     - high
+     - The finger count belongs to the description: the kit names its widest finger, a size may
+       give its own count, and the netlist gives each finger as an instance. The fitted solve
+       and the bench's replica of MS3 take the finger too.
+     - One run of ``core_op`` at ``slow_cold`` on the schematic and the extracted core: every
+       node within 4 uV (``doc/core_operating_point.md``); tcltest ``netlist-33`` to
+       ``netlist-37``; ``make margins``.
+     - Fixed for the core. The block's layout must draw the bank in the fingers that the
+       netlist gives it.
 
 Review of the changes to the plan
 ---------------------------------
@@ -701,7 +718,7 @@ pull-up current at ``typical`` and 171 nA at ``fast_hot``, against 21 nA and 164
        the bank review's rule that each cascode bias follows the rail of the devices that it
        cascodes. The two rails differ by the header's drop, some 10 mV.
      - low
-     - Recorded as an exception. MFP keeps 137 mV and MFPC 605 mV at ``slow_cold``.
+     - Recorded as an exception. MFP keeps 165 mV and MFPC 601 mV at ``slow_cold``.
      - ``make margins``.
      - Accepted.
    * - D10

@@ -189,11 +189,11 @@ proc isabias::check::plan {design kit cell prediction} {
             lappend plan [list "i($name)" [list "i($name)"] 1 [list currents $name]]
             continue
         }
-        set vectors [lmap instance [instances $body $name] {probe $kit $body $name $instance current}]
+        set vectors [lmap instance [instances $design $kit $body $name] {probe $kit $body $name $instance current}]
         lappend plan [list "i($name)" $vectors 1 [list currents $name]]
     }
     dict for {name margin} [dict get $prediction margins] {
-        set instance [lindex [instances $body $name] 0]
+        set instance [lindex [instances $design $kit $body $name] 0]
         foreach field {vds vdsat} {
             lappend plan [list "$field\($name\)" [list [probe $kit $body $name $instance $field]] 1 [list margins $name $field]]
         }
@@ -201,19 +201,11 @@ proc isabias::check::plan {design kit cell prediction} {
     return $plan
 }
 
-proc isabias::check::instances {body name} {
+proc isabias::check::instances {design kit body name} {
     if {![dict exists $body devices $name]} {
         isabias::fail "predicted device '$name' is not in the cell"
     }
-    set repeat [dict get $body devices $name repeat]
-    if {$repeat == 1} {
-        return [list [string tolower "x$name"]]
-    }
-    set names {}
-    for {set index 1} {$index <= $repeat} {incr index} {
-        lappend names [string tolower "x${name}_$index"]
-    }
-    return $names
+    lmap instance [isabias::instance_names $design $kit $body $name] {string tolower "x$instance"}
 }
 
 proc isabias::check::probe {kit body name instance field} {

@@ -260,11 +260,63 @@ proc isabias::read_size {var name args} {
         fail "size $name: give pairs of parameter and value"
     }
     foreach {key number} $args {
-        if {![string is double -strict $number] || $number <= 0} {
+        if {$key eq "fingers"} {
+            if {![string is integer -strict $number] || $number < 1} {
+                fail "size $name: fingers = '$number' is not a whole number of 1 or more"
+            }
+        } elseif {![string is double -strict $number] || $number <= 0} {
             fail "size $name: $key = '$number' is not a positive number"
         }
     }
     dict set sizes devices $name $args
+}
+
+# FINGERS
+# A device is drawn as fingers, and the netlist gives each finger as an instance of its own, so
+# that the schematic takes the model bin of the drawn finger width, as the extracted netlist
+# does. The size's own count stands; otherwise the kit's widest finger sets it.
+proc isabias::finger_count {kit size} {
+    if {[dict exists $size fingers]} {
+        return [dict get $size fingers]
+    }
+    if {![dict exists $kit finger_width] || ![dict exists $size w]} {
+        return 1
+    }
+    expr {max(1, int(ceil([dict get $size w] / double([dict get $kit finger_width]) - 1e-9)))}
+}
+
+# On the 5 nm grid
+proc isabias::finger_width {w count} {
+    regsub {\.?0+$} [format %.3f [expr {round($w / $count * 200.0) / 200.0}]] ""
+}
+
+proc isabias::device_fingers {design kit device} {
+    if {[dict get $device kind] ni {nmos pmos}} {
+        return 1
+    }
+    set sizing [dict get $device size]
+    if {![dict exists $design sizes devices $sizing]} {
+        fail "no size '$sizing' in the sizes file"
+    }
+    finger_count $kit [dict get $design sizes devices $sizing]
+}
+
+# Every instance of a device: NAME alone, or NAME_1 ... for its repeats times its fingers,
+# the fingers of one repeat numbered together.
+proc isabias::instance_names {design kit body name} {
+    if {![dict exists $body devices $name]} {
+        fail "no device '$name' in the cell"
+    }
+    set device [dict get $body devices $name]
+    set count [expr {[dict get $device repeat] * [device_fingers $design $kit $device]}]
+    if {$count == 1} {
+        return [list $name]
+    }
+    set names {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend names ${name}_$index
+    }
+    return $names
 }
 
 # NETLIST
@@ -327,17 +379,20 @@ proc isabias::subcircuit {design kit cell} {
         set spec [dict get $kit devices $kind]
         set size [dict get $design sizes devices [dict get $device size]]
         set model [device_model $spec $size $name]
+        set fingers [device_fingers $design $kit $device]
         set parameters {}
         foreach key [dict get $spec params] {
             if {![dict exists $size $key]} {
                 fail "device $name: size [dict get $device size] has no $key"
             }
-            lappend parameters "$key=[dict get $size $key]$unit"
+            set number [dict get $size $key]
+            if {$key eq "w" && $fingers > 1} {
+                set number [finger_width $number $fingers]
+            }
+            lappend parameters "$key=$number$unit"
         }
-        set repeat [dict get $device repeat]
-        for {set index 1} {$index <= $repeat} {incr index} {
-            set instance [expr {$repeat == 1 ? "X$name" : "X${name}_$index"}]
-            lappend lines "$instance [join [dict get $device nets]] $model [join $parameters]"
+        foreach instance [instance_names $design $kit $body $name] {
+            lappend lines "X$instance [join [dict get $device nets]] $model [join $parameters]"
         }
     }
     dict for {name instance} [dict get $body instances] {
@@ -379,16 +434,19 @@ proc isabias::cli::netlist {arguments} {
     write $options [isabias::netlist $design $kit $cell "* $cell for [dict get $kit name], $origin"]
 }
 
-proc isabias::parameters {design title} {
+proc isabias::parameters {design kit title} {
     set lines [list $title]
     dict for {name number} [dict get $design sizes values] {
         lappend lines ".param $name=$number"
     }
-    # Benches that draw a replica of a device take its size from here.
+    # Benches that draw a replica of a device take its size and its finger count from here.
     dict for {name size} [dict get $design sizes devices] {
         dict for {key number} $size {
-            lappend lines ".param ${name}_$key=$number"
+            if {$key ne "fingers"} {
+                lappend lines ".param ${name}_$key=$number"
+            }
         }
+        lappend lines ".param ${name}_fingers=[finger_count $kit $size]"
     }
     return [join $lines \n]\n
 }
@@ -424,7 +482,7 @@ proc isabias::cli::write {options text} {
 proc isabias::cli::params {arguments} {
     lassign [options $arguments {--kit --sizes -o}] positional options
     lassign [design_from $positional $options] design kit origin
-    write $options [isabias::parameters $design "* bias_core parameters for [dict get $kit name], $origin"]
+    write $options [isabias::parameters $design $kit "* bias_core parameters for [dict get $kit name], $origin"]
 }
 
 # RELATIONS, FITS AND CHARACTERISATION

@@ -127,20 +127,21 @@ proc isabias::margins::report {rows failures} {
     join $lines \n
 }
 
-# The devices that a cell's bench reads, a repeated device at its first instance: the core's
-# mirror, cascode and feed devices, and in the block the bank's devices too.
-proc isabias::margins::devices {design cell} {
+# The devices that a cell's bench reads, a repeated or fingered device at its first instance:
+# the core's mirror, cascode and feed devices, and in the block the bank's devices too.
+proc isabias::margins::devices {design kit cell} {
     variable bank_sizes
-    set core [dict get $design cells bias_core devices]
+    set core [dict get $design cells bias_core]
     set names [lmap name [isabias::margin_devices $design bias_core] {
-        expr {[dict get $core $name repeat] > 1 ? "${name}_1" : $name}
+        lindex [isabias::instance_names $design $kit $core $name] 0
     }]
     if {$cell eq "bias_core"} {
         return $names
     }
-    dict for {name device} [dict get $design cells $cell devices] {
+    set body [dict get $design cells $cell]
+    dict for {name device} [dict get $body devices] {
         if {[dict get $device size] in $bank_sizes} {
-            lappend names [expr {[dict get $device repeat] > 1 ? "${name}_1" : $name}]
+            lappend names [lindex [isabias::instance_names $design $kit $body $name] 0]
         }
     }
     return $names
@@ -169,7 +170,7 @@ proc isabias::cli::margins {arguments} {
         set folder [file join $root build signoff bias_generator_$kit_name.sim.$bench spec $bench]
     }
     set parsed [isabias::margins::read_runs $folder]
-    set devices [isabias::margins::devices $design $cell]
+    set devices [isabias::margins::devices $design $kit $cell]
     lassign [isabias::margins::judge $parsed $devices] rows failures
     puts [isabias::margins::report $rows $failures]
     if {![dict exists $options --listed]} {

@@ -27,8 +27,11 @@ proc isabias::solve_parts {design kit fit cell conditions} {
             dict set part ohm [res_at $fit rhigh [dict get $size w] [dict get $size l] \
                 [dict get $conditions celsius] [dict get $conditions res] [dict get $conditions coefficients]]
         } else {
-            set w [dict get $size w]
+            # Each finger is solved as a unit of its own width, as the netlist gives it.
+            set fingers [device_fingers $design $kit $device]
+            set w [expr {[finger_width [dict get $size w] $fingers]}]
             set l [dict get $size l]
+            dict set part repeat [expr {[dict get $device repeat] * $fingers}]
             dict set part w $w
             dict set part l $l
             dict set part figures [fit_at $fit $kind $w $l [dict get $conditions celsius] [dict get $conditions process]]

@@ -2,7 +2,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set fixtures [file join $root tests fixtures margins]
 set output [isabias::margins::read_runs [file join $fixtures core_margins]]
-set devices {MP1 MP2 MNC1 MNC2 MN1 MN2_1 MBP MVN}
+set devices {MP1_1 MP2_1 MNC1_1 MNC2_1 MN1 MN2_1 MBP MVN}
 
 # HELPERS
 
@@ -40,13 +40,13 @@ proc folder_with {name corner text} {
 
 test margins-1 {every device at both corners is judged from the complete output, and none fails} -body {
     lassign [isabias::margins::judge $output $devices] rows failures
-    list [llength $rows] $failures [margin_of $rows slow_cold MNC2]
-} -result {16 {} {62.4163 7}}
+    list [llength $rows] $failures [margin_of $rows slow_cold MNC2_1]
+} -result {16 {} {100.305 7}}
 
 # LIMIT
 
 test margins-2 {a margin of 50.01 mV passes and one of 49.99 mV fails and is named} -body {
-    set inside [edited $output slow_cold code7_xmnc2 50.01]
+    set inside [edited $output slow_cold code7_xmnc2_1 50.01]
     set past [edited $output fast_85c code0_xmn1 49.99]
     list [lindex [isabias::margins::judge $inside $devices] 1] \
         [lindex [isabias::margins::judge $past $devices] 1]
@@ -69,8 +69,8 @@ test margins-4 {the lesser of the two codes is taken, whichever code holds it} -
 # MISSING OR GARBLED
 
 test margins-5 {a device missing at one code fails} -body {
-    isabias::margins::judge [edited $output fast_85c code7_xmnc1 ""] $devices
-} -returnCodes error -result {fast_85c: no margin for MNC1 at 7}
+    isabias::margins::judge [edited $output fast_85c code7_xmnc1_1 ""] $devices
+} -returnCodes error -result {fast_85c: no margin for MNC1_1 at 7}
 
 test margins-6 {a corner without a run fails} -setup {
     set folder [scratch_dir margins_no_corner]
@@ -101,10 +101,11 @@ test margins-10 {a device that the description sizes but the bench does not prin
 
 # DESCRIPTION AND COMMAND
 
-test margins-11 {the devices judged are the core's mirror, cascode and feed devices and, in the block, the bank's, a repeated one at its first unit} -body {
+test margins-11 {the devices judged are the core's mirror, cascode and feed devices and, in the block, the bank's, a repeated or fingered one at its first instance} -body {
     set design [isabias::load_design [file join $root designs bias_generator.tcl] [file join $root designs bias_generator_sky130.sizes.tcl]]
-    list [isabias::margins::devices $design bias_core] [lrange [isabias::margins::devices $design bias_generator] 8 end]
-} -result {{MP1 MP2 MNC1 MNC2 MN1 MN2_1 MBP MVN} {MFP MFPC MRNC MRN MFNC MFN MRPC MRP MSN1_1 MSNC1_1 MSP1_1 MSPC1_1 MSN2_1 MSNC2_1 MSP2_1 MSPC2_1 MSN3_1 MSNC3_1 MSP3_1 MSPC3_1 MSN4_1 MSNC4_1 MSP4_1 MSPC4_1}}
+    set kit [isabias::load_kit sky130]
+    list [isabias::margins::devices $design $kit bias_core] [lrange [isabias::margins::devices $design $kit bias_generator] 8 end]
+} -result {{MP1_1 MP2_1 MNC1_1 MNC2_1 MN1 MN2_1 MBP MVN} {MFP MFPC_1 MRNC_1 MRN_1 MFNC_1 MFN_1 MRPC MRP_1 MSN1_1 MSNC1_1 MSP1_1 MSPC1_1 MSN2_1 MSNC2_1 MSP2_1 MSPC2_1 MSN3_1 MSNC3_1 MSP3_1 MSPC3_1 MSN4_1 MSNC4_1 MSP4_1 MSPC4_1}}
 
 test margins-12 {the command passes on the fixture and ends with the verdict} -body {
     lassign [isabias_cli margins designs/bias_generator.tcl --kit sky130 --from tests/fixtures/margins/core_margins] status text
@@ -113,10 +114,10 @@ test margins-12 {the command passes on the fixture and ends with the verdict} -b
 
 test margins-13 {the command exits 1 on a margin under the limit} -body {
     set log [isabias::read_file [file join $fixtures core_margins slow_cold run.log]]
-    regsub -line {^code7_xmnc2 = .*$} $log "code7_xmnc2 = 49.9" log
+    regsub -line {^code7_xmnc2_1 = .*$} $log "code7_xmnc2_1 = 49.9" log
     lassign [isabias_cli margins designs/bias_generator.tcl --kit sky130 --from [folder_with past slow_cold $log]] status text
     list $status [lindex [split $text \n] end]
-} -result {1 {MARGINS FAIL: 1 under 50 mV: slow_cold:MNC2}}
+} -result {1 {MARGINS FAIL: 1 under 50 mV: slow_cold:MNC2_1}}
 
 test margins-14 {a missing folder of runs fails} -body {
     lindex [isabias_cli margins designs/bias_generator.tcl --kit sky130 --from tests/cases/no_such_folder] 0
@@ -135,20 +136,22 @@ test margins-17 {a listed miss keeps the run open, and an unlisted one or a list
 } -result {{0 {{MARGINS OPEN: 1 listed misses}}} 1 1}
 
 test margins-18 {the block's bench with its misses listed keeps the run open} -setup {
+    set folder [scratch_dir margins_listed_runs]
+    file copy -force {*}[glob [file join $fixtures margins *]] $folder
+    set log [isabias::read_file [file join $folder slow_cold run.log]]
+    regsub -line {^code7_xmsp1_1 = .*$} $log "code7_xmsp1_1 = 40.5" log
+    regsub -line {^code7_xmrp_1 = .*$} $log "code7_xmrp_1 = 12.0" log
+    set handle [open [file join $folder slow_cold run.log] w]
+    puts -nonewline $handle $log
+    close $handle
     set path [file join [scratch_dir margins_listed] pending]
-    set rows {}
-    foreach key {slow_cold:MFP slow_cold:MFNC slow_cold:MRP slow_cold:MSP1_1 slow_cold:MSP2_1 slow_cold:MSP3_1 slow_cold:MSP4_1
-            fast_85c:MRP fast_85c:MSP1_1 fast_85c:MSPC1_1 fast_85c:MSP2_1 fast_85c:MSPC2_1 fast_85c:MSP3_1 fast_85c:MSPC3_1
-            fast_85c:MSP4_1 fast_85c:MSPC4_1} {
-        lappend rows "roadmap:margins:sky130:$key    a case"
-    }
     set handle [open $path w]
-    puts $handle [join $rows \n]
+    puts $handle "roadmap:margins:sky130:slow_cold:MSP1_1    a case\nroadmap:margins:sky130:slow_cold:MRP_1    a case"
     close $handle
 } -body {
-    lassign [isabias_cli margins designs/bias_generator.tcl --kit sky130 --cell bias_generator --from tests/fixtures/margins/margins --listed $path] status text
+    lassign [isabias_cli margins designs/bias_generator.tcl --kit sky130 --cell bias_generator --from $folder --listed $path] status text
     list $status [lindex [split $text \n] end]
-} -result {0 {MARGINS OPEN: 16 listed misses}}
+} -result {0 {MARGINS OPEN: 2 listed misses}}
 
 test margins-19 {a cell without a margin bench fails} -body {
     isabias_cli margins designs/bias_generator.tcl --kit sky130 --cell pair --from tests/fixtures/margins/margins

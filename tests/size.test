@@ -379,7 +379,7 @@ test size-32 {v(rs) of the committed design at typical is the hand figure within
     set rs [dict get $prediction nodes rs]
     set error [expr {$rs / $hand - 1.0}]
     list [expr {abs($error) <= 0.05}] [format "v(rs) %.1f mV, hand %.1f mV" [expr {1e3 * $rs}] [expr {1e3 * $hand}]]
-} -result {1 {v(rs) 62.3 mV, hand 62.3 mV}}
+} -result {1 {v(rs) 62.2 mV, hand 62.3 mV}}
 
 # SIZES FILE
 

@@ -26,6 +26,10 @@ kit sky130 {
     fixed_size startup_inject {w 0.42 l 1}
     fixed_size startup_sense  {w 40 l 1}
 
+    # LAYOUT
+    # Widest finger that the layout draws, in um; the netlist splits a wider device the same way.
+    finger_width 10
+
     # CHARACTERISATION
     library tt       {{libs.tech/combined/sky130.lib.spice tt}}
     library ss       {{libs.tech/combined/sky130.lib.spice ss}}

@@ -25,11 +25,13 @@ core current `Ic`, 4.18 uA at the trim target.
 | MIN, MIP | inverter giving `pdb` | 0.42/0.5 each | kit table |
 | MPU1, MPU2 | pull `gp` and `vcp` to `vdd` in power-down | 0.42/0.5 | kit table |
 
-The NMOS side and the feed MFP keep the sizes that the least-area search wrote
-(`designs/bias_generator_sky130.sizes.tcl`, `doc/sizing.md`). The PMOS side, the sink feed's
-cascode and the `vcp` diode are set by the hand calculation below and written in
-`designs/bias_generator_sky130.hand.tcl`, which `bin/isabias` lays over the searched sizes and
-names in every netlist's title line (review finding B8).
+Sizes are given for the whole device. The netlist splits a device wider than 10 um into equal
+fingers, as the layout draws it (MFPC as four 10/0.25 fingers, the 12 um NMOS as two of 6 um,
+the 20/8 source units as two of 10/8). The NMOS side and the feed MFP keep the sizes that the
+least-area search wrote (`designs/bias_generator_sky130.sizes.tcl`, `doc/sizing.md`). The PMOS
+side, the sink feed's cascode and the `vcp` diode are set by the hand calculation below and
+written in `designs/bias_generator_sky130.hand.tcl`, which `bin/isabias` lays over the searched
+sizes and names in every netlist's title line (review finding B8).
 
 Every PMOS copy of `pg` (MP1, MP2, MBP, MFP) has its source on `vsw`, which `bias_core` brings
 out as a port. The source units and MRP sit on `vdd`, and on SKY130, where the core's PMOS
@@ -51,12 +53,12 @@ at 129 mV at `fast_85c`. In strong inversion `VDSAT` falls with the square root 
 given current, so four times the unit's width (20/8) should bring the unit to about 112 mV and
 twice the cascode's width (10/0.5) the cascode to about 91 mV. That leaves
 `0.5 V - 112 mV - 91 mV - 100 mV`, about 0.2 V, for the spread of the split over the corners,
-which the first netlist did not have. The margin bench at code 7 reads 117 mV for the unit at
-`slow_cold` and 98 mV for the cascode at `fast_85c`, within 5% and 8% of the hand figures
-(`signoff sim signoff/bias_generator_sky130.toml` of a copy of the margin bench that also prints
-`VDS` and `VDSAT`, on the schematic, 2026-12-25). The `vcp` diode was widened from 2/8 to 3.5/8,
-which lowers `VSG(MVP)` and moves the split toward the cascode. With it the split is
-188/312 mV at `slow_cold` and 335/165 mV at `fast_85c` (unit/cascode, code 7).
+which the first netlist did not have. The margin bench at code 7 reads 108 mV for the unit at
+`slow_cold` and 94 mV for the cascode at `fast_85c`, within 4% of the hand figures (`signoff
+sim` of a copy of the margin bench that also prints `VDS` and `VDSAT`, on the schematic with
+every device in its fingers, 2026-12-25). The `vcp` diode was widened from 2/8 to 3.5/8, which
+lowers `VSG(MVP)` and moves the split toward the cascode. With it the split is 195/305 mV at
+`slow_cold` and 343/157 mV at `fast_85c` (unit/cascode, code 7).
 
 The sink feed MFP copies the core at the core's own density, denser than the sink units on the
 same `vcp`. Its cascode was made wide and short (40/0.25) instead of raising `vcp`, as the bank
@@ -67,21 +69,22 @@ review asked (BK1). The NMOS side needed no change.
 `make margins` runs the block's schematic bench `margins`, which holds every sink at `sink_min`
 (0.5 V) and every source at `source_headroom` (0.5 V) below `vdd`, the ends of the compliance
 window, and reads two copies of the block at codes 0 and 7. It fails when any device is under
-50 mV or missing. From `make margins` on 2026-12-25, the least margin of each group (the lesser
-of the two codes):
+50 mV or missing. The netlist gives every device in the fingers that the layout will draw (at
+most 10 um wide, review finding B11), and the bench reads the first finger. From `make
+margins` on 2026-12-25, the least margin of each group (the lesser of the two codes):
 
 | Devices | slow_cold | fast_85c |
 | --- | --- | --- |
-| MFP, MFPC (sink reference feed) | 137 mV, 605 mV | 242 mV, 781 mV |
-| MRN, MRNC (sink reference) | 88 mV, 451 mV | 88 mV, 296 mV |
-| MFN, MFNC (source reference feed) | 86 mV, 147 mV | 91 mV, 538 mV |
-| MRP, MRPC (source reference) | 75 mV, 1021 mV | 140 mV, 718 mV |
-| MSN, MSNC (sink units and cascodes) | 87 mV, 303 mV | 88 mV, 216 mV |
-| MSP, MSPC (source units and cascodes) | 70 mV, 252 mV | 136 mV, 67 mV |
+| MFP, MFPC (sink reference feed) | 165 mV, 601 mV | 273 mV, 778 mV |
+| MRN, MRNC (sink reference) | 82 mV, 455 mV | 86 mV, 299 mV |
+| MFN, MFNC (source reference feed) | 80 mV, 175 mV | 89 mV, 569 mV |
+| MRP, MRPC (source reference) | 92 mV, 997 mV | 161 mV, 692 mV |
+| MSN, MSNC (sink units and cascodes) | 81 mV, 315 mV | 85 mV, 228 mV |
+| MSP, MSPC (source units and cascodes) | 88 mV, 248 mV | 157 mV, 63 mV |
 
-The tightest are the source cascodes at `fast_85c` (67 mV) and the source units at `slow_cold`
-(70 mV). The core's own devices are in `doc/core_operating_point.md`, with MNC2 at 62 mV at
-`slow_cold` the tightest of the block.
+The tightest in the bank are the source cascodes at `fast_85c` (63 mV). The core's own devices
+are in `doc/core_operating_point.md`, with MN2 at 58 mV at `slow_cold` the tightest of the
+block.
 
 ## Figures on the schematic
 

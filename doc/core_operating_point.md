@@ -52,17 +52,23 @@ finding B10.
 judges `VDS - VDSAT` of every mirror, cascode and feed device, with ngspice's own `VDSAT`, at
 `slow_cold` and `fast_85c`. The bench reads two copies of the core, at codes 0 and 7, 40 us
 after a power-up from zero, and each device's margin is the lesser of the two. It runs on the
-schematic because extraction renumbers the devices; the extracted netlist adds wiring
-capacitance only, so its operating point is the schematic's. From the run of 2026-12-25:
+schematic because extraction renumbers the devices. The extracted netlist adds wiring
+capacitance only (parasitics `c`), and the netlist gives every device in the fingers that the
+layout draws, so the two share one operating point. One run holds this: `core_op` at
+`slow_cold` on the schematic and on the extracted core (`signoff sim ... core_op --corner
+slow_cold`, with and without `--schematic`, 2026-12-25) put every node within 4 uV of the other
+(`pg` 0.322169 and 0.322173 V, `vcn` 0.785066 V in both). Before the netlist gave the fingers,
+the two differed by up to 21 mV (review finding B11). From `make margins` on 2026-12-25 (a
+fingered device at its first finger):
 
 | Device | slow_cold | fast_85c |
 | --- | --- | --- |
-| MP1, MP2 | 800 mV, 1147 mV | 1123 mV, 943 mV |
-| MNC1, MNC2 | 419 mV, 64 mV | 241 mV, 403 mV |
-| MN1, MN2 (first unit) | 120 mV, 74 mV | 145 mV, 92 mV |
-| MBP (`vcn` feed), MVN (`vcp` feed) | 591 mV, 233 mV | 855 mV, 603 mV |
+| MP1, MP2 | 795 mV, 1122 mV | 1123 mV, 919 mV |
+| MNC1, MNC2 | 435 mV, 100 mV | 258 mV, 443 mV |
+| MN1, MN2 (first unit) | 103 mV, 59 mV | 129 mV, 77 mV |
+| MBP (`vcn` feed), MVN (`vcp` feed) | 625 mV, 233 mV | 894 mV, 602 mV |
 
-The tightest device is MNC2 at `slow_cold` and code 7, 64 mV from `VDSAT` (62 mV inside the
+The tightest device is MN2 at `slow_cold` and code 0, 59 mV from `VDSAT` (58 mV inside the
 block, whose bank loads `vcn` and `vcp`). `bin/isabias check`
 reads the same figures from its own deck at the code that the model picks (code 6 at
 `slow_cold`): 75 mV for MNC2 and 87 mV for MN2, between this bench's two codes.

@@ -179,20 +179,21 @@ From `make check` on 2026-12-25:
 
 | Kit, corner | Figures beyond 10% | Least margin in ngspice |
 | --- | --- | --- |
-| SKY130, typical (code 5) | `v(su)` -33.1%, `i(MS1)`, `i(MS5)` and `i(MS3)` -26.7% | MN2, 98 mV |
-| SKY130, slow_cold (code 6) | `v(su)` -79.0%, `i(MS1)` -74.1%, `i(MS5)` -76.2%, `i(MS3)` -76.7% | MNC2, 77 mV |
+| SKY130, typical (code 5) | `v(su)` -31.5%, `i(MS1)`, `i(MS5)` and `i(MS3)` -25.1% | MN2, 82 mV |
+| SKY130, slow_cold (code 6) | `v(su)` -79.5%, `i(MS1)` -75.2%, `i(MS5)` -76.6%, `i(MS3)` -77.0% | MN2, 72 mV |
 | SG13G2 trial, typical (code 4) | none | MNC1, -79 mV |
 | SG13G2 trial, slow_cold (code 6) | `v(su)` +19.0% | MN2, -10 mV |
 
-The pull-up carries some 15 nA at `typical` and 75 pA at `slow_cold`, with its gates on `vcn`,
+The pull-up carries some 19 nA at `typical` and 110 pA at `slow_cold`, with its gates on `vcn`,
 deep in weak inversion and below the currents of the fit, and `su` sits microvolts above `vss`
 with MS3 in deep triode, where the fitted model is weakest (finding F8 of the model review).
 Every miss stands in `signoff/pending` with its figures. On SKY130 every other figure is within
-2.6% at `typical` and 10% at `slow_cold` (`i(MVN)`, 9.96%).
+2.6% at `typical` and 10% at `slow_cold` (`i(MVN)`, 9.70%). Both the check's model and its
+netlist take every device in its fingers (review finding B11).
 
 The check is held to a hand calculation at one node by tcltest `size-32`: at `typical` the loop
 sets `VGS(MN1) - VGS(MN2) = v(rs)`, and the all-region form with the fitted n, kp, gamma and psi
-of the 10/1 unit gives 62.3 mV, where the check predicts 62.3 mV and ngspice gives 62.1 mV.
+of the 10/1 unit gives 62.3 mV, where the check predicts 62.2 mV and ngspice gives 62.0 mV.
 
 ## SG13G2
 
