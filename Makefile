@@ -56,7 +56,7 @@ layout: build/gds/sky130/bias_core.gds
 
 build/gds/sky130/bias_core.gds: layout/sky130/bias_core.tcl $(wildcard layout/sky130/lib/*.tcl) $(DESIGN) designs/bias_generator_sky130.sizes.tcl $(wildcard designs/bias_generator_sky130.hand.tcl) isabias/isabias.tcl isabias/kits/sky130.tcl
 	mkdir -p build/gds/sky130 build/magic/sky130
-	cd build/magic/sky130 && ISABIAS_SIZES=$(CURDIR)/designs/bias_generator_sky130.sizes.tcl ISABIAS_KIT=sky130 \
+	cd build/magic/sky130 && ISABIAS_SIZES=$(CURDIR)/designs/bias_generator_sky130.sizes.tcl ISABIAS_KIT=sky130 ISABIAS_GDS=$(CURDIR)/$@ \
 		magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sky130/bias_core.tcl < /dev/null > magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
 	test -s $@
 

@@ -8,12 +8,16 @@ proc layout_run {name settings} {
         error "magic is not on the PATH"
     }
     set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+    set folder [scratch_dir layout_$name]
+    set settings [linsert $settings 0 ISABIAS_GDS=[file join $folder bias_core.gds]]
     set status 0
     if {[catch {exec sh -c {cd "$1" && shift && exec env "$@" < /dev/null > magic.log} sh \
-            [scratch_dir layout_$name] {*}$settings magic -dnull -noconsole \
+            $folder {*}$settings magic -dnull -noconsole \
             -rcfile [file join $pdk sky130A libs.tech magic sky130A.magicrc] \
             [file join $root layout sky130 bias_core.tcl]} output options]} {
-        set status [lindex [dict get $options -errorcode] end]
+        # Magic writes notes on stderr on a good run too, and exec reports them with the code NONE.
+        set code [dict get $options -errorcode]
+        set status [expr {$code eq "NONE" ? 0 : [lindex $code end]}]
         regsub {\n?child process exited abnormally$} $output {} output
     }
     return [list $status $output]
@@ -34,5 +38,144 @@ test layout-3 {an unknown kit fails} -body {
 test layout-4 {a kit that the script does not draw fails} -body {
     layout_run sg13g2 {ISABIAS_KIT=sg13g2}
 } -result {1 {layout failed: the bias_core layout is drawn for sky130, not sg13g2}}
+
+# MATCHED ARRAYS
+# The drawn arrays are counted on the GDS by KLayout's device extraction. Each ring is listed by
+# its well, its net, the sides that carry tap, contacts and metal 1, its dummies (every terminal
+# on one net) and its working devices grouped by terminal nets.
+proc klayout_python {args} {
+    global env
+    set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+    if {[catch {exec $python {*}$args 2>@1} output]} {
+        regsub {\n?child process exited abnormally$} $output {} output
+        error $output
+    }
+    return $output
+}
+
+proc array_counts {gds} {
+    global root
+    return [split [string trim [klayout_python [file join $root tests matched_arrays.py] $gds]] \n]
+}
+
+# The NMOS array holds MN1 and the K units of MN2, the PMOS pair two fingers each of MP1 and MP2.
+proc described_arrays {sizes_path} {
+    global root
+    isabias::load_kit sky130
+    set design [isabias::load_design [file join $root designs bias_generator.tcl] $sizes_path]
+    set k [dict get $design sizes values K]
+    return [list "ring n net vdd sides 4 dummies 2 working 2,2" \
+        "ring p net vss sides 4 dummies 2 working [join [lsort -integer [list 1 $k]] ,]"]
+}
+
+proc hold_arrays {gds sizes_path} {
+    set drawn [array_counts $gds]
+    set described [described_arrays $sizes_path]
+    if {$drawn ne $described} {
+        error "drawn: [join $drawn {; }]; described: [join $described {; }]"
+    }
+    return "[llength $drawn] arrays as described"
+}
+
+# One build serves every case.
+proc arrays_gds {} {
+    global arrays_gds root
+    if {![info exists arrays_gds]} {
+        lassign [layout_run arrays {}] status output
+        if {$status} {
+            error "the layout build failed: $output"
+        }
+        set arrays_gds [file join $root build test_runs layout_arrays bias_core.gds]
+    }
+    return $arrays_gds
+}
+
+# Plants on a copy of the GDS, in the n-well ring: the diffusion of its leftmost gate removed, or
+# a 0.4 um gap cut in its tap below the array.
+set plant {
+import sys
+import klayout.db as db
+what, source, target = sys.argv[1:4]
+layout = db.Layout()
+layout.read(source)
+top = layout.top_cell()
+def region(layer, datatype):
+    return db.Region(top.begin_shapes_rec(layout.layer(layer, datatype)))
+well = region(64, 20)
+holes = [db.Polygon(list(p.each_point_hole(i))) for p in (region(65, 44) & well).merged().each() for i in range(p.holes())]
+if len(holes) != 1:
+    sys.exit(f"{len(holes)} n-well rings")
+inside = holes[0].bbox()
+diffusion = top.shapes(layout.layer(65, 20))
+tap = top.shapes(layout.layer(65, 44))
+if what == "dummy":
+    gates = [g for g in (region(65, 20) & region(66, 20) & well).each() if g.bbox().inside(inside)]
+    first = min(gates, key=lambda g: g.bbox().left).bbox()
+    for shape in [s for s in diffusion.each_overlapping(first)]:
+        diffusion.erase(shape)
+else:
+    x = inside.center().x
+    cut = region(65, 44) - db.Region(db.Box(x - 200, inside.bottom - 1000, x + 200, inside.bottom))
+    tap.clear()
+    tap.insert(cut)
+layout.write(target)
+}
+
+proc planted_gds {what} {
+    global plant
+    set source [arrays_gds]
+    set target [file join [file dirname $source] planted_$what.gds]
+    klayout_python - $what $source $target << $plant
+    return $target
+}
+
+test layout-5 {the drawn matched arrays hold their dummies and rings as the committed sizes describe} -body {
+    hold_arrays [arrays_gds] [file join $root designs bias_generator_sky130.sizes.tcl]
+} -result {2 arrays as described}
+
+test layout-6 {a described K other than the drawn one fails} -setup {
+    set sizes [file join [file dirname [arrays_gds]] k8_sky130.sizes.tcl]
+    set text [isabias::read_file [file join $root designs bias_generator_sky130.sizes.tcl]]
+    set handle [open $sizes w]
+    puts -nonewline $handle [regsub -line {^value K +6$} $text {value K 8}]
+    close $handle
+} -body {
+    hold_arrays [arrays_gds] $sizes
+} -returnCodes error -result {drawn: ring n net vdd sides 4 dummies 2 working 2,2; ring p net vss sides 4 dummies 2 working 1,6; described: ring n net vdd sides 4 dummies 2 working 2,2; ring p net vss sides 4 dummies 2 working 1,8}
+
+test layout-7 {a PMOS pair that lacks a dummy fails} -body {
+    hold_arrays [planted_gds dummy] [file join $root designs bias_generator_sky130.sizes.tcl]
+} -returnCodes error -match glob -result {drawn: ring n net vdd sides 4 dummies 1 working 2,2; ring p *}
+
+test layout-8 {a PMOS ring with a gap fails} -body {
+    hold_arrays [planted_gds gap] [file join $root designs bias_generator_sky130.sizes.tcl]
+} -returnCodes error -match glob -result {drawn: ring p net vss sides 4 dummies 2 working 1,6; described: *}
+
+test layout-9 {a missing GDS fails} -body {
+    array_counts [file join [file dirname [arrays_gds]] no_such.gds]
+} -returnCodes error -match glob -result {matched_arrays: cannot read */no_such.gds*}
+
+test layout-10 {a garbled GDS fails} -setup {
+    set garbled [file join [file dirname [arrays_gds]] garbled.gds]
+    set handle [open $garbled w]
+    puts $handle "not a stream file"
+    close $handle
+} -body {
+    array_counts $garbled
+} -returnCodes error -match glob -result {matched_arrays: cannot read *garbled.gds*}
+
+test layout-11 {a GDS with no tap ring fails} -setup {
+    set bare [file join [file dirname [arrays_gds]] bare.gds]
+    klayout_python - $bare << {
+import sys
+import klayout.db as db
+layout = db.Layout()
+top = layout.create_cell("bare")
+top.shapes(layout.layer(65, 44)).insert(db.Box(0, 0, 2000, 290))
+layout.write(sys.argv[1])
+}
+} -body {
+    array_counts $bare
+} -returnCodes error -match glob -result {matched_arrays: *bare.gds has no closed tap ring}
 
 cleanupTests

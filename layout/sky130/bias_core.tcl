@@ -8,7 +8,7 @@ draw {
     # Each device is placed below by its name in the description.
     set root [file normalize [file join $here .. ..]]
     set port_names [load_cell [file join $root designs bias_generator.tcl] bias_core sky130]
-    set gds [file join $root build gds sky130 bias_core.gds]
+    set gds [expr {[info exists env(ISABIAS_GDS)] ? $env(ISABIAS_GDS) : [file join $root build gds sky130 bias_core.gds]}]
     start_layout bias_core_parts $gds
 
     # NMOS ROW
@@ -99,10 +99,7 @@ draw {
     set ring_right [expr {[edge [lindex $units end] right] + [grid 0.35] + $ring_bar}]
 
     # Guard ring
-    # Its sides overlap its top and bottom, with their contacts clear of the corners.
-    tap psub $ring_left [expr {$ring_top - $tap_half}] $ring_right [expr {$ring_top + $tap_half}]
-    tap psub $ring_left [expr {-$tap_half}] [expr {$ring_left + $ring_bar}] [expr {$ring_top + $tap_half}] 0.55
-    tap psub [expr {$ring_right - $ring_bar}] [expr {-$tap_half}] $ring_right [expr {$ring_top + $tap_half}] 0.55
+    ring psub $ring_left [expr {-$tap_half}] $ring_right [expr {$ring_top + $tap_half}] {top left right}
 
     # Dummies and MN1
     set drains_left {}
@@ -115,11 +112,7 @@ draw {
         set c0 [column $device 0]
         set c1 [column $device 1]
         if {$i == 0 || $i == $count - 1} {
-            foreach x [list $c0 $c1] {
-                rect m1 [expr {$x - $strip}] 0 [expr {$x + $strip}] $strip_bottom
-            }
-            rect m1 [expr {[dict get $device x] + [dict get $device gate_left]}] [expr {$gate_y - [grid 0.115]}] \
-                [expr {[dict get $device x] + [dict get $device gate_right]}] $ring_top
+            tie $device 0 $ring_top
         } elseif {$i == $middle} {
             lappend lower [list $reference_drain $c0 $drain_y v v]
             rect m1 [expr {$c1 - $strip}] 0 [expr {$c1 + $strip}] $strip_bottom
@@ -273,10 +266,12 @@ draw {
     dict set places $ground [list [expr {$tap_right / 2}] [grid 0.115]]
 
     # TOP ROW
-    # MP1 and MP2 share one diffusion as fingers A B B A, each finger half of their size. MBN, as thin as
-    # MS1, stands under it in a pocket of the n-well, on a substrate tap that its source ties to the channel;
-    # it sits 0.6 um to the right so that the drops of the two pass each other. The row hangs from its n-well
-    # tap bar and faces the channel below it; it is placed once the channel is planned.
+    # MP1 and MP2 share one diffusion as fingers A B B A, each finger half of their size, with a dummy
+    # finger of the same size on each side, in a ring of n-well tap whose upper side is the row's tap bar.
+    # Their drops cross the ring's lower side on metal 2. MBN, as thin as MS1, stands under it in a pocket
+    # of the n-well, on a substrate tap that its source ties to the channel; it sits 0.6 um to the right so
+    # that the drops of the two pass each other. The row hangs from its n-well tap bar and faces the channel
+    # below it; it is placed once the channel is planned.
     set supply [net MP1 b]
     if {[net MP1 s] ne [net MP2 s] || [net MP1 g] ne [net MP2 g] || [sizing MP1] ne [sizing MP2]} {
         error "the mirror pair expects MP1 and MP2 to share source, gate and size"
@@ -288,16 +283,30 @@ draw {
         if {![present $name]} {
             continue
         }
+
+        # Pair, dummies and ring
+        # The ring's lower side clears the gate bar by 0.2 um, and the well reaches 0.18 um past it.
         if {$name eq "MP1"} {
             part MP2
             set count 4
             set w [finger_width [width [sizing MP1]] 2]
             set nets [list [net MP1 d] [net MP1 s] [net MP2 d] [net MP1 s] [net MP1 d]]
-        } else {
-            set count [fingers [width [sizing $name]]]
-            set w [finger_width [width [sizing $name]] $count]
-            set nets [contacts $name $count]
+            set pair_left $cursor
+            set dummy [mos $pfet $w [length [sizing MP1]] 1 bottom]
+            set pair_dummies [list [arrange_below $dummy [expr {$cursor + $ring_bar + [grid 0.2]}] 0]]
+            set device [arrange_below [mos $pfet $w [length [sizing MP1]] $count bottom] \
+                [expr {[edge [lindex $pair_dummies 0] right] + [grid 0.1]}] 0]
+            lappend pair_dummies [arrange_below $dummy [expr {[edge $device right] + [grid 0.1]}] 0]
+            set pair_right [expr {[edge [lindex $pair_dummies 1] right] + [grid 0.2] + $ring_bar}]
+            set pair_floor [expr {[level $device gate] - [grid 0.13] - [grid 0.2] - $ring_bar}]
+            set pair_depth [expr {[grid 0.18] - $pair_floor}]
+            lappend top_row [list $device $nets [net MP1 g] $gate_via $supply]
+            set cursor [expr {$pair_right + $gap}]
+            continue
         }
+        set count [fingers [width [sizing $name]]]
+        set w [finger_width [width [sizing $name]] $count]
+        set nets [contacts $name $count]
 
         # PMOS
         if {$name ne "MBN"} {
@@ -346,7 +355,7 @@ draw {
     set row_right [expr {$row_right + $shift}]
 
     # Top row placed
-    set top_height [tcl::mathfunc::max {*}[lmap item $top_row {expr {-[edge [lindex $item 0] bottom]}}]]
+    set top_height [tcl::mathfunc::max $pair_depth {*}[lmap item $top_row {expr {-[edge [lindex $item 0] bottom]}}]]
     set channel_top [expr {[ceiling $plan $channel_floor] + [grid 0.3]}]
     set row_top [expr {$channel_top + $top_height}]
     set well_tap_y [expr {$row_top + [grid 0.35] + $tap_half}]
@@ -361,6 +370,16 @@ draw {
         lappend upper {*}[top_terminals $device $nets $gate $gate_via $tap_net $tap_y 0]
     }
     set wires [route $plan $channel_floor $upper $lower]
+
+    # Pair dummies and ring
+    foreach dummy $pair_dummies {
+        dict set dummy x [expr {[dict get $dummy x] + $shift}]
+        dict set dummy y [expr {[dict get $dummy y] + $row_top}]
+        lappend devices $dummy
+        tie $dummy [expr {$well_tap_y - $tap_half}] [expr {$row_top + $pair_floor + $ring_bar}]
+    }
+    ring nwell [expr {$pair_left + $shift}] [expr {$row_top + $pair_floor}] [expr {$pair_right + $shift}] \
+        [expr {$well_tap_y + $tap_half}] {bottom left right}
 
     # N-well, its tap and the pocket
     tap nwell [expr {$row_left + [grid 0.1]}] [expr {$well_tap_y - $tap_half}] \

@@ -166,3 +166,26 @@ proc hookup {device nets gate toward tap_net tap_y {gate_via middle} {dry 0}} {
     lappend terminals [list $gate $x $y h h]
     return $terminals
 }
+
+# DUMMIES
+# Every terminal of a dummy goes to its rail on metal 1: the contact strips run to the level
+# columns_to and the gate pad to the level gate_to, above or below the device.
+proc tie {device columns_to gate_to} {
+    set half [grid 0.115]
+    for {set k 0} {$k <= [dict get $device fingers]} {incr k} {
+        set x [column $device $k]
+        if {$columns_to < [level $device low]} {
+            rect m1 [expr {$x - $half}] $columns_to [expr {$x + $half}] [level $device low]
+        } else {
+            rect m1 [expr {$x - $half}] [level $device high] [expr {$x + $half}] $columns_to
+        }
+    }
+    set y [level $device gate]
+    set left [expr {[dict get $device x] + [dict get $device gate_left]}]
+    set right [expr {[dict get $device x] + [dict get $device gate_right]}]
+    if {$gate_to > $y} {
+        rect m1 $left [expr {$y - $half}] $right $gate_to
+    } else {
+        rect m1 $left $gate_to $right [expr {$y + $half}]
+    }
+}

@@ -54,3 +54,23 @@ proc tap {well x1 y1 x2 y2 {inset 0.12}} {
         rect mcon [expr {$middle - $half}] [expr {$y1 + $more}] [expr {$middle + $half}] [expr {$y2 - $more}]
     }
 }
+
+# GUARD RING
+# Tap bars on the sides listed, drawn on the outer edge of the box; a side left out is a tap bar
+# that the caller draws across the row. The sides overlap the top and bottom, with their contacts
+# clear of the corners.
+proc ring {well x1 y1 x2 y2 {sides {top bottom left right}}} {
+    set bar [grid 0.29]
+    if {"top" in $sides} {
+        tap $well $x1 [expr {$y2 - $bar}] $x2 $y2
+    }
+    if {"bottom" in $sides} {
+        tap $well $x1 $y1 $x2 [expr {$y1 + $bar}]
+    }
+    if {"left" in $sides} {
+        tap $well $x1 $y1 [expr {$x1 + $bar}] $y2 0.55
+    }
+    if {"right" in $sides} {
+        tap $well [expr {$x2 - $bar}] $y1 $x2 $y2 0.55
+    }
+}

@@ -65,7 +65,8 @@ search, its choice and the check in `doc/sizing.md`.
 
 Bad input (an unknown kit such as `nokit`, a missing or garbled file) ends with a message and a
 non-zero exit. A layout script reads the committed sizes of its kit unless `ISABIAS_SIZES` (a
-sizes file) or `ISABIAS_KIT` is set in the environment, and fails on any kit but its own.
+sizes file) or `ISABIAS_KIT` is set in the environment, and fails on any kit but its own. It
+writes its GDS under `build/gds/` unless `ISABIAS_GDS` names another file.
 
 ## Layout of the repository
 
@@ -77,5 +78,5 @@ sizes file) or `ISABIAS_KIT` is set in the environment, and fails on any kit but
 | `layout/sky130/` | one Magic Tcl script for each cell, on the drawing, routing and labelling procedures in `layout/sky130/lib/`; GDS goes to `build/` and is never committed |
 | `benches/` | ngspice benches, with the XSPICE trim decoder and power-down control in `benches/digital/` |
 | `signoff/` | sign-off configuration, locked limits and the open list |
-| `tests/` | tcltest suites, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | tcltest suites, test inputs in `tests/cases/`, planted faults in `tests/faults/`, and the KLayout Python count of the matched arrays' dummies and rings that `tests/layout.test` runs |
 | `doc/` | design notes, the operating point and the design review table |

@@ -91,7 +91,8 @@ calculation at the check's own code and holds it to the check's prediction.
 
 ## Sign-off figures
 
-From `signoff run signoff/bias_generator_sky130.toml` on 2026-12-25, on the extracted netlist:
+From `signoff run signoff/bias_generator_sky130.toml --only spec` on 2026-12-25, on the extracted
+netlist of the layout with the PMOS pair's dummies and ring (`--only drc,lvs,pex` passed first):
 
 | Row | Limit | Worst | Where |
 | --- | --- | --- | --- |
@@ -100,12 +101,12 @@ From `signoff run signoff/bias_generator_sky130.toml` on 2026-12-25, on the extr
 | `core_trim_reach` | 1 | 1 | every corner |
 | `core_trim_monotonic` | 1 | 1 | every corner |
 | `core_supply_change` | within 1.5% | 0.52% | slow_cold |
-| `core_powerdown_current` | at most 1000 nA | 72.2 nA | fast_hot |
+| `core_powerdown_current` | at most 1000 nA | 68.9 nA | fast_hot |
 | `core_powerdown_after_run` | at most 1000 nA | 64.9 nA | fast_hot |
 | `core_powerdown_gate` (own) | at most 50 mV | 0.16 mV | fast_hot |
 | `core_hold_settled` | at most 0.02% | 0 | every corner |
 | `core_startup_off` | at most 100 mV | 0.33 mV | fast_hot |
-| `core_startup` | at most 20 us | 3.19 us | slow_cold |
+| `core_startup` | at most 20 us | 3.34 us | slow_cold |
 | `startup_pull` (own) | at most 0.2 uA | 0.164 uA | fast_hot |
 
 With Gear integration the dc bench's two readings of each hold agree to every printed digit, so
@@ -113,10 +114,22 @@ With Gear integration the dc bench's two readings of each hold agree to every pr
 1 ms power-down at `slow_cold`, where `vcn` has fallen only part way through MBN and the pull-up
 runs below full strength (finding B7).
 
-The cell is 54.8 x 40.3 um (2208 um2). It grew from 45.7 um with the second pull-up device MS5
-and the wider `vcp` diode MVP, both 8 um long, in the top row.
+The cell is 66.4 x 40.3 um (2677 um2). It was 45.7 um wide before the second pull-up device MS5
+and the wider `vcp` diode MVP, both 8 um long, were added to the top row, and 54.8 um (2208 um2)
+before the PMOS pair took a dummy finger on each side and its ring of n-well tap.
 
-The core's three planted faults are caught (`signoff run`, 2026-12-25). With the resistor
+Both matched sets are drawn as dummy, working devices, dummy, inside a closed ring of tap with
+contacts and metal 1: MN1 and the six MN2 units in a ring of substrate tap on `vss`, and the four
+fingers A B B A of MP1 and MP2 in a ring of n-well tap on `vdd`. Every terminal of a dummy is on
+the ring's net, so LVS drops the dummies as shorted devices. The extracted netlist keeps them,
+each with all four terminals on its rail. Every other device extracts with the sizes and
+diffusions it had, and the wiring capacitance moved with the rerouted channel. Against a run of
+the same commands on the layout before the change, the power-down current at `fast_hot` went from
+72.2 to 68.9 nA and the slowest start-up from 3.19 to 3.34 us, and the other rows read the same to
+every printed digit.
+
+The core's three planted faults are caught (`signoff run`, 2026-12-25, on the layout before the
+PMOS pair's dummies and ring; the faults have not been run on the new layout). With the resistor
 halved the core reaches 4.54 uA at `fast_85c`. With MS2 removed the corners read from 27.3 us (a
 start by leakage) to the 100 us run length. With MPD1 removed `ng` stays at 146 to 278 mV 950 us
 into the power-down, against the 50 mV of `core_powerdown_gate`.
