@@ -22,7 +22,7 @@ foreach copy xlow xhigh
   foreach device xmnc1_1 xmnc2_1 xmn1 xmn2_1 xmvn
     save @m.{$copy}.xcore.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.{$copy}.xcore.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
   end
-  foreach device xmfp xmfpc_1 xmrpc xmrp_1 xmsp1_1 xmspc1_1 xmsp2_1 xmspc2_1 xmsp3_1 xmspc3_1 xmsp4_1 xmspc4_1
+  foreach device xmfp_1 xmfpc_1 xmrpc xmrp_1 xmsp1_1 xmspc1_1 xmsp2_1 xmspc2_1 xmsp3_1 xmspc3_1 xmsp4_1 xmspc4_1
     save @m.{$copy}.{$device}.msky130_fd_pr__pfet_01v8[vds] @m.{$copy}.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
   end
   foreach device xmrnc_1 xmrn_1 xmfnc_1 xmfn_1 xmsn1_1 xmsnc1_1 xmsn2_1 xmsnc2_1 xmsn3_1 xmsnc3_1 xmsn4_1 xmsnc4_1
@@ -55,7 +55,7 @@ foreach copy xlow xhigh
     let margin_mv = (abs(vds) - abs(vdsat))*1e3
     echo {$code}_$device = $&margin_mv
   end
-  foreach device xmfp xmfpc_1 xmrpc xmrp_1 xmsp1_1 xmspc1_1 xmsp2_1 xmspc2_1 xmsp3_1 xmspc3_1 xmsp4_1 xmspc4_1
+  foreach device xmfp_1 xmfpc_1 xmrpc xmrp_1 xmsp1_1 xmspc1_1 xmsp2_1 xmspc2_1 xmsp3_1 xmspc3_1 xmsp4_1 xmspc4_1
     meas tran vds find @m.{$copy}.{$device}.msky130_fd_pr__pfet_01v8[vds] at=40u
     meas tran vdsat find @m.{$copy}.{$device}.msky130_fd_pr__pfet_01v8[vdsat] at=40u
     let margin_mv = (abs(vds) - abs(vdsat))*1e3

@@ -158,7 +158,7 @@ The shared design review's bank findings, BK1 to BK5, with what covers each here
        wide and short.
      - ``make margins`` (bench ``margins`` of the block, naming MFP and MFPC);
        ``dc.iout_min_ua`` at ``slow_0c``.
-     - Fixed on the schematic. MFPC is 40/0.25 (finding B8), and MFP keeps 165 mV at
+     - Fixed on the schematic. MFPC is 40/0.25 (finding B8), and MFP keeps 137 mV at
        ``slow_cold``. ``dc.iout_min_ua`` is 3.977 uA at ``slow_0c``, over 3.25 uA.
    * - BK2
      - With bias diodes at five times the unit's density the sinks kept 9 to 28 mV and the
@@ -170,7 +170,7 @@ The shared design review's bank findings, BK1 to BK5, with what covers each here
      - ``make margins`` in CI (bench ``core_margins``, tcltest ``margins-1`` to ``margins-15``,
        with cases at 50.01 and 49.99 mV).
      - Fixed on the schematic. Every device keeps 50 mV or more at both corners, the least
-       being MN2 at 58 mV (``slow_cold``) and the source cascodes at 63 mV (``fast_85c``), with
+       being MN2 at 58 mV (``slow_cold``) and the source cascodes at 66 mV (``fast_85c``), with
        every device in its fingers (finding B11). The PMOS side needed the hand sizes of finding
        B8.
    * - BK3
@@ -267,23 +267,24 @@ Findings while building
    * - B7
      - A mutation probe removed MPD1 (the ``ng`` pull-down) and MPD2 (the ``vcn`` pull-down)
        with no row failing. Without MPD2, ``vcn`` falls only through the diode MBN, so after a
-       short power-down the pull-up of finding B9 starts the core at part strength: the block's
-       start-up after a 5 us power-down took 9.29 us at ``slow_cold`` and code 0, against
-       6.34 us with MPD2, and every other row stayed met (sign-off run without MPD2,
-       2026-12-25). With MPD2 in, removing MPD1 let ``ng`` rise in a power-down while the
-       cascodes were off, and MVN drew 1687 nA from ``vdd`` through MVP 950 us into the
-       power-down at ``fast_hot`` (``signoff sim ... core_startup --schematic``). With MPD2 out,
-       removing MPD1 leaves ``ng`` at 278 mV at ``fast_hot`` and 273 mV at ``slow_cold`` 950 us
-       into the power-down, with 116 nA of supply current, and every row met.
-     - medium
-     - MPD2 is removed: no row needs it, and the power-down current does not depend on ``vcn``
-       (MH is off and the bank's gates have their own pull-downs). MPD1 stays, for the reason of
-       finding D3, with an own row on ``ng`` in power-down and a fault that removes it. The
-       start-up bench holds a 5 us power-down of a running block.
+       short power-down the pull-up of finding B9, whose gates are on ``vcn``, is weak at
+       release. With MPD2 in, removing MPD1 lets ``ng`` rise in a power-down while the cascodes
+       are off, and MVN drew 1687 nA from ``vdd`` through MVP 950 us into the power-down at
+       ``fast_hot`` (``signoff sim ... core_startup --schematic``, 2026-12-25).
+     - high
+     - MPD1 stays, with an own row on ``ng`` in power-down (finding D3) and a fault that removes
+       it. MPD2 is removed, because no row sees its removal: the block's start-up bench holds a
+       5 us power-down of a running block, and with every device in its fingers (finding B11)
+       the block restarted from it within 8.96 us at ``slow_cold`` without MPD2, against
+       6.35 us with it (the fault run ``block_vcn_pulldown_removed`` and the sign-off run of
+       2026-12-25, before MPD2 was taken out). One intermediate netlist, with the sink feed MFP
+       in the wrong model bin (finding B11) and the outputs 15% low, read 100 us for that
+       restart at ``slow_cold`` and code 7 without MPD2. That reading was not analysed, and it
+       is why the reviewer's advice to keep MPD2 (finding D4) is recorded as open.
      - ``[[fault]]`` ``ng_pulldown_removed``, caught by ``spec:core_powerdown_gate`` (own row,
        50 mV); ``spec:startup`` (the blip of the release copy); tcltest ``block-startup-10`` to
-       ``block-startup-14``.
-     - Fixed.
+       ``block-startup-15``.
+     - Fixed for MPD1. MPD2 removed, with the open point above.
    * - B6
      - A stand-in case with one output of the kicked copy missing still printed a start-up time,
        because a failed measure left the previous output's reading under the same name.
@@ -340,8 +341,12 @@ Findings while building
      - One run of ``core_op`` at ``slow_cold`` on the schematic and the extracted core: every
        node within 4 uV (``doc/core_operating_point.md``); tcltest ``netlist-33`` to
        ``netlist-37``; ``make margins``.
-     - Fixed for the core. The block's layout must draw the bank in the fingers that the
-       netlist gives it.
+     - Fixed for the core, whose layout now takes each device's finger count from the
+       description and fails on a count that it cannot draw (tcltest ``layout-12``). A copy must
+       share the finger width of what it copies: MFP as one 4 um finger, against the mirror's
+       2 um fingers, dropped the outputs by 15%, and it now takes two. MVN (5/1) still copies
+       the 10/1 unit from another bin, which moves only the ``vcp`` bias. The block's layout
+       must draw the bank in the netlist's fingers.
 
 Review of the changes to the plan
 ---------------------------------
@@ -645,7 +650,7 @@ pull-up current at ``typical`` and 171 nA at ``fast_hot``, against 21 nA and 164
      - Proposed: an NMOS cascode on ``vcn`` in series with MS3, so that ``su`` can fall only
        once the cascodes conduct, and a ``vcn`` capacitance sweep with a margin of two.
      - ``spec:startup`` on the schematic, whose ``vcn`` carries the bank's 18 cascode units
-       (some 108 um2 of gate): 9.27 us worst at ``slow_cold``.
+       (some 108 um2 of gate): 8.96 us worst at ``slow_cold``.
      - Open. Not seen in the block's schematic bench. The extracted block of the next issue
        must be run, and no capacitance sweep has been made.
    * - D2
@@ -658,14 +663,13 @@ pull-up current at ``typical`` and 171 nA at ``fast_hot``, against 21 nA and 164
        bench.
      - ``spec:startup`` (the ``glitch`` and ``dip`` events of the ramp copy); tcltest
        ``block-startup-13`` to ``block-startup-15``.
-     - Fixed on the schematic. At ``slow_cold`` the block restarts within 5.73 us of the glitch
-       and 8.06 us of the dip (``signoff sim ... startup --corner slow_cold --schematic``,
-       2026-12-25). Other dip depths and lengths are not run.
+     - Fixed on the schematic. At ``slow_cold`` the block restarts within 5.58 us of the glitch
+       and 8.04 us of the dip (sign-off run of 2026-12-25). Other dip depths and lengths are not
+       run.
    * - D3
      - Without MPD1 (and with MPD2) the proxy took 51 us to restart after a 100 us power-down
        at ``slow_cold``, because ``ng`` rose during the power-down while ``vcn`` was at ``vss``,
-       and MS3 held ``su`` low. Without MPD2, ``vcn`` reaches ``vss`` only after a long
-       power-down, longer than a bench can run, so the same state can follow one.
+       and MS3 held ``su`` low.
      - medium
      - MPD1 stays. An own row holds ``ng`` within 50 mV of ``vss`` 950 us into a power-down of
        a running core, so that the core leaves every power-down from one state (finding B7).
@@ -676,10 +680,10 @@ pull-up current at ``typical`` and 171 nA at ``fast_hot``, against 21 nA and 164
        it after long power-downs, and gained nothing after pulses shorter than the kick. The
        reviewer would keep MPD2.
      - low
-     - MPD2 stays out, because no row needs it (finding B7). Its cost is start-up time, which
-       ``spec:startup`` holds.
+     - MPD2 is left out, because no row sees its removal (finding B7). Its cost is start-up
+       time, which ``spec:startup`` holds.
      - ``spec:startup``, ``spec:core_startup``.
-     - Accepted.
+     - Open. The 100 us reading of finding B7 is not explained.
    * - D5
      - The source cascodes' margin at ``fast_85c`` depends on the share of ``Ic`` that MVN
        feeds to MVP: at ``Ic``/2 every device kept 66 mV or more in the proxy, and at ``Ic`` the
@@ -718,7 +722,7 @@ pull-up current at ``typical`` and 171 nA at ``fast_hot``, against 21 nA and 164
        the bank review's rule that each cascode bias follows the rail of the devices that it
        cascodes. The two rails differ by the header's drop, some 10 mV.
      - low
-     - Recorded as an exception. MFP keeps 165 mV and MFPC 601 mV at ``slow_cold``.
+     - Recorded as an exception. MFP keeps 137 mV and MFPC 600 mV at ``slow_cold``.
      - ``make margins``.
      - Accepted.
    * - D10

@@ -178,4 +178,21 @@ layout.write(sys.argv[1])
     array_counts $bare
 } -returnCodes error -match glob -result {matched_arrays: *bare.gds has no closed tap ring}
 
+# FINGERS
+# The layout draws each device in the fingers that the netlist gives it, and refuses a count
+# that its drawing cannot follow.
+test layout-12 {a PMOS mirror given one finger, where the pair is drawn as A B B A, fails} -setup {
+    set folder [scratch_dir layout_fingers_sizes]
+    set sizes [file join $folder case_sky130.sizes.tcl]
+    file copy [file join $root designs bias_generator_sky130.sizes.tcl] $sizes
+    set hand [isabias::read_file [file join $root designs bias_generator_sky130.hand.tcl]]
+    regsub -line {^size mirror_p .*$} $hand "size mirror_p w 4 l 4 fingers 1" hand
+    set handle [open [file join $folder case_sky130.hand.tcl] w]
+    puts $handle $hand
+    close $handle
+} -body {
+    lassign [layout_run fingers [list ISABIAS_SIZES=$sizes]] status output
+    list $status [lindex [split $output \n] end]
+} -result {1 {layout failed: MP1 is drawn in 2 fingers, where the netlist gives 1}}
+
 cleanupTests

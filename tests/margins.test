@@ -105,7 +105,7 @@ test margins-11 {the devices judged are the core's mirror, cascode and feed devi
     set design [isabias::load_design [file join $root designs bias_generator.tcl] [file join $root designs bias_generator_sky130.sizes.tcl]]
     set kit [isabias::load_kit sky130]
     list [isabias::margins::devices $design $kit bias_core] [lrange [isabias::margins::devices $design $kit bias_generator] 8 end]
-} -result {{MP1_1 MP2_1 MNC1_1 MNC2_1 MN1 MN2_1 MBP MVN} {MFP MFPC_1 MRNC_1 MRN_1 MFNC_1 MFN_1 MRPC MRP_1 MSN1_1 MSNC1_1 MSP1_1 MSPC1_1 MSN2_1 MSNC2_1 MSP2_1 MSPC2_1 MSN3_1 MSNC3_1 MSP3_1 MSPC3_1 MSN4_1 MSNC4_1 MSP4_1 MSPC4_1}}
+} -result {{MP1_1 MP2_1 MNC1_1 MNC2_1 MN1 MN2_1 MBP MVN} {MFP_1 MFPC_1 MRNC_1 MRN_1 MFNC_1 MFN_1 MRPC MRP_1 MSN1_1 MSNC1_1 MSP1_1 MSPC1_1 MSN2_1 MSNC2_1 MSP2_1 MSPC2_1 MSN3_1 MSNC3_1 MSP3_1 MSPC3_1 MSN4_1 MSNC4_1 MSP4_1 MSPC4_1}}
 
 test margins-12 {the command passes on the fixture and ends with the verdict} -body {
     lassign [isabias_cli margins designs/bias_generator.tcl --kit sky130 --from tests/fixtures/margins/core_margins] status text

@@ -45,7 +45,7 @@ draw {
                 continue
             }
             set w [width [sizing $name]]
-            set count [fingers $w]
+            set count [drawn_fingers $name]
             set device [mos $nfet [finger_width $w $count] [length [sizing $name]] $count top]
             set device [arrange $device $cursor $floor]
             lappend devices $device
@@ -76,6 +76,8 @@ draw {
     }
 
     # Units
+    need_fingers MN1 1
+    need_fingers MN2 1
     set unit [mos $nfet [width [sizing MN2]] [length [sizing MN2]] 1 top]
     set count [expr {$repeat + 3}]
     set middle [expr {$repeat / 2 + 1}]
@@ -182,10 +184,10 @@ draw {
     }
 
     # Columns
-    # Switch fingers are at most 4 um wide, to keep the bank low.
+    # Switch fingers are 4 um wide (the hand sizes give their count), to keep the bank low.
     set segment [resistor [width [sizing R1]] [length [sizing R1]]]
     set w [width [sizing MT1]]
-    set count [expr {max(1, int(ceil($w / 4.0 - 1e-9)))}]
+    set count [drawn_fingers MT1]
     set switch [mos $nfet [finger_width $w $count] [length [sizing MT1]] $count top]
     lassign [dict get $switch bounds] sx1 sy1 sx2 sy2
     set pitch [expr {max(2 * [dict get $segment half] + [grid 0.48], $sx2 - $sx1 + [grid 1.2])}]
@@ -288,6 +290,8 @@ draw {
         # The ring's lower side clears the gate bar by 0.2 um, and the well reaches 0.18 um past it.
         if {$name eq "MP1"} {
             part MP2
+            need_fingers MP1 2
+            need_fingers MP2 2
             set count 4
             set w [finger_width [width [sizing MP1]] 2]
             set nets [list [net MP1 d] [net MP1 s] [net MP2 d] [net MP1 s] [net MP1 d]]
@@ -304,7 +308,7 @@ draw {
             set cursor [expr {$pair_right + $gap}]
             continue
         }
-        set count [fingers [width [sizing $name]]]
+        set count [drawn_fingers $name]
         set w [finger_width [width [sizing $name]] $count]
         set nets [contacts $name $count]
 

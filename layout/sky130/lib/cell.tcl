@@ -22,7 +22,7 @@ proc draw {body} {
 proc load_cell {design_path cell kit} {
     global env parts sizes drawn
     set kit_name [expr {[info exists env(ISABIAS_KIT)] ? $env(ISABIAS_KIT) : $kit}]
-    isabias::load_kit $kit_name
+    set table [isabias::load_kit $kit_name]
     if {$kit_name ne $kit} {
         error "the $cell layout is drawn for $kit, not $kit_name"
     }
@@ -39,7 +39,8 @@ proc load_cell {design_path cell kit} {
             dict set nets $pin $net
         }
         dict set parts $name [dict create kind [dict get $device kind] sizing [dict get $device size] \
-            nets $nets repeat [dict get $device repeat]]
+            nets $nets repeat [dict get $device repeat] \
+            fingers [isabias::device_fingers $design $table $device]]
     }
     set drawn [dict create]
     return [dict get $description ports]
@@ -71,6 +72,17 @@ proc net {name pin} {
 
 proc sizing {name} {
     return [dict get [part $name] sizing]
+}
+
+# The fingers of a device as the netlist gives them
+proc drawn_fingers {name} {
+    return [dict get [part $name] fingers]
+}
+
+proc need_fingers {name count} {
+    if {[drawn_fingers $name] != $count} {
+        error "$name is drawn in $count fingers, where the netlist gives [drawn_fingers $name]"
+    }
 }
 
 # Source and drain nets of each contact column, from the source on the left

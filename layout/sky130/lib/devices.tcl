@@ -72,11 +72,6 @@ proc resistor {w l} {
         half [expr {($x2 - $x1) / 2}] bottom $y1 top $y2 x 0 y 0]
 }
 
-# Fingers at most 10 um wide
-proc fingers {w} {
-    return [expr {max(1, int(ceil($w / 10.0 - 1e-9)))}]
-}
-
 proc finger_width {w count} {
     return [expr {round($w / $count * 200.0) / 200.0}]
 }

@@ -27,7 +27,10 @@ core current `Ic`, 4.18 uA at the trim target.
 
 Sizes are given for the whole device. The netlist splits a device wider than 10 um into equal
 fingers, as the layout draws it (MFPC as four 10/0.25 fingers, the 12 um NMOS as two of 6 um,
-the 20/8 source units as two of 10/8). The NMOS side and the feed MFP keep the sizes that the
+the 20/8 source units as two of 10/8). MFP copies the core's PMOS mirror and takes its 2 um
+fingers, because the kit bins its models by finger width, and a copy in another bin carries
+another ratio: with MFP as one 4 um finger the outputs fell 15% and the trim ran out of range
+at `slow_0c` (3.34 uA at code 7, `signoff run` of 2026-12-25). The NMOS side and the feed MFP keep the sizes that the
 least-area search wrote (`designs/bias_generator_sky130.sizes.tcl`, `doc/sizing.md`). The PMOS
 side, the sink feed's cascode and the `vcp` diode are set by the hand calculation below and
 written in `designs/bias_generator_sky130.hand.tcl`, which `bin/isabias` lays over the searched
@@ -53,12 +56,12 @@ at 129 mV at `fast_85c`. In strong inversion `VDSAT` falls with the square root 
 given current, so four times the unit's width (20/8) should bring the unit to about 112 mV and
 twice the cascode's width (10/0.5) the cascode to about 91 mV. That leaves
 `0.5 V - 112 mV - 91 mV - 100 mV`, about 0.2 V, for the spread of the split over the corners,
-which the first netlist did not have. The margin bench at code 7 reads 108 mV for the unit at
-`slow_cold` and 94 mV for the cascode at `fast_85c`, within 4% of the hand figures (`signoff
-sim` of a copy of the margin bench that also prints `VDS` and `VDSAT`, on the schematic with
-every device in its fingers, 2026-12-25). The `vcp` diode was widened from 2/8 to 3.5/8, which
-lowers `VSG(MVP)` and moves the split toward the cascode. With it the split is 195/305 mV at
-`slow_cold` and 343/157 mV at `fast_85c` (unit/cascode, code 7).
+which the first netlist did not have. The margin bench at code 7 reads 117 mV for the unit at
+`slow_cold` and 98 mV for the cascode at `fast_85c`, within 5% and 8% of the hand figures
+(`signoff sim` of a copy of the margin bench that also prints `VDS` and `VDSAT`, on the
+schematic with every device in its fingers, 2026-12-25). The `vcp` diode was widened from 2/8
+to 3.5/8, which lowers `VSG(MVP)` and moves the split toward the cascode. With it the split is
+188/312 mV at `slow_cold` and 335/165 mV at `fast_85c` (unit/cascode, code 7).
 
 The sink feed MFP copies the core at the core's own density, denser than the sink units on the
 same `vcp`. Its cascode was made wide and short (40/0.25) instead of raising `vcp`, as the bank
@@ -75,14 +78,15 @@ margins` on 2026-12-25, the least margin of each group (the lesser of the two co
 
 | Devices | slow_cold | fast_85c |
 | --- | --- | --- |
-| MFP, MFPC (sink reference feed) | 165 mV, 601 mV | 273 mV, 778 mV |
-| MRN, MRNC (sink reference) | 82 mV, 455 mV | 86 mV, 299 mV |
-| MFN, MFNC (source reference feed) | 80 mV, 175 mV | 89 mV, 569 mV |
-| MRP, MRPC (source reference) | 92 mV, 997 mV | 161 mV, 692 mV |
-| MSN, MSNC (sink units and cascodes) | 81 mV, 315 mV | 85 mV, 228 mV |
-| MSP, MSPC (source units and cascodes) | 88 mV, 248 mV | 157 mV, 63 mV |
+| MFP, MFPC (sink reference feed) | 137 mV, 600 mV | 246 mV, 776 mV |
+| MRN, MRNC (sink reference) | 71 mV, 470 mV | 73 mV, 313 mV |
+| MFN, MFNC (source reference feed) | 69 mV, 166 mV | 76 mV, 558 mV |
+| MRP, MRPC (source reference) | 75 mV, 1018 mV | 141 mV, 715 mV |
+| MSN, MSNC (sink units and cascodes) | 70 mV, 320 mV | 73 mV, 233 mV |
+| MSP, MSPC (source units and cascodes) | 71 mV, 252 mV | 136 mV, 66 mV |
 
-The tightest in the bank are the source cascodes at `fast_85c` (63 mV). The core's own devices
+The tightest in the bank are the source cascodes at `fast_85c` (66 mV) and the source
+reference feed MFN at `slow_cold` (69 mV). The core's own devices
 are in `doc/core_operating_point.md`, with MN2 at 58 mV at `slow_cold` the tightest of the
 block.
 
@@ -97,15 +101,15 @@ the supply current with `pd` high. From `signoff run signoff/bias_generator_sky1
 
 | Row | Limit | Worst | Where |
 | --- | --- | --- | --- |
-| `iout_low` | at least 3.25 uA | 3.977 uA | slow_0c |
-| `iout_high` | at most 6.75 uA | 4.858 uA | fast_85c |
-| `supply_change` | at most 3% | 1.69% | slow_cold |
+| `iout_low` | at least 3.25 uA | 3.969 uA | slow_0c |
+| `iout_high` | at most 6.75 uA | 4.856 uA | fast_85c |
+| `supply_change` | at most 3% | 1.31% | typical |
 | `compliance` | at most 2% | 0.84% | slow_cold |
-| `startup` | at most 20 us | 9.27 us | slow_cold |
-| `supply_current` | at most 30 uA | 13.76 uA | fast_hot |
-| `powerdown_current` | at most 1000 nA | 68.8 nA | fast_hot |
+| `startup` | at most 20 us | 8.96 us | slow_cold |
+| `supply_current` | at most 30 uA | 13.57 uA | fast_hot |
+| `powerdown_current` | at most 1000 nA | 66.4 nA | fast_hot |
 | `trim_monotonic` | 1 | 1 | every corner |
-| `powerdown_output` (own) | at most 125 nA | 0.348 nA | fast_hot |
+| `powerdown_output` (own) | at most 125 nA | 0.133 nA | fast_hot |
 
 `powerdown_output` is the greatest output current with `pd` high and each output in the middle
 of its window. With `pd` high `gn` goes to `vss` and `gp` and `vcp` to `vdd`, so an output passes
@@ -118,9 +122,9 @@ the `vcn` and `vcp` feeds (`Ic`/2 each, half the mirror and half the unit), the 
 feed MFP (`Ic`, the mirror's size) and the source reference MRP (`Ic`, fed by MFN, the sink
 reference's size), with the start-up pull-up on top. The sinks draw from their loads and the
 sources' currents are taken off, so `idd = 5 Ic + I(pull-up)`. At `typical` the trim takes
-code 5, where the outputs give 4.26 uA, so `Ic` = 2.13 uA, and the pull-up carries about
-0.02 uA (`core_op`, code 4). The hand figure is 5 x 2.13 + 0.02 = 10.67 uA, against 10.90 uA from
-the dc bench in the same run, 2.1% under it. The bench's own arithmetic is held by tcltest
+code 5, where the outputs give 4.25 uA, so `Ic` = 2.127 uA, and the pull-up carries about
+0.02 uA (`core_op`, code 4). The hand figure is 5 x 2.127 + 0.02 = 10.66 uA, against 10.71 uA
+from the dc bench in the same run, 0.5% under it. The bench's own arithmetic is held by tcltest
 `block-dc-1` to `block-dc-6` on a stand-in block with a known supply current.
 
 ## Start-up
@@ -129,27 +133,30 @@ the dc bench in the same run, 2.1% under it. The bench's own arithmetic is held 
 (a supply ramp, a release from a settled power-down, a release after a 1 ms power-down, and a
 copy whose core `pg` is pulled down for 5 us), and judges every output of each copy against the
 same output of the kicked copy, within 5%. Once running, the release copy also sees a 5 us
-power-down (the blip) and the ramp copy a 50 ns one (the glitch), each judged from its release.
-The bench runs at the code that its own trim search picks at `trim_temp` and at code 0, and
-prints the blip's and the glitch's own times beside the worst.
+power-down (the blip), and the ramp copy a dip of its supply to 0.5 V for 5 us and a 50 ns
+power-down (the glitch), each judged from its end. The bench runs at the code that its own trim
+search picks at `trim_temp` and at code 0, and prints the blip's, the dip's and the glitch's
+own times beside the worst. The trim lines of every copy come from one decoder on the kicked
+copy's supply, so they do not dip.
 
 A step of the transient can carry the solution onto the res_xhigh_po false state (review
 finding B5). A run in which any copy's `rs` leaves the rails or its supply passes 1 mA is run
 again at the next step (0.1, 0.07 and 0.13 us), and the run used prints its step. From the
 sign-off run of 2026-12-25, every corner ran clean at 0.1 us:
 
-| Corner | Worst (code) | Blip | Glitch |
-| --- | --- | --- | --- |
-| typical | 4.50 us (0) | 4.50 us | 2.80 us |
-| slow_cold | 9.27 us (0) | 9.27 us | 5.71 us |
-| fast_hot | 2.94 us (0) | 2.94 us | 2.08 us |
-| slow_0c | 6.94 us (0) | 6.94 us | 4.24 us |
-| fast_85c | 3.21 us (0) | 3.21 us | 2.15 us |
+| Corner | Worst (code) | Blip | Dip | Glitch |
+| --- | --- | --- | --- | --- |
+| typical | 4.67 us (0) | 4.67 us | 3.05 us | 2.67 us |
+| slow_cold | 8.96 us (0) | 8.96 us | 8.04 us | 5.58 us |
+| fast_hot | 2.96 us (0) | 2.84 us | 2.00 us | 1.98 us |
+| slow_0c | 6.89 us (0) | 6.89 us | 6.37 us | 4.23 us |
+| fast_85c | 3.20 us (0) | 3.20 us | 2.13 us | 2.15 us |
 
-The blip sets the worst at every corner. After it `vcn` has fallen only part way through MBN,
-so the pull-up, whose gates are on `vcn`, restarts the core at part strength. With the `vcn`
-pull-down MPD2 in place the blip at `slow_cold` and code 0 took 6.34 us (`signoff sim ... startup
---corner slow_cold --schematic`, 2026-12-25). Review finding B7 explains why MPD2 was taken out.
+The blip sets the worst at every corner but `fast_hot`. After it `vcn` has fallen only part way
+through MBN, so the pull-up, whose gates are on `vcn`, restarts the core at part strength. With
+the `vcn` pull-down MPD2 in place the worst at `slow_cold` was 8.04 us, set by the dip, and the
+blip took 6.35 us (sign-off run of 2026-12-25 with MPD2). Review finding B7 explains why MPD2
+was taken out, and what is still open about it.
 
 ## Faults
 

@@ -3,8 +3,8 @@
 The operating point below is the extracted `bias_core` at trim code 4 and the corner's supply,
 read 30 us after a power-up from zero. It comes from `signoff sim
 signoff/bias_generator_sky130.toml core_op`, run on 2026-12-25 on the netlist that Magic
-extracted from `build/gds/sky130/bias_core.gds`, built from the layout script and the searched sizes as
-committed with this note.
+extracted from `build/gds/sky130/bias_core.gds`, built from the layout script and the searched
+sizes with the hand sizes laid over them, as committed with this note.
 
 ## Node voltages
 
@@ -97,8 +97,7 @@ calculation at the check's own code and holds it to the check's prediction.
 
 ## Sign-off figures
 
-From `signoff run signoff/bias_generator_sky130.toml --only spec` on 2026-12-25, on the extracted
-netlist of the layout with the PMOS pair's dummies and ring (`--only drc,lvs,pex` passed first):
+From `signoff run signoff/bias_generator_sky130.toml` on 2026-12-25, on the extracted netlist:
 
 | Row | Limit | Worst | Where |
 | --- | --- | --- | --- |
@@ -113,7 +112,7 @@ netlist of the layout with the PMOS pair's dummies and ring (`--only drc,lvs,pex
 | `core_hold_settled` | at most 0.02% | 0 | every corner |
 | `core_startup_off` | at most 100 mV | 0.33 mV | fast_hot |
 | `core_startup` | at most 20 us | 3.34 us | slow_cold |
-| `startup_pull` (own) | at most 0.2 uA | 0.164 uA | fast_hot |
+| `startup_pull` (own) | at most 0.2 uA | 0.163 uA | fast_hot |
 
 With Gear integration the dc bench's two readings of each hold agree to every printed digit, so
 `core_hold_settled` reads 0 (review finding B10). The slowest start-up is the release after the
@@ -134,9 +133,8 @@ the same commands on the layout before the change, the power-down current at `fa
 72.2 to 68.9 nA and the slowest start-up from 3.19 to 3.34 us, and the other rows read the same to
 every printed digit.
 
-The core's three planted faults are caught (`signoff run`, 2026-12-25, on the layout before the
-PMOS pair's dummies and ring; the faults have not been run on the new layout). With the resistor
-halved the core reaches 4.54 uA at `fast_85c`. With MS2 removed the corners read from 27.3 us (a
+The core's three planted faults are caught (`signoff run`, 2026-12-25). With the resistor
+halved the core reaches 4.54 uA at `fast_85c`. With MS2 removed the corners read from 27.5 us (a
 start by leakage) to the 100 us run length. With MPD1 removed `ng` stays at 146 to 278 mV 950 us
 into the power-down, against the 50 mV of `core_powerdown_gate`.
 

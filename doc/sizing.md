@@ -153,7 +153,8 @@ higher, and it is still a third of the core's 1.5% limit.
 
 The table is the comparison made when the search's sizes were first committed. The core has
 changed since: a hand-sized `vcp` diode (3.5/8, on `vdd`), a start-up pull-up of two devices with
-their gates on `vcn`, and no `vcn` pull-down (review findings B7 to B9). Hand sizes live in
+their gates on `vcn`, dummies and a ring around the PMOS pair, and a netlist that gives every
+device in its fingers (review findings B8, B9 and B11). Hand sizes live in
 `designs/bias_generator_sky130.hand.tcl`, which `bin/isabias` lays over the generated file and
 names in each netlist's title. The core's present figures are in
 `doc/core_operating_point.md`.
