@@ -44,7 +44,7 @@ extracted netlist over corners, and the planted faults. Its last line is the ver
 
 | Command | Result |
 | --- | --- |
-| `bin/isabias netlist designs/bias_generator.tcl --kit sky130 [--cell bias_generator]` | the `bias_core` subcircuit for the kit, or the block with the core under it |
+| `bin/isabias netlist designs/bias_generator.tcl --kit sky130 [--cell bias_generator]` | the `bias_core` subcircuit for the kit, or the block with the core under it, each device given in the fingers that the layout draws (the kit's widest finger, or a size's own `fingers`) |
 | `bin/isabias params designs/bias_generator.tcl --kit sky130` | the values of the sizes file as `.param` lines (the trim target that the benches read) |
 | `bin/isabias widlar --iref 1m --iout 10u` | the bipolar Widlar's R2 (or I0 with `--r2`), its supply sensitivity, and the Current Sources lecture's example beside our figure |
 | `bin/isabias rule-of-thumb` | `VT ln(Iref/I0)` for the lecture's four ratios |
