@@ -222,11 +222,7 @@ proc isabias::load_sizes {path {hand_path ""}} {
         fail "$path: no sizes"
     }
     if {$hand_path ne ""} {
-        set hand [dict create values {} devices {}]
-        evaluate $hand_path [read_file $hand_path] {size {isabias::read_size hand} value {isabias::read_value hand}}
-        if {[dict size [dict get $hand devices]] == 0} {
-            fail "$hand_path: no sizes"
-        }
+        set hand [load_sizes $hand_path]
         dict for {name size} [dict get $hand devices] {
             dict set sizes devices $name $size
         }

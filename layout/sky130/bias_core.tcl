@@ -46,7 +46,7 @@ draw {
             }
             set w [width [sizing $name]]
             set count [drawn_fingers $name]
-            set device [mos $nfet [finger_width $w $count] [length [sizing $name]] $count top]
+            set device [mos $nfet [isabias::finger_width $w $count] [length [sizing $name]] $count top]
             set device [arrange $device $cursor $floor]
             lappend devices $device
             lappend lower {*}[hookup $device [contacts $name $count] [net $name g] up $ground 0]
@@ -188,7 +188,7 @@ draw {
     set segment [resistor [width [sizing R1]] [length [sizing R1]]]
     set w [width [sizing MT1]]
     set count [drawn_fingers MT1]
-    set switch [mos $nfet [finger_width $w $count] [length [sizing MT1]] $count top]
+    set switch [mos $nfet [isabias::finger_width $w $count] [length [sizing MT1]] $count top]
     lassign [dict get $switch bounds] sx1 sy1 sx2 sy2
     set pitch [expr {max(2 * [dict get $segment half] + [grid 0.48], $sx2 - $sx1 + [grid 1.2])}]
     set centers {}
@@ -293,7 +293,7 @@ draw {
             need_fingers MP1 2
             need_fingers MP2 2
             set count 4
-            set w [finger_width [width [sizing MP1]] 2]
+            set w [isabias::finger_width [width [sizing MP1]] 2]
             set nets [list [net MP1 d] [net MP1 s] [net MP2 d] [net MP1 s] [net MP1 d]]
             set pair_left $cursor
             set dummy [mos $pfet $w [length [sizing MP1]] 1 bottom]
@@ -309,7 +309,7 @@ draw {
             continue
         }
         set count [drawn_fingers $name]
-        set w [finger_width [width [sizing $name]] $count]
+        set w [isabias::finger_width [width [sizing $name]] $count]
         set nets [contacts $name $count]
 
         # PMOS

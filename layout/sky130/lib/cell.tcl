@@ -1,7 +1,8 @@
 # GLOBALS
-# load_cell sets parts (the cell's devices by name, each with its kind, sizing, nets by pin and
-# repeat), sizes (width and length of each sizing) and drawn (the parts that the layout has asked
-# for). start_layout sets layout_cell, the cell that the devices are placed in.
+# load_cell sets parts (the cell's devices by name, each with its kind, sizing, nets by pin,
+# repeat and fingers as the netlist gives them), sizes (width and length of each sizing) and
+# drawn (the parts that the layout has asked for). start_layout sets layout_cell, the cell that
+# the devices are placed in.
 lappend auto_path [file normalize [file join [file dirname [file normalize [info script]]] .. .. ..]]
 package require isabias
 

@@ -72,10 +72,6 @@ proc resistor {w l} {
         half [expr {($x2 - $x1) / 2}] bottom $y1 top $y2 x 0 y 0]
 }
 
-proc finger_width {w count} {
-    return [expr {round($w / $count * 200.0) / 200.0}]
-}
-
 # PLACEMENT
 proc arrange {device left bottom} {
     lassign [dict get $device bounds] x1 y1

@@ -43,7 +43,7 @@ mirror is not cascoded, `vcp` serves only them, so its diode MVP has its source 
 SG13G2, MVP stays on `vsw` (tcltest `netlist-32`). The SG13G2 hand trial has no PMOS cascodes
 yet, so both kits' netlists have MVP on `vdd`.
 
-## PMOS side by hand
+## PMOS side from a hand calculation
 
 The search placed `vcp` with its closed-form `VDSAT` (finding S5) and left the first netlist's
 source units (5/8) 5 mV into triode at `slow_cold` and their cascodes (5/0.5) 21 mV into triode at

@@ -37,8 +37,8 @@ branch current in it.
 | MT1 ... MT7 | segment switches on `trim_t1` ... `trim_t7` | 16/0.15 |
 
 The header, the pull-down, the switches and the start-up devices are fixed sizes of the kit
-table, which the search does not vary. MVP is set by hand with the bank's PMOS side
-(`doc/bank.md`).
+table, which the search does not vary. MVP is sized with the bank's PMOS side, by the hand
+calculation in `doc/bank.md`.
 
 ## Current and resistor
 
