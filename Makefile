@@ -52,12 +52,18 @@ margins: netlists
 	bin/isabias margins $(DESIGN) --kit sky130 --cell bias_generator --listed signoff/pending
 
 # LAYOUT
-layout: build/gds/sky130/bias_core.gds
+layout: build/gds/sky130/bias_core.gds build/gds/sky130/bias_generator.gds
 
-build/gds/sky130/bias_core.gds: layout/sky130/bias_core.tcl $(wildcard layout/sky130/lib/*.tcl) $(DESIGN) designs/bias_generator_sky130.sizes.tcl $(wildcard designs/bias_generator_sky130.hand.tcl) isabias/isabias.tcl isabias/kits/sky130.tcl
+build/gds/sky130/bias_core.gds: layout/sky130/bias_core.tcl layout/sky130/core.tcl $(wildcard layout/sky130/lib/*.tcl) $(DESIGN) designs/bias_generator_sky130.sizes.tcl $(wildcard designs/bias_generator_sky130.hand.tcl) isabias/isabias.tcl isabias/kits/sky130.tcl
 	mkdir -p build/gds/sky130 build/magic/sky130
 	cd build/magic/sky130 && ISABIAS_SIZES=$(CURDIR)/designs/bias_generator_sky130.sizes.tcl ISABIAS_KIT=sky130 ISABIAS_GDS=$(CURDIR)/$@ \
 		magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sky130/bias_core.tcl < /dev/null > magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
+	test -s $@
+
+build/gds/sky130/bias_generator.gds: layout/sky130/bias_generator.tcl layout/sky130/core.tcl layout/sky130/bank.tcl $(wildcard layout/sky130/lib/*.tcl) $(DESIGN) designs/bias_generator_sky130.sizes.tcl $(wildcard designs/bias_generator_sky130.hand.tcl) isabias/isabias.tcl isabias/kits/sky130.tcl
+	mkdir -p build/gds/sky130 build/magic/sky130/bias_generator
+	cd build/magic/sky130/bias_generator && ISABIAS_SIZES=$(CURDIR)/designs/bias_generator_sky130.sizes.tcl ISABIAS_KIT=sky130 ISABIAS_GDS=$(CURDIR)/$@ \
+		magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sky130/bias_generator.tcl < /dev/null > magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
 	test -s $@
 
 # KIT FITS

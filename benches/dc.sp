@@ -17,6 +17,10 @@
 *   bottom        vdd_nom  0       70 us
 *   top           vdd_nom  1       90 us
 *   high          vdd_max  0.5     110 us
+* The holds are read with Gear integration, as in core_dc.sp: with the trapezoidal rule the
+* output currents of the extracted block, read in the leads of their sources, rang by up to 0.7%
+* in the op bench at slow_cold (review finding B10).
+.option method=gear
 vdd vdd 0 dc {vdd_max} pwl(0 0 10u {vdd_min} 30u {vdd_min} 31u {vdd_nom} 90u {vdd_nom} 91u {vdd_max} 112u {vdd_max})
 vplace place 0 pwl(0 0.5 50u 0.5 51u 0 70u 0 71u 1 90u 1 91u 0.5 112u 0.5)
 bsink sinkbus 0 v = sink_min + v(place)*(v(vdd) - sink_min)

@@ -187,10 +187,18 @@ while attempt < 2
     let step = const.steps[retry]
     tran 0.1u 1150u 0 $&step uic
     let clean = 1
+    * The inner net rs of each copy is written out, so that sign-off finds it in the extracted
+    * netlist.
+    meas tran peak_ramp max v(xramp.xcore.rs)
+    meas tran floor_ramp min v(xramp.xcore.rs)
+    meas tran peak_release max v(xrelease.xcore.rs)
+    meas tran floor_release min v(xrelease.xcore.rs)
+    meas tran peak_pulse max v(xpulse.xcore.rs)
+    meas tran floor_pulse min v(xpulse.xcore.rs)
+    meas tran peak_kicked max v(xkicked.xcore.rs)
+    meas tran floor_kicked min v(xkicked.xcore.rs)
     foreach copy ramp release pulse kicked
       let found = 0
-      meas tran peak_$copy max v(x{$copy}.xcore.rs)
-      meas tran floor_$copy min v(x{$copy}.xcore.rs)
       meas tran drawn_$copy min i(v$copy)
       let found = peak_$copy*0 + floor_$copy*0 + drawn_$copy*0 + 1
       if found eq 0

@@ -325,8 +325,9 @@ Findings while building
      - The core dc bench runs with Gear integration, and the pull-up current is the replica's
        channel current from the model rather than the current in its drain lead.
      - ``spec:core_hold_settled``, ``spec:startup_pull``.
-     - Fixed in those two benches. The block benches read currents of 4 uA and more, and their
-       power-down figures are not compared with a second reading yet.
+     - Fixed in those two benches. The block benches read currents of 4 uA and more; their
+       ringing is finding B12, and their power-down figures are not compared with a second
+       reading yet.
    * - B11
      - The netlist gave each device whole, where the layout draws fingers of at most 10 um (the
        PMOS mirror in 2 um fingers, the trim switches in 4 um ones), and the kit bins its models
@@ -346,7 +347,29 @@ Findings while building
        share the finger width of what it copies: MFP as one 4 um finger, against the mirror's
        2 um fingers, dropped the outputs by 15%, and it now takes two. MVN (5/1) still copies
        the 10/1 unit from another bin, which moves only the ``vcp`` bias. The block's layout
-       must draw the bank in the netlist's fingers.
+       draws the bank in the netlist's fingers (tcltest ``layout-16`` and ``layout-17``).
+   * - B12
+     - Output currents of some 3 to 5 uA, read in the leads of their sources in a transient with
+       the trapezoidal rule, rang on the extracted block: the bench ``op`` read the extracted
+       sinks 0.4 to 0.7% above the schematic's at ``slow_cold`` with every node voltage equal,
+       and the block's ``supply_change`` read 1.31% on the schematic and 1.12% extracted.
+     - medium
+     - The block's dc bench and the bench ``op`` run with Gear integration, as ``core_dc`` does
+       (finding B10). The start-up bench keeps the trapezoidal rule, which damps no real ringing.
+     - ``spec:supply_change``, ``spec:compliance``, ``spec:iout_low``, ``spec:iout_high``; one
+       run of ``op`` at ``slow_cold``, extracted and on the schematic (``doc/layout.md``).
+     - Fixed. With Gear the extracted and schematic outputs agree to 0.1 nA, and
+       ``supply_change`` reads 0.77% at ``slow_cold``.
+   * - B13
+     - The block drawn as the core beside one bank channel between two rows is 12699 um2, 2.66
+       times the least-area search's estimate of 4768 um2 (``bin/isabias area``). Half the box
+       is channel, spacing and empty corners; the source mirror array alone is 182 um long.
+     - medium
+     - None yet. The row of 12699 um2 against 20000 um2 is met; a folded bank (the source
+       array in two rows, the NMOS row under the core) and an estimate that counts channels
+       and rings are the two ways to close the gap.
+     - ``spec:area``; the split in ``doc/layout.md`` (tcltest ``layout-18``).
+     - Open: the estimate does not follow the drawn block (as finding S9 for the core).
 
 Review of the changes to the plan
 ---------------------------------
@@ -611,7 +634,9 @@ those of a later run of the search.
      - Open for the block. On the searched core the estimate was 1867 um2 against 1841 um2
        drawn, and 2113 um2 against 2007 um2 for the hand-chosen core before it. The hand sizes
        of findings B8 and B9 (a second 0.42/8 pull-up device and a 3.5/8 ``vcp`` diode) brought
-       the drawn core to 2208 um2, which the estimate, still 1867 um2, does not follow.
+       the drawn core to 2208 um2, which the estimate, still 1867 um2, does not follow; the
+       PMOS pair's ring and the exits to the bank brought it to 2720 um2. The drawn block is
+       finding B13.
    * - S10
      - The closed forms leave out the reverse current of the loop's devices.
      - low
@@ -649,10 +674,10 @@ pull-up current at ``typical`` and 171 nA at ``fast_hot``, against 21 nA and 164
      - high
      - Proposed: an NMOS cascode on ``vcn`` in series with MS3, so that ``su`` can fall only
        once the cascodes conduct, and a ``vcn`` capacitance sweep with a margin of two.
-     - ``spec:startup`` on the schematic, whose ``vcn`` carries the bank's 18 cascode units
-       (some 108 um2 of gate): 8.96 us worst at ``slow_cold``.
-     - Open. Not seen in the block's schematic bench. The extracted block of the next issue
-       must be run, and no capacitance sweep has been made.
+     - ``spec:startup`` on the extracted block, whose ``vcn`` carries the bank's cascode units
+       and their wiring: 11.08 us worst at ``slow_cold`` (8.96 us on the schematic).
+     - Open. Not seen on the extracted block (``signoff run`` of 2026-12-26), but no
+       capacitance sweep has been made, so the margin to the failure is not known.
    * - D2
      - After power-down pulses of 15 to 100 ns the proxy restarted in 4.4 to 7.7 us at
        ``slow_cold`` (0.3 us with the plan's pull-up), because the kick through MBP had charged

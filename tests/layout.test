@@ -2,19 +2,19 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Magic in a folder of its own, with the environment settings given; returns the exit status and
 # what the script wrote to stderr.
-proc layout_run {name settings} {
+proc layout_run {name settings {script bias_core}} {
     global root env
     if {[auto_execok magic] eq ""} {
         error "magic is not on the PATH"
     }
     set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
     set folder [scratch_dir layout_$name]
-    set settings [linsert $settings 0 ISABIAS_GDS=[file join $folder bias_core.gds]]
+    set settings [linsert $settings 0 ISABIAS_GDS=[file join $folder $script.gds]]
     set status 0
     if {[catch {exec sh -c {cd "$1" && shift && exec env "$@" < /dev/null > magic.log} sh \
             $folder {*}$settings magic -dnull -noconsole \
             -rcfile [file join $pdk sky130A libs.tech magic sky130A.magicrc] \
-            [file join $root layout sky130 bias_core.tcl]} output options]} {
+            [file join $root layout sky130 $script.tcl]} output options]} {
         # Magic writes notes on stderr on a good run too, and exec reports them with the code NONE.
         set code [dict get $options -errorcode]
         set status [expr {$code eq "NONE" ? 0 : [lindex $code end]}]
@@ -58,19 +58,45 @@ proc array_counts {gds} {
     return [split [string trim [klayout_python [file join $root tests matched_arrays.py] $gds]] \n]
 }
 
-# The NMOS array holds MN1 and the K units of MN2, the PMOS pair two fingers each of MP1 and MP2.
-proc described_arrays {sizes_path} {
-    global root
-    isabias::load_kit sky130
-    set design [isabias::load_design [file join $root designs bias_generator.tcl] $sizes_path]
-    set k [dict get $design sizes values K]
-    return [list "ring n net vdd sides 4 dummies 2 working 2,2" \
-        "ring p net vss sides 4 dummies 2 working [join [lsort -integer [list 1 $k]] ,]"]
+# Each array of a cell, from left to right in each well: its ring's well and net and its devices
+# by cell and name. In the block the core's vsr is joined to vss, and the labels of both name the
+# net. A device counts repeat x fingers units, as the netlist gives it; the core's
+# NMOS array thus holds MN1 and the K units of MN2, and its PMOS pair two fingers each of MP1 and
+# MP2.
+set matched_arrays {
+    bias_core {
+        {n vdd bias_core {MP1 MP2}}
+        {p vss bias_core {MN1 MN2}}
+    }
+    bias_generator {
+        {n vdd bias_core {MP1 MP2}}
+        {n vdd bias_generator {MRPC MSPC1 MSPC2 MSPC3 MSPC4}}
+        {n vdd bias_generator {MRP MSP1 MSP2 MSP3 MSP4}}
+        {p vsr,vss bias_core {MN1 MN2}}
+        {p vsr,vss bias_generator {MRNC MFNC MSNC1 MSNC2 MSNC3 MSNC4}}
+        {p vsr,vss bias_generator {MRN MFN MSN1 MSN2 MSN3 MSN4}}
+    }
 }
 
-proc hold_arrays {gds sizes_path} {
+proc described_arrays {sizes_path {top bias_core}} {
+    global root matched_arrays
+    set kit [isabias::load_kit sky130]
+    set design [isabias::load_design [file join $root designs bias_generator.tcl] $sizes_path]
+    set described {}
+    foreach array [dict get $matched_arrays $top] {
+        lassign $array well net cell names
+        set units [lmap name $names {
+            set device [dict get $design cells $cell devices $name]
+            expr {[dict get $device repeat] * [isabias::device_fingers $design $kit $device]}
+        }]
+        lappend described "ring $well net $net sides 4 dummies 2 working [join [lsort -integer $units] ,]"
+    }
+    return $described
+}
+
+proc hold_arrays {gds sizes_path {top bias_core}} {
     set drawn [array_counts $gds]
-    set described [described_arrays $sizes_path]
+    set described [described_arrays $sizes_path $top]
     if {$drawn ne $described} {
         error "drawn: [join $drawn {; }]; described: [join $described {; }]"
     }
@@ -139,6 +165,8 @@ test layout-6 {a described K other than the drawn one fails} -setup {
     set handle [open $sizes w]
     puts -nonewline $handle [regsub -line {^value K +6$} $text {value K 8}]
     close $handle
+    file copy -force [file join $root designs bias_generator_sky130.hand.tcl] \
+        [file join [file dirname [arrays_gds]] k8_sky130.hand.tcl]
 } -body {
     hold_arrays [arrays_gds] $sizes
 } -returnCodes error -result {drawn: ring n net vdd sides 4 dummies 2 working 2,2; ring p net vss sides 4 dummies 2 working 1,6; described: ring n net vdd sides 4 dummies 2 working 2,2; ring p net vss sides 4 dummies 2 working 1,8}
@@ -194,5 +222,81 @@ test layout-12 {a PMOS mirror given one finger, where the pair is drawn as A B B
     lassign [layout_run fingers [list ISABIAS_SIZES=$sizes]] status output
     list $status [lindex [split $output \n] end]
 } -result {1 {layout failed: MP1 is drawn in 2 fingers, where the netlist gives 1}}
+
+# THE BLOCK
+# The block's script draws the core and the bank in one run and fails as the core's does.
+test layout-13 {the block: a missing sizes file fails} -body {
+    layout_run block_missing [list ISABIAS_SIZES=[file join $cases no_such_sky130.sizes.tcl]] bias_generator
+} -match glob -result {1 {layout failed: cannot read */no_such_sky130.sizes.tcl}}
+
+test layout-14 {the block: a garbled sizes file fails} -body {
+    layout_run block_garbled [list ISABIAS_SIZES=[file join $cases garbled_sky130.sizes.tcl]] bias_generator
+} -match glob -result {1 {layout failed: */garbled_sky130.sizes.tcl: value K: 'three' is not a number}}
+
+test layout-15 {the block: an unknown kit fails} -body {
+    layout_run block_nokit {ISABIAS_KIT=nokit} bias_generator
+} -match glob -result {1 {layout failed: unknown kit 'nokit'*}}
+
+proc block_gds {} {
+    global block_gds root
+    if {![info exists block_gds]} {
+        lassign [layout_run block {} bias_generator] status output
+        if {$status} {
+            error "the block's layout build failed: $output"
+        }
+        set block_gds [file join $root build test_runs layout_block bias_generator.gds]
+    }
+    return $block_gds
+}
+
+test layout-16 {every matched array of the block holds its dummies, closed ring and units as described} -body {
+    hold_arrays [block_gds] [file join $root designs bias_generator_sky130.sizes.tcl] bias_generator
+} -result {6 arrays as described}
+
+test layout-17 {sink mirror units described in three fingers, where two are drawn, fail} -setup {
+    set folder [scratch_dir layout_block_fingers]
+    set sizes [file join $folder case_sky130.sizes.tcl]
+    file copy [file join $root designs bias_generator_sky130.sizes.tcl] $sizes
+    set handle [open [file join $folder case_sky130.hand.tcl] w]
+    puts $handle [isabias::read_file [file join $root designs bias_generator_sky130.hand.tcl]]
+    puts $handle "size bank_n w 12 l 4 fingers 3"
+    close $handle
+} -body {
+    hold_arrays [block_gds] $sizes bias_generator
+} -returnCodes error -match glob -result {drawn: *working 2,2,4,4,4,4; described: *working 3,3,6,6,6,6}
+
+# AREA
+# The split that the block's script writes adds up to its total, and the total is Magic's box of
+# the cell: KLayout's box of the GDS may exceed it only by the resistor marker that Magic adds at
+# output, 0.46 um beyond the poly on the left and below (some 40 um2 here), never by a factor.
+proc area_split {gds} {
+    set split [dict create]
+    foreach line [split [isabias::read_file [file rootname $gds].area] \n] {
+        if {[regexp {^([a-z]+) +([0-9.]+)$} $line -> part area]} {
+            dict set split $part $area
+        } elseif {$line ne "" && ![string match #* $line]} {
+            error "unread line in the area split: $line"
+        }
+    }
+    return $split
+}
+
+test layout-18 {the block's area split adds up, and its total is the GDS's box within 1%} -body {
+    set split [area_split [block_gds]]
+    set parts 0.0
+    foreach part {core resistor arrays rings rest} {
+        set parts [expr {$parts + [dict get $split $part]}]
+    }
+    set box [klayout_python - [block_gds] << {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+box = layout.top_cell().dbbox()
+print(box.width() * box.height())
+}]
+    set total [dict get $split total]
+    list [expr {abs($parts - $total) < 0.5}] [expr {$box >= $total && $box < 1.01 * $total}]
+} -result {1 1}
 
 cleanupTests

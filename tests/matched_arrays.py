@@ -31,6 +31,8 @@ def read(path):
     tops = layout.top_cells()
     if len(tops) != 1:
         fail(f"{path} has {len(tops)} top cells, not one")
+    # Flat, so that each device's nets are the top cell's, as the wells and the substrate are.
+    tops[0].flatten(True)
     return layout, tops[0]
 
 

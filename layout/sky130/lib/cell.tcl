@@ -27,9 +27,7 @@ proc load_cell {design_path cell kit} {
     if {$kit_name ne $kit} {
         error "the $cell layout is drawn for $kit, not $kit_name"
     }
-    set sizes_path [expr {[info exists env(ISABIAS_SIZES)] ? $env(ISABIAS_SIZES)
-        : "[file rootname $design_path]_$kit.sizes.tcl"}]
-    set design [isabias::load_design $design_path $sizes_path]
+    set design [isabias::load_design $design_path [sizes_path $design_path $kit]]
     set sizes [dict get $design sizes devices]
     set description [dict get $design cells $cell]
     set parts [dict create]
@@ -45,6 +43,38 @@ proc load_cell {design_path cell kit} {
     }
     set drawn [dict create]
     return [dict get $description ports]
+}
+
+proc sizes_path {design_path kit} {
+    global env
+    return [expr {[info exists env(ISABIAS_SIZES)] ? $env(ISABIAS_SIZES) : "[file rootname $design_path]_$kit.sizes.tcl"}]
+}
+
+# EXITS
+# The ports of cell, other than the rails, whose nets the devices of the cell above it use. The
+# cell brings them to its right edge, where the cell above joins them.
+proc exit_nets {design_path kit cell above rails} {
+    set design [isabias::load_design $design_path [sizes_path $design_path $kit]]
+    set ports [dict get $design cells $cell ports]
+    set used {}
+    dict for {name device} [dict get $design cells $above devices] {
+        lappend used {*}[dict get $device nets]
+    }
+    set exits {}
+    dict for {name instance} [dict get $design cells $above instances] {
+        if {[dict get $instance cell] ne $cell} {
+            continue
+        }
+        foreach port $ports net [dict get $instance nets] {
+            if {$net in $used && $net ni $rails && $port ni $exits} {
+                if {$port ne $net} {
+                    error "port $port of $cell meets net $net in $above; the layout joins a port only to its own name"
+                }
+                lappend exits $port
+            }
+        }
+    }
+    return $exits
 }
 
 proc width {sizing} {
@@ -103,10 +133,17 @@ proc check_drawn {} {
 }
 
 # CELL AND OUTPUT
-# A run that stops early must leave no GDS behind for make to take as built.
-proc start_layout {cell gds} {
-    global layout_cell
+# A run that stops early must leave no GDS behind for make to take as built. ISABIAS_GDS in the
+# environment names the output.
+proc output_path {root cell} {
+    global env
+    set gds [expr {[info exists env(ISABIAS_GDS)] ? $env(ISABIAS_GDS) : [file join $root build gds sky130 $cell.gds]}]
     file delete $gds
+    return $gds
+}
+
+proc start_layout {cell} {
+    global layout_cell
     units internal
     snap internal
     drc off

@@ -141,6 +141,34 @@ proc hookup {device nets gate toward tap_net tap_y {gate_via middle} {dry 0}} {
         }
     }
 
+    # Gates on both sides
+    # The kit puts the contacts of gates under 0.26 um long on alternate sides. Both gate bars then
+    # run left to a link 0.45 um beside the first column, and the via sits on the bar toward the
+    # channel at the link. No strip may cross the far bar to a tap.
+    set sides [dict get $device sides]
+    if {[dict size $sides] == 2} {
+        if {$tap_net in $nets} {
+            error "a device with gate contacts on both sides cannot take its strips to the tap"
+        }
+        set link_x [expr {[column $device 0] - [grid 0.45]}]
+        set bars {}
+        dict for {side pad} $sides {
+            lassign $pad y left right
+            set y [expr {$y + [dict get $device y]}]
+            if {!$dry} {
+                rect m1 [expr {$link_x - [grid 0.13]}] [expr {$y - [grid 0.13]}] \
+                    [expr {$right + [dict get $device x]}] [expr {$y + [grid 0.13]}]
+            }
+            dict set bars $side $y
+        }
+        if {!$dry} {
+            rect m1 [expr {$link_x - [grid 0.13]}] [expr {min([dict get $bars top], [dict get $bars bottom]) - [grid 0.13]}] \
+                [expr {$link_x + [grid 0.13]}] [expr {max([dict get $bars top], [dict get $bars bottom]) + [grid 0.13]}]
+        }
+        lappend terminals [list $gate $link_x [dict get $bars [expr {$toward eq "up" ? "top" : "bottom"}]] h h]
+        return $terminals
+    }
+
     # Gate bar and via
     set count [dict get $device fingers]
     switch $gate_via {

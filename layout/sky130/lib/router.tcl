@@ -114,16 +114,20 @@ proc route {plan floor upper lower} {
 
 # ROW OFFSET
 # The upper row slides right, by up to 4 um, to the offset that leaves no cycle of drops and needs
-# the fewest tracks. The plan counts the stubs of the ports. Returns {shift plan}.
-proc slide {upper lower ports} {
+# the fewest tracks. The plan counts the stubs of the ports, and the exits: nets whose tracks run
+# on to the channel's right end, 0.3 um past the upper row (its right edge, right, moves with it)
+# and the lower row (its right edge, floor). Returns {shift plan exit_x}.
+proc slide {upper lower ports {exits {}} {right 0} {floor 0}} {
     set best {}
     for {set shift 0} {$shift <= [grid 4]} {incr shift [grid 0.05]} {
         set shifted [lmap terminal $upper {lreplace $terminal 1 1 [expr {[lindex $terminal 1] + $shift}]}]
-        if {[catch {plan [concat $shifted [stubs [concat $shifted $lower] $ports]] $lower} found]} {
+        set exit_x [expr {max($right + $shift, $floor) + [grid 0.3]}]
+        set ends [lmap net $exits {list $net $exit_x}]
+        if {[catch {plan [concat $shifted [stubs [concat $shifted $lower] $ports] $ends] $lower} found]} {
             continue
         }
         if {$best eq "" || [llength [lindex $found 0]] < [llength [lindex $best 1 0]]} {
-            set best [list $shift $found]
+            set best [list $shift $found $exit_x]
         }
     }
     if {$best eq ""} {

@@ -6,14 +6,14 @@ benches read the same sizes, and the layout scripts draw from them, for SKY130 a
 The tool is proved on one block: a self-biased beta-multiplier current reference with start-up,
 power-down and a 3-bit trim, feeding four cascoded 5 uA sinks and four sources.
 
-Today the reference core `bias_core` is built on SKY130 from the sizes that the least-area search
-chose, with a few hand sizes laid over them: netlist, Magic layout, benches and sign-off. The
-block `bias_generator` with its bank has a netlist, and dc, start-up and margin benches that
-measure every locked row but copy mismatch on the schematic (`doc/bank.md`). isabias has its hand
+Today the block `bias_generator` is built on SKY130 from the sizes that the least-area search
+chose, with a few hand sizes laid over them: netlists, a Magic layout of the reference core
+`bias_core` and of the whole block, benches and sign-off. Every locked row but copy mismatch is
+measured on the extracted block and met (`doc/bank.md`, `doc/layout.md`). isabias has its hand
 relations (the Widlar source, its MOS counterpart and the beta multiplier), fitted device models
 of both kits, the least-area search and an operating-point check against ngspice. SG13G2 has
 netlists from a hand trial of its core, because no SG13G2 point passes the search yet
-(`doc/sizing.md`). The block's layout and mismatch bench and the SG13G2 layout are on the open
+(`doc/sizing.md`). The mismatch and temperature benches and the SG13G2 layout are on the open
 list (`signoff/pending`).
 
 ## Set-up
@@ -75,7 +75,7 @@ writes its GDS under `build/gds/` unless `ISABIAS_GDS` names another file.
 | `designs/` | the description, the generated sizes of each kit and the hand sizes laid over them (`*.hand.tcl`) |
 | `isabias/`, `bin/` | the Tcl package and its command, with the kit tables in `isabias/kits/` |
 | `netlists/sky130/`, `netlists/sg13g2/` | generated netlists, committed |
-| `layout/sky130/` | one Magic Tcl script for each cell, on the drawing, routing and labelling procedures in `layout/sky130/lib/`; GDS goes to `build/` and is never committed |
+| `layout/sky130/` | one Magic Tcl script for each cell (`bias_core.tcl`, `bias_generator.tcl`) on the placements `core.tcl` and `bank.tcl` and the drawing, array, routing and labelling procedures in `layout/sky130/lib/` (`doc/layout.md`); GDS and the block's area split go to `build/gds/` and are never committed |
 | `benches/` | ngspice benches, with the XSPICE trim decoder and power-down control in `benches/digital/` |
 | `signoff/` | sign-off configuration, locked limits and the open list |
 | `tests/` | tcltest suites, test inputs in `tests/cases/`, planted faults in `tests/faults/`, and the KLayout Python count of the matched arrays' dummies and rings that `tests/layout.test` runs |

@@ -2,8 +2,9 @@
 
 The top cell `bias_generator` holds the reference core as the instance `CORE` and the bank of
 four sinks and four sources. It is described in `designs/bias_generator.tcl` and has a netlist, a
-dc bench, a start-up bench and a margin bench. It has no layout and no mismatch bench yet, so the
-locked rows are measured on the schematic only (sign-off's `ROW/schematic` items).
+dc bench, a start-up bench and a margin bench, and its layout (`doc/layout.md`), on whose
+extracted netlist sign-off measures every locked row but copy mismatch, which waits for its
+mismatch bench.
 
 ## Topology
 
@@ -72,7 +73,8 @@ review asked (BK1). The NMOS side needed no change.
 `make margins` runs the block's schematic bench `margins`, which holds every sink at `sink_min`
 (0.5 V) and every source at `source_headroom` (0.5 V) below `vdd`, the ends of the compliance
 window, and reads two copies of the block at codes 0 and 7. It fails when any device is under
-50 mV or missing. The netlist gives every device in the fingers that the layout will draw (at
+50 mV or missing. It runs on the schematic, whose operating point the extracted block shares
+(`doc/layout.md`). The netlist gives every device in the fingers that the layout draws (at
 most 10 um wide, review finding B11), and the bench reads the first finger. From `make
 margins` on 2026-12-25, the least margin of each group (the lesser of the two codes):
 
@@ -90,26 +92,29 @@ reference feed MFN at `slow_cold` (69 mV). The core's own devices
 are in `doc/core_operating_point.md`, with MN2 at 58 mV at `slow_cold` the tightest of the
 block.
 
-## Figures on the schematic
+## Figures after extraction
 
 `benches/dc.sp` trims the block in production order: each code at `trim_temp` and `vdd_nom`,
 judged on the mean of the eight outputs in the middle of their windows, the nearest to the
 4.18 uA target taken. At the corner's temperature it then holds `vdd_min`, `vdd_nom` with the
 outputs at the middle, the bottom and the top of their windows, and `vdd_max`, and last reads
-the supply current with `pd` high. From `signoff run signoff/bias_generator_sky130.toml` on
-2026-12-25 (every row met on the schematic):
+the supply current with `pd` high. Its holds are read with Gear integration (review finding
+B12). From `signoff run signoff/bias_generator_sky130.toml` on 2026-12-26, on the extracted
+block (every row met), beside the schematic's figures of the sign-off run of 2026-12-25, which
+read the holds with the trapezoidal rule:
 
-| Row | Limit | Worst | Where |
-| --- | --- | --- | --- |
-| `iout_low` | at least 3.25 uA | 3.969 uA | slow_0c |
-| `iout_high` | at most 6.75 uA | 4.856 uA | fast_85c |
-| `supply_change` | at most 3% | 1.31% | typical |
-| `compliance` | at most 2% | 0.84% | slow_cold |
-| `startup` | at most 20 us | 8.96 us | slow_cold |
-| `supply_current` | at most 30 uA | 13.57 uA | fast_hot |
-| `powerdown_current` | at most 1000 nA | 66.4 nA | fast_hot |
-| `trim_monotonic` | 1 | 1 | every corner |
-| `powerdown_output` (own) | at most 125 nA | 0.133 nA | fast_hot |
+| Row | Limit | Worst, extracted | Where | Schematic, 2026-12-25 |
+| --- | --- | --- | --- | --- |
+| `iout_low` | at least 3.25 uA | 3.969 uA | slow_0c | 3.969 uA |
+| `iout_high` | at most 6.75 uA | 4.856 uA | fast_85c | 4.856 uA |
+| `supply_change` | at most 3% | 0.77% | slow_cold | 1.31% at typical |
+| `compliance` | at most 2% | 0.84% | slow_cold | 0.84% |
+| `startup` | at most 20 us | 11.08 us | slow_cold | 8.96 us |
+| `supply_current` | at most 30 uA | 13.58 uA | fast_hot | 13.57 uA |
+| `powerdown_current` | at most 1000 nA | 47.2 nA | fast_hot | 66.4 nA |
+| `trim_monotonic` | 1 | 1 | every corner | 1 |
+| `area` | at most 20000 um2 | 12699 um2 | the block's box | no layout |
+| `powerdown_output` (own) | at most 125 nA | 0.99 nA | fast_hot | 0.133 nA |
 
 `powerdown_output` is the greatest output current with `pd` high and each output in the middle
 of its window. With `pd` high `gn` goes to `vss` and `gp` and `vcp` to `vdd`, so an output passes
@@ -141,18 +146,21 @@ copy's supply, so they do not dip.
 
 A step of the transient can carry the solution onto the res_xhigh_po false state (review
 finding B5). A run in which any copy's `rs` leaves the rails or its supply passes 1 mA is run
-again at the next step (0.1, 0.07 and 0.13 us), and the run used prints its step. From the
-sign-off run of 2026-12-25, every corner ran clean at 0.1 us:
+again at the next step (0.1, 0.07 and 0.13 us), and the run used prints its step. The bench
+names the inner net `rs` of each copy in full (`v(xramp.xcore.rs)`), so that sign-off finds it
+in the extracted netlist. From the sign-off run of 2026-12-26 on the extracted block, every
+corner ran clean at 0.1 us (figures at code 0, the worse of the two codes everywhere):
 
-| Corner | Worst (code) | Blip | Dip | Glitch |
-| --- | --- | --- | --- | --- |
-| typical | 4.67 us (0) | 4.67 us | 3.05 us | 2.67 us |
-| slow_cold | 8.96 us (0) | 8.96 us | 8.04 us | 5.58 us |
-| fast_hot | 2.96 us (0) | 2.84 us | 2.00 us | 1.98 us |
-| slow_0c | 6.89 us (0) | 6.89 us | 6.37 us | 4.23 us |
-| fast_85c | 3.20 us (0) | 3.20 us | 2.13 us | 2.15 us |
+| Corner | Worst | Blip | Dip | Glitch | Schematic, 2026-12-25 |
+| --- | --- | --- | --- | --- | --- |
+| typical | 5.00 us | 5.00 us | 3.89 us | 3.07 us | 4.67 us |
+| slow_cold | 11.08 us | 11.08 us | 6.63 us | 7.48 us | 8.96 us |
+| fast_hot | 3.05 us | 3.05 us | 2.24 us | 2.09 us | 2.96 us |
+| slow_0c | 8.06 us | 8.06 us | 5.41 us | 5.35 us | 6.89 us |
+| fast_85c | 3.38 us | 3.38 us | 2.32 us | 2.32 us | 3.20 us |
 
-The blip sets the worst at every corner but `fast_hot`. After it `vcn` has fallen only part way
+The wiring capacitance of the extracted block adds some 2 us at `slow_cold`. The blip sets the
+worst at every corner. After it `vcn` has fallen only part way
 through MBN, so the pull-up, whose gates are on `vcn`, restarts the core at part strength. With
 the `vcn` pull-down MPD2 in place the worst at `slow_cold` was 8.04 us, set by the dip, and the
 blip took 6.35 us (sign-off run of 2026-12-25 with MPD2). Review finding B7 explains why MPD2
@@ -160,13 +168,14 @@ was taken out, and what is still open about it.
 
 ## Faults
 
-The core's three faults run against its rows after extraction and the block's two against its
-rows on the schematic. From the sign-off run of 2026-12-25:
+The core's three faults run against its rows and the block's two against its rows, all after
+extraction: each fault's build draws both layouts again from the patched description. From the
+sign-off run of 2026-12-26 (15 min 39 s on this machine, 745 s of it for the faults):
 
 | Fault | Patch | Caught by | Worst |
 | --- | --- | --- | --- |
 | `startup_removed` | MS2 removed | `core_startup` | 100 us (no start) at typical |
 | `ng_pulldown_removed` | MPD1 removed | `core_powerdown_gate` | 278 mV at fast_hot |
 | `resistor_halved` | RF at half its length | `core_current_high` | 4.54 uA at fast_85c |
-| `block_resistor_halved` | RF at half its length | `iout_high` on the schematic | 9.03 uA at fast_85c |
-| `block_startup_removed` | MS2 removed | `startup` on the schematic | 100 us (no start) at typical |
+| `block_resistor_halved` | RF at half its length | `iout_high` | 9.01 uA at fast_85c |
+| `block_startup_removed` | MS2 removed | `startup` | 100 us (no start) at typical |

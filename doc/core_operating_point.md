@@ -119,7 +119,9 @@ With Gear integration the dc bench's two readings of each hold agree to every pr
 1 ms power-down at `slow_cold`, where `vcn` has fallen only part way through MBN and the pull-up
 runs below full strength (finding B7).
 
-The cell is 66.4 x 40.3 um (2677 um2). It was 45.7 um wide before the second pull-up device MS5
+The cell is 66.4 x 40.6 um (2719.6 um2 in `signoff run` of 2026-12-26). The tracks of its five
+ports that the block's bank uses run on to its right edge (`doc/layout.md`); before they did, it
+was 40.3 um high (2677 um2). It was 45.7 um wide before the second pull-up device MS5
 and the wider `vcp` diode MVP, both 8 um long, were added to the top row, and 54.8 um (2208 um2)
 before the PMOS pair took a dummy finger on each side and its ring of n-well tap.
 

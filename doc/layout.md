@@ -1,0 +1,113 @@
+# SKY130 layout: the core and the block
+
+Both cells are drawn in Magic from the description and the committed sizes, so the layout holds
+the devices, nets and finger counts of the netlist. `make layout` writes
+`build/gds/sky130/bias_core.gds` and `build/gds/sky130/bias_generator.gds`; neither is committed.
+Sign-off (`signoff run signoff/bias_generator_sky130.toml`) judges both cells' DRC, LVS and
+extraction and simulates every row on the extracted netlist.
+
+## Scripts
+
+| File | Draws |
+| --- | --- |
+| `layout/sky130/bias_core.tcl` | the cell `bias_core` alone, for its own sign-off |
+| `layout/sky130/bias_generator.tcl` | the block: the core and the bank in one Magic run, both as subcells of `bias_generator`, and the block's port labels |
+| `layout/sky130/core.tcl` | the core's placement: NMOS row, trim bank, PMOS row and one channel |
+| `layout/sky130/bank.tcl` | the bank's placement: NMOS row, PMOS row and one channel, and the joins to the core |
+| `layout/sky130/lib/` | the library: grid, paint, vias, taps and rings (`geometry`); description, sizes, exits and output (`cell`); kit devices, placement, channel hookup and dummy ties (`devices`); the channel router (`router`); label places (`ports`); matched arrays (`arrays`) |
+
+The core draws the same cell in both runs. Its ports that the bank's devices use (`pd`, `pg`,
+`vcn`, `vcp`, `vsw`, found from the description by `exit_nets`) run on their channel tracks to
+the core's right edge, whether the core is drawn alone or in the block.
+
+## Floor plan of the block
+
+The bank stands right of the core as one channel between two rows:
+
+- the lower row stands on a substrate tap bar on `vss`: the power-down devices MPD3 and MIN, the
+  sink cascode array and the sink mirror array;
+- the upper row hangs from an n-well tap bar on `vdd`: the power-down devices MIP, MPU1 and MPU2,
+  the sink feed MFP and its cascode MFPC, the source cascode array and the source mirror array.
+
+The core's five exits run on from its edge on metal 1, each to a column of its own, and drop on
+metal 2 into the bank's channel, whose top lies 0.5 um under the lowest exit. `vdd` joins the
+two n-well tap bars on metal 1 beside the bank; `vss` runs from the core's substrate tap bar down
+a strap right of the trim bank to the bank's bar, and `vsr`, the lower end of the resistor chain,
+meets that strap on its own track. The eight outputs run on channel tracks and carry their
+labels there. No output's wire runs over another array's gates: the only metal over a gate is
+the metal 2 drop from a device's own contact column, which crosses its own array's gate bar on
+the way to the channel.
+
+## Matched arrays
+
+Each matched set is a row of one-finger units in common-centroid order, with a dummy unit at
+each end (every terminal on the ring's net) and a closed ring of tap diffusion with contacts and
+metal 1, whose side toward the row's bar is that bar. The left half of the row takes half of each
+device's units in turn and the right half is its mirror image; a device with an odd count stands
+one unit in the middle. Units left of the middle have their source on the left, those right of
+it on the right.
+
+| Array | Devices and units | Unit | Ring |
+| --- | --- | --- | --- |
+| core NMOS pair | MN1 1, MN2 6 | 10/1 | p+ on `vss` |
+| core PMOS pair | MP1 2, MP2 2 (fingers A B B A) | 2/4 | n+ on `vdd` |
+| sink mirror | MRN 2, MFN 2, MSN1 to MSN4 4 each | 6/4 | p+ on `vss` |
+| sink cascodes | MRNC 2, MFNC 2, MSNC1 to MSNC4 4 each | 6/0.5 | p+ on `vss` |
+| source mirror | MRP 2, MSP1 to MSP4 4 each | 10/8 | n+ on `vdd` |
+| source cascodes | MRPC 1 (in the middle), MSPC1 to MSPC4 2 each | 10/0.5 | n+ on `vdd` |
+
+The sink mirror's order is MRN MFN MSN1 MSN2 MSN3 MSN4 MSN1 MSN2 MSN3 MSN4 and its mirror image;
+the others follow the same rule. The sink feed MFP copies the core's MP1 and MP2 from another
+place, so its offset moves all eight outputs together, which the trim takes out; MFP, MFPC and
+the power-down switches are single devices and stand in no ring. `tests/layout.test` counts, on
+the GDS of each build, every array's dummies, ring sides and working units against the
+description (layout-5, layout-16), and fails on a described finger count that the drawing does
+not hold (layout-17).
+
+## Area
+
+`layout/sky130/bias_generator.tcl` writes the split beside the GDS
+(`build/gds/sky130/bias_generator.area`), from Magic's box of each part. From the build of
+2026-12-26:
+
+| Part | um2 |
+| --- | --- |
+| core without its resistor | 2295.0 |
+| resistor (boxes of RF and the seven segments) | 401.7 |
+| inside the bank's four rings | 3404.8 |
+| the bank's four rings | 226.3 |
+| the rest: channel, power-down devices, feed, joins and spacing | 6302.6 |
+| total (Magic's box, 290.99 x 43.405 um) | 12630.4 |
+
+Sign-off's figure is 12699 um2, against the row's 20000 um2; its box is that of the GDS, where
+the resistors' marker layer, which Magic adds only at output, reaches 0.46 um beyond the poly.
+`bin/isabias area designs/bias_generator.tcl --kit sky130` estimates 4768 um2 for the block, so
+the drawn block is 2.66 times the estimate (12699 / 4768), far from the project's aim of 15%
+(review finding B13). The rest is half the block: one long channel under a source mirror array
+that is 182 um long, with the shorter NMOS row beside it and the empty corner under the core's
+PMOS row.
+
+## Extraction and the schematic
+
+`VDSAT` is judged on the schematic (`make margins`), because extraction renumbers the devices and
+the margin benches read them by name. The extracted netlist adds wiring capacitance only
+(parasitics `c`, no resistance), and the netlist gives every device in the fingers that the
+layout draws, so its operating point is the schematic's. One run holds this for the block: the
+bench `op` (code 4, a power-up from zero, each output in the middle of its window, Gear
+integration) at `slow_cold` on the extracted block and on the schematic (`signoff sim
+signoff/bias_generator_sky130.toml op --corner slow_cold`, with and without `--schematic`,
+2026-12-26) printed the same figures to the five digits that it prints:
+
+| Net | mV |
+| --- | --- |
+| `vcn` | 785.06 |
+| `vcp` | 299.33 |
+| `gn`, `gp` | 641.73, 360.92 |
+| under each sink's cascode, `sn1` to `sn4` | 136.16 |
+| under each source's cascode, `sp1` to `sp4` | 1438.9 |
+
+and 2.8026 uA out of each sink and 2.796 uA out of each source, so every node and output is
+within 0.1 mV and 0.1 nA of the other. With the trapezoidal rule the same run read the
+extracted outputs up to 0.7% apart from the schematic's, from ringing of the wiring
+capacitance in the leads of the output sources (review finding B12); the block's dc bench now
+reads its holds with Gear integration as the core's does.
