@@ -4,7 +4,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DESIGN   := designs/bias_generator.tcl
 SIGNOFF_CONFIGS := signoff/bias_generator_sky130.toml
 
-.PHONY: all netlists layout test signoff fits fits-check sizes bench check margins clean
+.PHONY: all netlists layout test signoff fits fits-check sizes bench check margins check-rules clean
 
 all: netlists layout
 
@@ -57,14 +57,37 @@ layout: build/gds/sky130/bias_core.gds build/gds/sky130/bias_generator.gds
 build/gds/sky130/bias_core.gds: layout/sky130/bias_core.tcl layout/sky130/core.tcl $(wildcard layout/sky130/lib/*.tcl) $(DESIGN) designs/bias_generator_sky130.sizes.tcl $(wildcard designs/bias_generator_sky130.hand.tcl) isabias/isabias.tcl isabias/kits/sky130.tcl
 	mkdir -p build/gds/sky130 build/magic/sky130
 	cd build/magic/sky130 && ISABIAS_SIZES=$(CURDIR)/designs/bias_generator_sky130.sizes.tcl ISABIAS_KIT=sky130 ISABIAS_GDS=$(CURDIR)/$@ \
+		ISABIAS_ARRAYS=$(CURDIR)/layout/sky130/bias_core.arrays \
 		magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sky130/bias_core.tcl < /dev/null > magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
 	test -s $@
 
 build/gds/sky130/bias_generator.gds: layout/sky130/bias_generator.tcl layout/sky130/core.tcl layout/sky130/bank.tcl $(wildcard layout/sky130/lib/*.tcl) $(DESIGN) designs/bias_generator_sky130.sizes.tcl $(wildcard designs/bias_generator_sky130.hand.tcl) isabias/isabias.tcl isabias/kits/sky130.tcl
 	mkdir -p build/gds/sky130 build/magic/sky130/bias_generator
 	cd build/magic/sky130/bias_generator && ISABIAS_SIZES=$(CURDIR)/designs/bias_generator_sky130.sizes.tcl ISABIAS_KIT=sky130 ISABIAS_GDS=$(CURDIR)/$@ \
+		ISABIAS_ARRAYS=$(CURDIR)/layout/sky130/bias_generator.arrays \
 		magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sky130/bias_generator.tcl < /dev/null > magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
 	test -s $@
+
+# GUARD RING RULE
+# Every matched array of every built layout in a closed ring of tap, tied to its supply
+# (rules/guard_ring.py, doc/guard_ring.md), and the rule's own cases (tests/cases/rings.py).
+# The array files beside the layout scripts are written by the layout build and committed.
+PYTHON_EXE ?= python3
+RING_CASES := closed strip gap wrong_tap wrong_net broken outside missing foreign unknown sg13g2_closed sg13g2_gap
+
+check-rules: layout
+	@status=0; for cell in bias_core bias_generator; do \
+		echo "ring rule: $$cell"; \
+		$(PYTHON_EXE) rules/guard_ring.py --kit sky130 build/gds/sky130/$$cell.gds $$cell layout/sky130/$$cell.arrays || status=1; \
+	done; \
+	rm -rf build/rings && $(PYTHON_EXE) tests/cases/rings.py build/rings || status=1; \
+	for case in $(RING_CASES); do \
+		kit=$$(case $$case in sg13g2_*) echo ihp-sg13g2;; *) echo sky130;; esac); \
+		verdict=$$($(PYTHON_EXE) rules/guard_ring.py --kit $$kit build/rings/$$case.gds ring build/rings/$$case.arrays | tail -n 1); \
+		expected=$$(case $$case in closed|strip|sg13g2_closed) echo "RING PASS";; *) echo "RING FAIL";; esac); \
+		echo "ring case $$case: $$verdict"; \
+		[ "$$verdict" = "$$expected" ] || { echo "ring case $$case: expected $$expected"; status=1; }; \
+	done; exit $$status
 
 # KIT FITS
 # Committed, so a build never runs ngspice for them; fits-check runs the command again and

@@ -370,6 +370,17 @@ Findings while building
        and rings are the two ways to close the gap.
      - ``spec:area``; the split in ``doc/layout.md`` (tcltest ``layout-18``).
      - Open: the estimate does not follow the drawn block (as finding S9 for the core).
+   * - B14
+     - A guard ring opened on both sides and untied from its channel track leaves Magic's
+       extraction of the core unchanged, device line for device line: the substrate ties every
+       p tap to ``vss``, so the opened ring and the gates of its dummies stay on ``vss``, and LVS
+       passes. The issue on the ring rule expected the opened tap to extract as a net apart.
+     - medium
+     - The project's own guard ring rule (``rules/guard_ring.py``) checks each ring's closure,
+       tap type, contacts, metal 1 and supply label on the GDS itself.
+     - tcltest ``rings-22`` (the cut copy: the rule reports ``core_nmos``, Magic's devices
+       equal); ``make check-rules`` on every built layout.
+     - Fixed by the rule; the cut is invisible to extraction by the kit's nature.
 
 Review of the changes to the plan
 ---------------------------------

@@ -62,3 +62,38 @@ proc bench_on {bench circuit parameters temperature} {
     lappend lines {*}[regexp -all -inline -line {^\.csparam .*$} $text] $circuit $control .end
     return [join $lines \n]\n
 }
+
+# LAYOUT
+# Magic in a folder of its own, with the environment settings given; returns the exit status and
+# what the script wrote to stderr.
+proc layout_run {name settings {script bias_core}} {
+    global root env
+    if {[auto_execok magic] eq ""} {
+        error "magic is not on the PATH"
+    }
+    set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+    set folder [scratch_dir layout_$name]
+    set settings [linsert $settings 0 ISABIAS_GDS=[file join $folder $script.gds]]
+    set status 0
+    if {[catch {exec sh -c {cd "$1" && shift && exec env "$@" < /dev/null > magic.log} sh \
+            $folder {*}$settings magic -dnull -noconsole \
+            -rcfile [file join $pdk sky130A libs.tech magic sky130A.magicrc] \
+            [file join $root layout sky130 $script.tcl]} output options]} {
+        # Magic writes notes on stderr on a good run too, and exec reports them with the code NONE.
+        set code [dict get $options -errorcode]
+        set status [expr {$code eq "NONE" ? 0 : [lindex $code end]}]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    return [list $status $output]
+}
+
+# KLayout's Python on a script or on a program given on stdin (klayout_python - ARGS << TEXT)
+proc klayout_python {args} {
+    global env
+    set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+    if {[catch {exec $python {*}$args 2>@1} output]} {
+        regsub {\n?child process exited abnormally$} $output {} output
+        error $output
+    }
+    return $output
+}

@@ -1,28 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# Magic in a folder of its own, with the environment settings given; returns the exit status and
-# what the script wrote to stderr.
-proc layout_run {name settings {script bias_core}} {
-    global root env
-    if {[auto_execok magic] eq ""} {
-        error "magic is not on the PATH"
-    }
-    set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-    set folder [scratch_dir layout_$name]
-    set settings [linsert $settings 0 ISABIAS_GDS=[file join $folder $script.gds]]
-    set status 0
-    if {[catch {exec sh -c {cd "$1" && shift && exec env "$@" < /dev/null > magic.log} sh \
-            $folder {*}$settings magic -dnull -noconsole \
-            -rcfile [file join $pdk sky130A libs.tech magic sky130A.magicrc] \
-            [file join $root layout sky130 $script.tcl]} output options]} {
-        # Magic writes notes on stderr on a good run too, and exec reports them with the code NONE.
-        set code [dict get $options -errorcode]
-        set status [expr {$code eq "NONE" ? 0 : [lindex $code end]}]
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    return [list $status $output]
-}
-
 test layout-1 {a missing sizes file fails} -body {
     layout_run missing [list ISABIAS_SIZES=[file join $cases no_such_sky130.sizes.tcl]]
 } -match glob -result {1 {layout failed: cannot read */no_such_sky130.sizes.tcl}}
@@ -43,16 +20,6 @@ test layout-4 {a kit that the script does not draw fails} -body {
 # The drawn arrays are counted on the GDS by KLayout's device extraction. Each ring is listed by
 # its well, its net, the sides that carry tap, contacts and metal 1, its dummies (every terminal
 # on one net) and its working devices grouped by terminal nets.
-proc klayout_python {args} {
-    global env
-    set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-    if {[catch {exec $python {*}$args 2>@1} output]} {
-        regsub {\n?child process exited abnormally$} $output {} output
-        error $output
-    }
-    return $output
-}
-
 proc array_counts {gds} {
     global root
     return [split [string trim [klayout_python [file join $root tests matched_arrays.py] $gds]] \n]

@@ -66,8 +66,8 @@ proc row_items {facing plains arrays rail} {
         lappend items [list plain $item]
         set cursor [expr {[edge [lindex $item 0] right] + $gap}]
     }
-    foreach names $arrays {
-        set array [unit_array $names $cursor $facing $rail]
+    foreach {label names} $arrays {
+        set array [unit_array $label $names $cursor $facing $rail]
         lappend items [list array $array]
         set cursor [expr {[dict get $array right] + $gap}]
     }
@@ -112,11 +112,15 @@ proc row_reach {items facing} {
 }
 
 # NMOS ROW
-lassign [row_items up {MPD3 MIN} {{MRNC MFNC MSNC1 MSNC2 MSNC3 MSNC4} {MRN MFN MSN1 MSN2 MSN3 MSN4}} $ground] \
-    nmos_items nmos_right
+lassign [row_items up {MPD3 MIN} {
+    sink_cascodes {MRNC MFNC MSNC1 MSNC2 MSNC3 MSNC4}
+    sink_mirror {MRN MFN MSN1 MSN2 MSN3 MSN4}
+} $ground] nmos_items nmos_right
 # PMOS ROW
-lassign [row_items down {MIP MPU1 MPU2 MFP MFPC} {{MRPC MSPC1 MSPC2 MSPC3 MSPC4} {MRP MSP1 MSP2 MSP3 MSP4}} $supply] \
-    pmos_items pmos_right
+lassign [row_items down {MIP MPU1 MPU2 MFP MFPC} {
+    source_cascodes {MRPC MSPC1 MSPC2 MSPC3 MSPC4}
+    source_mirror {MRP MSP1 MSP2 MSP3 MSP4}
+} $supply] pmos_items pmos_right
 set bank_right [expr {max($nmos_right, $pmos_right)}]
 
 # CHANNEL

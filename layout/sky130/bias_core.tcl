@@ -8,5 +8,6 @@ draw {
     set root [file normalize [file join $here .. ..]]
     set gds [output_path $root bias_core]
     source [file join $here core.tcl]
+    write_arrays $gds bias_core
     write_layout $gds
 }

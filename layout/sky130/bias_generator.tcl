@@ -45,5 +45,6 @@ draw {
         puts $handle [format "%-9s %.1f" $part [expr {$area / 40000.0}]]
     }
     close $handle
+    write_arrays $gds bias_generator
     write_layout $gds
 }

@@ -109,10 +109,12 @@ set drains_right {}
 set sources_left {}
 set sources_right {}
 set drain_y [expr {[level $unit high] - [grid 0.16]}]
+set boxes {}
 for {set i 0} {$i < $count} {incr i} {
     set device [lindex $units $i]
     set c0 [column $device 0]
     set c1 [column $device 1]
+    lappend boxes [unit_box [expr {$i == 0 || $i == $count - 1 ? "dummy" : $i == $middle ? "MN1" : "MN2"}] $device 0]
     if {$i == 0 || $i == $count - 1} {
         tie $device 0 $ring_top
     } elseif {$i == $middle} {
@@ -127,6 +129,8 @@ for {set i 0} {$i < $count} {incr i} {
         lappend sources_right $c1
     }
 }
+
+record_array core_nmos nmos $ground $boxes
 
 # Sources of each half
 # They join on a metal 1 bar under the array and leave through the gap beside the dummy.
@@ -370,18 +374,30 @@ foreach item $top_row {
     dict set device x [expr {[dict get $device x] + $shift}]
     dict set device y [expr {[dict get $device y] + $row_top}]
     lappend devices $device
+    if {$gate eq [net MP1 g] && [dict get $device fingers] == 4} {
+        set pair $device
+        set pair_nets $nets
+    }
     set tap_y [expr {$tap_net eq $ground ? $row_top + $ground_tap_y - $tap_half : $well_tap_y - $tap_half}]
     lappend upper {*}[top_terminals $device $nets $gate $gate_via $tap_net $tap_y 0]
 }
 set wires [route $plan $channel_floor $upper $lower]
 
 # Pair dummies and ring
+# Finger k of the pair belongs to the device whose drain is on one of its two columns.
+set boxes {}
 foreach dummy $pair_dummies {
     dict set dummy x [expr {[dict get $dummy x] + $shift}]
     dict set dummy y [expr {[dict get $dummy y] + $row_top}]
     lappend devices $dummy
     tie $dummy [expr {$well_tap_y - $tap_half}] [expr {$row_top + $pair_floor + $ring_bar}]
+    lappend boxes [unit_box dummy $dummy 0]
 }
+for {set k 0} {$k < 4} {incr k} {
+    set owner [expr {[net MP1 d] in [lrange $pair_nets $k [expr {$k + 1}]] ? "MP1" : "MP2"}]
+    lappend boxes [unit_box $owner $pair $k]
+}
+record_array core_pmos_pair pmos $supply $boxes
 ring nwell [expr {$pair_left + $shift}] [expr {$row_top + $pair_floor}] [expr {$pair_right + $shift}] \
     [expr {$well_tap_y + $tap_half}] {bottom left right}
 

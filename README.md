@@ -24,6 +24,8 @@ list (`signoff/pending`).
 | tests: tcltest suites, closing with `N passed, N failed` | `make test` |
 
 `make signoff` runs the sign-off on every configuration, and `bash .ci/run` does what CI does.
+`make check-rules` runs the project's guard ring rule on every built layout and on its cases
+(`doc/guard_ring.md`).
 `make check` runs the operating-point check on both kits, and `make margins` the margin check of
 the SKY130 core and of the block. `make sizes` runs the least-area search
 again and rewrites the committed sizes (minutes on SKY130, longer on SG13G2, where it searches a
@@ -75,8 +77,9 @@ writes its GDS under `build/gds/` unless `ISABIAS_GDS` names another file.
 | `designs/` | the description, the generated sizes of each kit and the hand sizes laid over them (`*.hand.tcl`) |
 | `isabias/`, `bin/` | the Tcl package and its command, with the kit tables in `isabias/kits/` |
 | `netlists/sky130/`, `netlists/sg13g2/` | generated netlists, committed |
-| `layout/sky130/` | one Magic Tcl script for each cell (`bias_core.tcl`, `bias_generator.tcl`) on the placements `core.tcl` and `bank.tcl` and the drawing, array, routing and labelling procedures in `layout/sky130/lib/` (`doc/layout.md`); GDS and the block's area split go to `build/gds/` and are never committed |
+| `layout/sky130/` | one Magic Tcl script for each cell (`bias_core.tcl`, `bias_generator.tcl`) on the placements `core.tcl` and `bank.tcl` and the drawing, array, routing and labelling procedures in `layout/sky130/lib/` (`doc/layout.md`), and the array files that the build writes for the ring rule (committed); GDS and the block's area split go to `build/gds/` and are never committed |
 | `benches/` | ngspice benches, with the XSPICE trim decoder and power-down control in `benches/digital/` |
+| `rules/` | the guard ring rule, a KLayout Python script, and the layer tables of both kits |
 | `signoff/` | sign-off configuration, locked limits and the open list |
-| `tests/` | tcltest suites, test inputs in `tests/cases/`, planted faults in `tests/faults/`, and the KLayout Python count of the matched arrays' dummies and rings that `tests/layout.test` runs |
+| `tests/` | tcltest suites, test inputs in `tests/cases/` (with `rings.py`, which draws the ring rule's cases), planted faults in `tests/faults/`, and the KLayout Python count of the matched arrays' dummies and rings that `tests/layout.test` runs |
 | `doc/` | design notes, the operating point and the design review table |

@@ -62,7 +62,9 @@ place, so its offset moves all eight outputs together, which the trim takes out;
 the power-down switches are single devices and stand in no ring. `tests/layout.test` counts, on
 the GDS of each build, every array's dummies, ring sides and working units against the
 description (layout-5, layout-16), and fails on a described finger count that the drawing does
-not hold (layout-17).
+not hold (layout-17). Each build also writes the array file that the guard ring rule reads
+(`layout/sky130/bias_core.arrays`, `layout/sky130/bias_generator.arrays`): each array's name,
+kind, supply and the box of each unit's gate (`doc/guard_ring.md`).
 
 ## Area
 
