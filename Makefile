@@ -4,7 +4,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DESIGN   := designs/bias_generator.tcl
 SIGNOFF_CONFIGS := signoff/bias_generator_sky130.toml
 
-.PHONY: all netlists layout test signoff fits fits-check sizes bench check margins check-rules clean
+.PHONY: all netlists layout test signoff fits fits-check sizes bench check margins check-rules datasheet clean
 
 all: netlists layout
 
@@ -88,6 +88,11 @@ check-rules: layout
 		echo "ring case $$case: $$verdict"; \
 		[ "$$verdict" = "$$expected" ] || { echo "ring case $$case: expected $$expected"; status=1; }; \
 	done; exit $$status
+
+# DATASHEET
+# From the last sign-off run; the datasheet and its plots are committed with their generator.
+datasheet:
+	python3 bin/datasheet signoff/bias_generator_sky130.toml build/signoff/bias_generator_sky130 doc/datasheet_sky130.md doc/datasheet_sky130
 
 # KIT FITS
 # Committed, so a build never runs ngspice for them; fits-check runs the command again and

@@ -179,6 +179,19 @@ foreach output vs1 vs2 vs3 vs4 vr1 vr2 vr3 vr4
   end
 end
 
+* CURVES
+* Sink 1 and source 1 at each hold, for the datasheet's plots: against the supply (vdd_min,
+* vdd_nom, vdd_max, in the middle of the window) and against the output's place in its window
+* (bottom, middle, top, at vdd_nom).
+if complete eq 1
+  foreach output vs1 vr1
+    foreach hold low nominal high bottom top
+      let value = {$hold}_{$output}*1e6
+      echo "curve_{$output}_{$hold}_ua = $&value"
+    end
+  end
+end
+
 * SUPPLY CURRENT
 * What vdd delivers at vdd_nom in the middle of the windows, less the four sources' currents.
 let found = 0

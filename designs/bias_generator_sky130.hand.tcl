@@ -16,3 +16,11 @@ size diode_p            w 3.5    l 8
 size mirror_p           w 4      l 4      fingers 2
 size feed_sink          w 4      l 4      fingers 2
 size trim_switch        w 16     l 0.15   fingers 4
+
+# The fixed resistor is half a trim segment's resistance shorter than the search's 7.81 um (half
+# of the segment's 2024 ohm, at 3155 ohm per um of a 0.69 um strip), so that every code gives
+# half a step more current and the process corners sit in the middle of the range: at slow_0c
+# the search's length left one of 30 mismatch samples 0.24 uA under the target at code 7, where
+# half a step was 0.16 uA, and a whole segment put 6 of 30 samples at code 0 at fast_85c
+# (doc/mismatch.md).
+size res_fixed          w 0.69   l 7.49

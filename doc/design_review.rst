@@ -4,8 +4,9 @@ Design review
 The plan was reviewed once before design work. The first table keeps those findings, R1 to R8,
 with the test or run that covers each and where it stands. The second keeps the cases of the
 second review of the plan (issue 6), which were found by reading and checked here by the shortest
-simulation that shows them. The third keeps the bank findings of the shared review, and the
-fourth the findings made while building. The last three keep the reviews of later changes, each
+simulation that shows them. The third keeps the bank findings of the shared review, the
+fourth the findings made while building, and the fifth those of the SG13G2 core study, which
+no reviewer has read yet. The last three keep the reviews of later changes, each
 by one reviewer who had no part in them: the changes to the plan (C1 to C8), the fitted device
 model (F1 to F8) and the least-area search (S1 to S10).
 
@@ -170,7 +171,8 @@ The shared design review's bank findings, BK1 to BK5, with what covers each here
      - ``make margins`` in CI (bench ``core_margins``, tcltest ``margins-1`` to ``margins-15``,
        with cases at 50.01 and 49.99 mV).
      - Fixed on the schematic. Every device keeps 50 mV or more at both corners, the least
-       being MN2 at 58 mV (``slow_cold``) and the source cascodes at 66 mV (``fast_85c``), with
+       being MNC2 at 62 mV (``slow_cold``) and the source cascodes at 67 mV (``fast_85c``) with
+       RF at 7.49 um (finding B15; MN2 at 58 mV with the search's RF), with
        every device in its fingers (finding B11). The PMOS side needed the hand sizes of finding
        B8.
    * - BK3
@@ -196,8 +198,11 @@ The shared design review's bank findings, BK1 to BK5, with what covers each here
        kit's sign-off past 20 minutes.
      - medium
      - Codes stepped inside one run; the run's time printed.
-     - The run time that CI prints.
-     - Not built (``mc`` bench).
+     - The run time that CI prints; ``benches/mc.sp`` and ``benches/temp.sp`` step the codes
+       inside one transient.
+     - Fixed for the ``mc`` bench: its 90 runs and the ``temp`` bench took the spec group from
+       194 s to 217 s, and one whole sign-off run took 16 min 39 s (2026-12-26). The ``dc``
+       bench still runs one transient per code.
 
 Findings while building
 -----------------------
@@ -359,13 +364,14 @@ Findings while building
      - ``spec:supply_change``, ``spec:compliance``, ``spec:iout_low``, ``spec:iout_high``; one
        run of ``op`` at ``slow_cold``, extracted and on the schematic (``doc/layout.md``).
      - Fixed. With Gear the extracted and schematic outputs agree to 0.1 nA, and
-       ``supply_change`` reads 0.77% at ``slow_cold``.
+       ``supply_change`` reads 0.73% at ``slow_cold`` (RF at 7.49 um).
    * - B13
-     - The block drawn as the core beside one bank channel between two rows is 12699 um2, 2.66
-       times the least-area search's estimate of 4768 um2 (``bin/isabias area``). Half the box
-       is channel, spacing and empty corners; the source mirror array alone is 182 um long.
+     - The block drawn as the core beside one bank channel between two rows is 12606 um2, 1.70
+       times the least-area search's estimate of 7432 um2 (``bin/isabias area``, the hand sizes
+       laid over the searched ones; the command had left them out and read 4768 um2). Half the
+       box is channel, spacing and empty corners; the source mirror array alone is 182 um long.
      - medium
-     - None yet. The row of 12699 um2 against 20000 um2 is met; a folded bank (the source
+     - None yet. The row of 12606 um2 against 20000 um2 is met; a folded bank (the source
        array in two rows, the NMOS row under the core) and an estimate that counts channels
        and rings are the two ways to close the gap.
      - ``spec:area``; the split in ``doc/layout.md`` (tcltest ``layout-18``).
@@ -381,6 +387,57 @@ Findings while building
      - tcltest ``rings-22`` (the cut copy: the rule reports ``core_nmos``, Magic's devices
        equal); ``make check-rules`` on every built layout.
      - Fixed by the rule; the cut is invisible to extraction by the kit's nature.
+   * - B15
+     - Under mismatch the search's trim range left ``slow_0c`` at its top: of 30 samples one
+       trimmed to code 7 at 3.94 uA, 0.24 uA under the target, where half a step was 0.16 uA
+       (schematic). The core's 2.3 to 2.4% sigma of current spans about one code either way.
+     - high
+     - RF shortened by half a segment's resistance (7.81 to 7.49 um), which centres the process
+       corners in the range; a whole segment put 6 of 30 ``fast_85c`` samples at code 0
+       (``doc/mismatch.md``).
+     - ``spec:mc_trim_reach``, ``spec:mc_iout_low``, ``spec:mc_iout_high`` (30 samples at
+       ``slow_0c`` and ``fast_85c``).
+     - Fixed: every sample reaches its target at both corners after extraction, with about one
+       code to spare at each end.
+   * - B16
+     - Once RF's length moved to the hand sizes, the fault ``resistor_halved``, which halved RF
+       in the searched sizes, planted nothing in the netlist: the hand file laid 7.49 um back
+       over it, only the segments were halved, and the trim took the change out. Sign-off
+       reported both resistor faults as not caught (run of 2026-12-26), while tcltest
+       ``faults-3``, which read the searched sizes alone, passed.
+     - high
+     - The patch halves RF in the hand sizes and the segments in the searched ones, and
+       ``faults-3`` reads the sizes as the netlist takes them, the hand file laid over.
+     - ``faults-3``; the faults ``resistor_halved`` and ``block_resistor_halved`` in sign-off.
+     - Fixed.
+
+Findings on the SG13G2 core
+---------------------------
+
+From the schematic study in ``studies/sg13g2_core/`` (``doc/sg13g2_core.md``), not yet reviewed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 25 20 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - G1
+     - The plan's core form cannot hold the 50 mV margin rule on SG13G2 lv devices: with MN1's
+       gate at the top of MNC1, ``VGS(MN1)`` falls short of ``VDSAT(MN1) + VDSAT(MNC1) + 100 mV``
+       by 124 mV at ``typical`` and 254 mV at ``fast_85c``.
+     - high
+     - Proposed, not adopted: form b1 (MNC1 diode-connected, MNC2's gate on its drain, a
+       strong-inversion cascoded PMOS mirror, K = 6). It holds the rule at ``slow_cold`` and
+       ``fast_85c`` with under 2 mV of tolerance on ``vcp`` and misses at ``slow_0c`` and
+       ``fast_hot``.
+     - The study's decks (``studies/sg13g2_core/``).
+     - Open: the form needs an independent review and a ``vcp`` bias with tolerance before the
+       description takes it (``roadmap:sg13g2_sizing``).
 
 Review of the changes to the plan
 ---------------------------------
@@ -645,8 +702,9 @@ those of a later run of the search.
      - Open for the block. On the searched core the estimate was 1867 um2 against 1841 um2
        drawn, and 2113 um2 against 2007 um2 for the hand-chosen core before it. The hand sizes
        of findings B8 and B9 (a second 0.42/8 pull-up device and a 3.5/8 ``vcp`` diode) brought
-       the drawn core to 2208 um2, which the estimate, still 1867 um2, does not follow; the
-       PMOS pair's ring and the exits to the bank brought it to 2720 um2. The drawn block is
+       the drawn core to 2208 um2, which the estimate (1867 um2, or 1894 um2 once ``bin/isabias
+       area`` lays the hand sizes over the searched ones) does not follow; the
+       PMOS pair's ring and the exits to the bank brought it to 2698 um2. The drawn block is
        finding B13.
    * - S10
      - The closed forms leave out the reverse current of the loop's devices.
@@ -686,7 +744,7 @@ pull-up current at ``typical`` and 171 nA at ``fast_hot``, against 21 nA and 164
      - Proposed: an NMOS cascode on ``vcn`` in series with MS3, so that ``su`` can fall only
        once the cascodes conduct, and a ``vcn`` capacitance sweep with a margin of two.
      - ``spec:startup`` on the extracted block, whose ``vcn`` carries the bank's cascode units
-       and their wiring: 11.08 us worst at ``slow_cold`` (8.96 us on the schematic).
+       and their wiring: 10.95 us worst at ``slow_cold`` (8.96 us on the schematic).
      - Open. Not seen on the extracted block (``signoff run`` of 2026-12-26), but no
        capacitance sweep has been made, so the margin to the failure is not known.
    * - D2
@@ -736,7 +794,8 @@ pull-up current at ``typical`` and 171 nA at ``fast_hot``, against 21 nA and 164
      - low
      - A mismatch run of the row.
      - ``spec:startup_pull`` at the nominal point only.
-     - Open until the ``mc`` bench exists.
+     - Open. The ``mc`` bench (``doc/mismatch.md``) measures the outputs only; no row runs the
+       pull-up's current over mismatch samples yet.
    * - D7
      - No injection while running was found for supply steps between 1.62 and 1.98 V in 1 and
        100 ns at ``fast_hot``, ``typical`` and ``slow_cold`` (``su`` at 5 mV or less).
@@ -752,7 +811,8 @@ pull-up current at ``typical`` and 171 nA at ``fast_hot``, against 21 nA and 164
      - Gear stays in the dc holds of ``core_dc`` only. The ``mc`` bench must leave the
        replica's mismatch off.
      - ``spec:startup_pull``, ``spec:core_startup_off`` (``su``).
-     - Open for the ``mc`` bench.
+     - Open. The replica lives in ``core_op``, which runs without mismatch samples; the ``mc``
+       bench holds no replica.
    * - D9
      - MFPC cascodes a device on ``vsw`` from a ``vcp`` referenced to ``vdd``, an exception to
        the bank review's rule that each cascode bias follows the rail of the devices that it

@@ -553,13 +553,57 @@ proc isabias::cascode_offset {context device unit cascode current units} {
 
 # The figures of one bank unit: its output's sigma, its cascode's offset and the sigma of a
 # single unit (reference or feed).
-proc isabias::bank_unit {context device ratio unit current} {
+proc isabias::bank_unit {context device ratio unit current {cascode ""}} {
     lassign $unit w l
+    if {$cascode eq ""} {
+        set cascode [list $w 0.5]
+    }
     set figures [corner_fit $context $device $w $l [dict get $context corners typical]]
     dict create \
         output [copy_sigma $context $device $figures $w $l [expr {$ratio * $current}] $ratio] \
-        cascode [cascode_offset $context $device $unit [list $w 0.5] $current $ratio] \
+        cascode [cascode_offset $context $device $unit $cascode $current $ratio] \
         single [copy_sigma $context $device $figures $w $l $current 1]
+}
+
+# Pelgrom prediction of each output's 3 sigma deviation from the mean of all eight, in percent,
+# for a sizes dict: the bank's units and cascodes as sized, each output bank_ratio units, every
+# unit at the output target over bank_ratio.
+proc isabias::bank_prediction {context sizes} {
+    set values [dict get $sizes values]
+    foreach key {bank_ratio output_target_ua} {
+        if {![dict exists $values $key]} {
+            fail "the sizes give no value $key"
+        }
+    }
+    set ratio [dict get $values bank_ratio]
+    set current [expr {[dict get $values output_target_ua] * 1e-6 / $ratio}]
+    set devices [dict get $sizes devices]
+    set figures {}
+    foreach side {sink source} device {nmos pmos} unit {bank_n bank_p} cascode {bank_cascode_n bank_cascode_p} {
+        foreach name [list $unit $cascode] {
+            if {![dict exists $devices $name]} {
+                fail "the sizes give no size $name"
+            }
+        }
+        dict set figures $side [bank_unit $context $device $ratio \
+            [list [dict get $devices $unit w] [dict get $devices $unit l]] $current \
+            [list [dict get $devices $cascode w] [dict get $devices $cascode l]]]
+    }
+    set sigmas {}
+    for {set index 1} {$index <= 4} {incr index} {
+        foreach side {sink source} {
+            dict set sigmas ${side}_unit$index [dict get $figures $side output]
+            dict set sigmas ${side}_cascode$index [dict get $figures $side cascode]
+        }
+    }
+    dict set sigmas sink_reference [dict get $figures sink single]
+    dict set sigmas source_reference [dict get $figures source single]
+    dict set sigmas source_feed [dict get $figures sink single]
+    set result {}
+    dict for {name sigma} [deviation_sigmas [bank_terms $ratio] $sigmas] {
+        dict set result $name [expr {300.0 * $sigma}]
+    }
+    return $result
 }
 
 proc isabias::bank_mismatch {ratio sink source} {
@@ -1575,7 +1619,7 @@ proc isabias::cli::area {arguments} {
     set path [expr {[dict exists $options --sizes] ? [dict get $options --sizes]
         : "[file rootname [lindex $positional 0]]_$kit_name.sizes.tcl"}]
     set context [isabias::search_context $kit_name]
-    set point [isabias::sizes_point [isabias::load_sizes $path]]
+    set point [isabias::sizes_point [isabias::load_sizes $path [isabias::hand_sizes_path $path]]]
     set split [isabias::point_area $context $point]
     puts "area estimate in um2, before layout"
     foreach part {resistor core bank overhead total} {
@@ -1586,6 +1630,25 @@ proc isabias::cli::area {arguments} {
         puts [format "  %-9s %8.0f" $part [dict get $split $part]]
     }
     puts [format "  core and resistor with their overhead %.0f" [dict get $split without_bank]]
+}
+
+proc isabias::cli::mismatch {arguments} {
+    lassign [options $arguments {--kit --sizes}] positional options
+    if {[llength $positional] != 1 || ![dict exists $options --kit]} {
+        isabias::fail "give one design file and the kit with --kit"
+    }
+    set kit_name [dict get $options --kit]
+    set path [expr {[dict exists $options --sizes] ? [dict get $options --sizes]
+        : "[file rootname [lindex $positional 0]]_$kit_name.sizes.tcl"}]
+    set context [isabias::search_context $kit_name]
+    set prediction [isabias::bank_prediction $context [isabias::load_sizes $path [isabias::hand_sizes_path $path]]]
+    puts "copy mismatch prediction: 3 sigma of each output's deviation from the mean of all eight, in %"
+    puts "(Pelgrom, from the kit fit; units, references, the source feed and the cascodes' offsets)"
+    dict for {name pct} $prediction {
+        puts [format "  %-8s %5.2f" $name $pct]
+    }
+    lassign [isabias::worst_of $prediction] name pct
+    puts [format "  worst    %5.2f  %s" $pct $name]
 }
 
 # BENCHMARK

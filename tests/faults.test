@@ -19,13 +19,21 @@ test faults-2 {the resistor patch applies and says what it is} -body {
     fault_applies resistor_halved
 } -result {1 0}
 
-test faults-3 {the resistor patch halves both resistor lengths of the committed sizes} -body {
+# With the hand sizes laid over the searched ones, as every netlist has them: a patch of a size
+# that the hand file overrides would plant nothing (RF, once its length was set by hand).
+test faults-3 {the resistor patch halves both resistor lengths of the sizes that the netlist takes} -body {
     set folder [scratch_dir halved]
     file mkdir [file join $folder designs]
-    file copy [file join $root designs bias_generator_sky130.sizes.tcl] [file join $folder designs]
+    foreach name {bias_generator_sky130.sizes.tcl bias_generator_sky130.hand.tcl} {
+        file copy [file join $root designs $name] [file join $folder designs]
+    }
     exec sh -c {cd "$0" && patch -s -p1 < "$1"} $folder [file join $root tests faults resistor_halved.patch]
-    set before [isabias::load_sizes [file join $root designs bias_generator_sky130.sizes.tcl]]
-    set after [isabias::load_sizes [file join $folder designs bias_generator_sky130.sizes.tcl]]
+    set sizes {}
+    foreach base [list $root $folder] {
+        set path [file join $base designs bias_generator_sky130.sizes.tcl]
+        lappend sizes [isabias::load_sizes $path [isabias::hand_sizes_path $path]]
+    }
+    lassign $sizes before after
     lmap size {res_fixed res_segment} {
         expr {[dict get $after devices $size l] / [dict get $before devices $size l]}
     }

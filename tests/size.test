@@ -304,18 +304,24 @@ test size-26 {the build with the halved resistor patched in carries the halved l
     lsort -unique [lmap {name length} $patched {expr {$length / [dict get $committed $name]}}]
 } -result 0.5
 
-test size-27 {the patched build leaves the sizes file as patched, so nothing is re-sized} -body {
+# RF's length is a hand size (finding B15), so the patch halves it in the hand file and the
+# segments in the searched sizes.
+test size-27 {the patched build leaves the sizes files as patched, so nothing is re-sized} -body {
     set folder [lindex [patched_build] 0]
-    set original [split [isabias::read_file $sizes_path] \n]
-    set copy [split [isabias::read_file [file join $folder designs bias_generator_sky130.sizes.tcl]] \n]
-    set changed {}
-    foreach before $original after $copy {
-        if {$before ne $after} {
-            lappend changed [lindex $after 1]
+    set result {}
+    foreach name {bias_generator_sky130.sizes.tcl bias_generator_sky130.hand.tcl} {
+        set original [split [isabias::read_file [file join $root designs $name]] \n]
+        set copy [split [isabias::read_file [file join $folder designs $name]] \n]
+        set changed {}
+        foreach before $original after $copy {
+            if {$before ne $after} {
+                lappend changed [lindex $after 1]
+            }
         }
+        lappend result [expr {[llength $original] == [llength $copy]}] $changed
     }
-    list [expr {[llength $original] == [llength $copy]}] $changed
-} -result {1 {res_fixed res_segment}}
+    set result
+} -result {1 res_segment 1 res_fixed}
 
 # WRONG INPUT
 
@@ -379,7 +385,7 @@ test size-32 {v(rs) of the committed design at typical is the hand figure within
     set rs [dict get $prediction nodes rs]
     set error [expr {$rs / $hand - 1.0}]
     list [expr {abs($error) <= 0.05}] [format "v(rs) %.1f mV, hand %.1f mV" [expr {1e3 * $rs}] [expr {1e3 * $hand}]]
-} -result {1 {v(rs) 62.2 mV, hand 62.3 mV}}
+} -result {1 {v(rs) 62.0 mV, hand 62.2 mV}}
 
 # SIZES FILE
 
@@ -477,6 +483,13 @@ test size-45 {bank sizes without a bank ratio fail} -setup {
 test size-46 {the area command on a garbled sizes file fails} -body {
     isabias_cli area designs/bias_generator.tcl --kit sky130 --sizes tests/cases/check_output_garbled.txt
 } -match glob -result {1 {isabias: tests/cases/check_output_garbled.txt: invalid command name*}}
+
+# The committed sizes with the hand sizes laid over them: bank_p 20/8 against the searched 5/8
+# doubles the PMOS part of the bank's estimate.
+test size-46b {the area command lays the hand sizes over the searched ones} -body {
+    lassign [isabias_cli area designs/bias_generator.tcl --kit sky130] status output
+    list $status [regexp -inline -line {^  total +[0-9]+$} $output] [regexp -inline -line {^  bank +[0-9]+$} $output]
+} -result {0 {{  total         7432}} {{  bank          2769}}}
 
 # TRIM TARGET
 

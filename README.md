@@ -8,13 +8,15 @@ power-down and a 3-bit trim, feeding four cascoded 5 uA sinks and four sources.
 
 Today the block `bias_generator` is built on SKY130 from the sizes that the least-area search
 chose, with a few hand sizes laid over them: netlists, a Magic layout of the reference core
-`bias_core` and of the whole block, benches and sign-off. Every locked row but copy mismatch is
-measured on the extracted block and met (`doc/bank.md`, `doc/layout.md`). isabias has its hand
+`bias_core` and of the whole block, benches and sign-off. Every locked row is measured on the
+extracted block and met, copy mismatch over 30 samples (`doc/bank.md`, `doc/layout.md`,
+`doc/mismatch.md`); the stretch drift row is missed, and `doc/datasheet_sky130.md` gives the
+figures. isabias has its hand
 relations (the Widlar source, its MOS counterpart and the beta multiplier), fitted device models
 of both kits, the least-area search and an operating-point check against ngspice. SG13G2 has
 netlists from a hand trial of its core, because no SG13G2 point passes the search yet
-(`doc/sizing.md`). The mismatch and temperature benches and the SG13G2 layout are on the open
-list (`signoff/pending`).
+(`doc/sizing.md`). The SG13G2 core, its layout and its sign-off are on the open list
+(`signoff/pending`).
 
 ## Set-up
 
@@ -25,7 +27,8 @@ list (`signoff/pending`).
 
 `make signoff` runs the sign-off on every configuration, and `bash .ci/run` does what CI does.
 `make check-rules` runs the project's guard ring rule on every built layout and on its cases
-(`doc/guard_ring.md`).
+(`doc/guard_ring.md`). `make datasheet` writes `doc/datasheet_sky130.md` and its plots from the
+last sign-off run (`bin/datasheet`).
 `make check` runs the operating-point check on both kits, and `make margins` the margin check of
 the SKY130 core and of the block. `make sizes` runs the least-area search
 again and rewrites the committed sizes (minutes on SKY130, longer on SG13G2, where it searches a
@@ -55,7 +58,8 @@ extracted netlist over corners, and the planted faults. Its last line is the ver
 | `bin/isabias beta-multiplier --region fit --k 8 --r 33k --kit sky130 --device nmos --w 10 --l 1` | the same loop solved on the fitted kit model, body effect included (`mos-widlar --region fit` likewise) |
 | `bin/isabias characterize --kit sky130` | ngspice sweeps and the fitted model of the kit, written to `isabias/kits/sky130_fit.tcl` |
 | `bin/isabias size designs/bias_generator.tcl --kit sky130 --ratio 2` | the least-area search: the chosen point and ten runners-up with their area split, written to `designs/bias_generator_sky130.sizes.tcl` (`--ratio` holds the bank ratio to 1, 2 or 4; `--unmet nearest` writes the point that misses fewest rules when none meets every rule, and lists the misses in the file) |
-| `bin/isabias area designs/bias_generator.tcl --kit sky130 [--sizes FILE]` | the search's area estimate of a sizes file, hand-written or searched |
+| `bin/isabias area designs/bias_generator.tcl --kit sky130 [--sizes FILE]` | the search's area estimate of a sizes file, hand-written or searched, with its hand sizes (`*.hand.tcl` beside it) laid over it as every netlist has them |
+| `bin/isabias mismatch designs/bias_generator.tcl --kit sky130 [--sizes FILE]` | the Pelgrom prediction of each output's 3 sigma deviation from the mean of all eight, from the kit fit, counting the units, the references, the source feed and the cascodes' offsets (`doc/mismatch.md`) |
 | `bin/isabias check designs/bias_generator.tcl --kit sky130` | ngspice `.op` of the emitted netlist at `typical` and `slow_cold` against the predicted node voltages and branch currents (10% limit), with `VDS - VDSAT` of every mirror, cascode and feed device (`--listed signoff/pending` keeps listed misses open) |
 | `bin/isabias margins designs/bias_generator.tcl --kit sky130 [--cell bias_generator]` | `VDS - VDSAT` of every mirror, cascode, feed and bank device at `slow_cold` and `fast_85c`, from the schematic bench `core_margins` or `margins` run by `signoff sim ... --schematic` (`--from DIR` reads the runs of an earlier one); a device under 50 mV or missing fails, and `--listed signoff/pending` keeps listed misses open |
 | `bin/isabias bench designs/bias_generator.tcl --kit sky130` | points evaluated by the search, its run time, and the ngspice runs that a brute-force sweep would need |
@@ -81,5 +85,7 @@ writes its GDS under `build/gds/` unless `ISABIAS_GDS` names another file.
 | `benches/` | ngspice benches, with the XSPICE trim decoder and power-down control in `benches/digital/` |
 | `rules/` | the guard ring rule, a KLayout Python script, and the layer tables of both kits |
 | `signoff/` | sign-off configuration, locked limits and the open list |
+| `bin/datasheet` | writes a datasheet and its SVG plots from a sign-off run (`make datasheet`) |
 | `tests/` | tcltest suites, test inputs in `tests/cases/` (with `rings.py`, which draws the ring rule's cases), planted faults in `tests/faults/`, and the KLayout Python count of the matched arrays' dummies and rings that `tests/layout.test` runs |
+| `studies/` | our own studies that no configuration runs: `sg13g2_core/`, the SG13G2 core's headroom (`doc/sg13g2_core.md`) |
 | `doc/` | design notes, the operating point and the design review table |

@@ -76,21 +76,21 @@ window, and reads two copies of the block at codes 0 and 7. It fails when any de
 50 mV or missing. It runs on the schematic, whose operating point the extracted block shares
 (`doc/layout.md`). The netlist gives every device in the fingers that the layout draws (at
 most 10 um wide, review finding B11), and the bench reads the first finger. From `make
-margins` on 2026-12-25, the least margin of each group (the lesser of the two codes):
+margins` on 2026-12-26, with RF at 7.49 um, the least margin of each group (the lesser of the
+two codes):
 
 | Devices | slow_cold | fast_85c |
 | --- | --- | --- |
-| MFP, MFPC (sink reference feed) | 137 mV, 600 mV | 246 mV, 776 mV |
-| MRN, MRNC (sink reference) | 71 mV, 470 mV | 73 mV, 313 mV |
-| MFN, MFNC (source reference feed) | 69 mV, 166 mV | 76 mV, 558 mV |
-| MRP, MRPC (source reference) | 75 mV, 1018 mV | 141 mV, 715 mV |
-| MSN, MSNC (sink units and cascodes) | 70 mV, 320 mV | 73 mV, 233 mV |
-| MSP, MSPC (source units and cascodes) | 71 mV, 252 mV | 136 mV, 66 mV |
+| MFP, MFPC (sink reference feed) | 137 mV, 605 mV | 242 mV, 781 mV |
+| MRN, MRNC (sink reference) | 88 mV, 451 mV | 88 mV, 296 mV |
+| MFN, MFNC (source reference feed) | 86 mV, 147 mV | 91 mV, 538 mV |
+| MRP, MRPC (source reference) | 75 mV, 1021 mV | 140 mV, 718 mV |
+| MSN, MSNC (sink units and cascodes) | 87 mV, 303 mV | 88 mV, 216 mV |
+| MSP, MSPC (source units and cascodes) | 71 mV, 252 mV | 136 mV, 67 mV |
 
-The tightest in the bank are the source cascodes at `fast_85c` (66 mV) and the source
-reference feed MFN at `slow_cold` (69 mV). The core's own devices
-are in `doc/core_operating_point.md`, with MN2 at 58 mV at `slow_cold` the tightest of the
-block.
+The tightest in the bank are the source cascodes at `fast_85c` (67 mV) and the source units at
+`slow_cold` (71 mV). The core's own devices are in `doc/core_operating_point.md`, with MNC2 at
+62 mV at `slow_cold` the tightest of the block.
 
 ## Figures after extraction
 
@@ -100,21 +100,23 @@ judged on the mean of the eight outputs in the middle of their windows, the near
 outputs at the middle, the bottom and the top of their windows, and `vdd_max`, and last reads
 the supply current with `pd` high. Its holds are read with Gear integration (review finding
 B12). From `signoff run signoff/bias_generator_sky130.toml` on 2026-12-26, on the extracted
-block (every row met), beside the schematic's figures of the sign-off run of 2026-12-25, which
-read the holds with the trapezoidal rule:
+block with RF at 7.49 um (every row met), beside the schematic's figures of the sign-off run of
+2026-12-25, which read the holds with the trapezoidal rule and had RF at 7.81 um:
 
 | Row | Limit | Worst, extracted | Where | Schematic, 2026-12-25 |
 | --- | --- | --- | --- | --- |
-| `iout_low` | at least 3.25 uA | 3.969 uA | slow_0c | 3.969 uA |
-| `iout_high` | at most 6.75 uA | 4.856 uA | fast_85c | 4.856 uA |
-| `supply_change` | at most 3% | 0.77% | slow_cold | 1.31% at typical |
-| `compliance` | at most 2% | 0.84% | slow_cold | 0.84% |
-| `startup` | at most 20 us | 11.08 us | slow_cold | 8.96 us |
-| `supply_current` | at most 30 uA | 13.58 uA | fast_hot | 13.57 uA |
+| `iout_low` | at least 3.25 uA | 3.810 uA | slow_0c | 3.969 uA |
+| `iout_high` | at most 6.75 uA | 5.009 uA | fast_85c | 4.856 uA |
+| `supply_change` | at most 3% | 0.73% | slow_cold | 1.31% at typical |
+| `compliance` | at most 2% | 0.85% | slow_cold | 0.84% |
+| `startup` | at most 20 us | 10.95 us | slow_cold | 8.96 us |
+| `supply_current` | at most 30 uA | 14.00 uA | fast_hot | 13.57 uA |
 | `powerdown_current` | at most 1000 nA | 47.2 nA | fast_hot | 66.4 nA |
 | `trim_monotonic` | 1 | 1 | every corner | 1 |
-| `area` | at most 20000 um2 | 12699 um2 | the block's box | no layout |
+| `area` | at most 20000 um2 | 12606 um2 | the block's box | no layout |
 | `powerdown_output` (own) | at most 125 nA | 0.99 nA | fast_hot | 0.133 nA |
+
+The copy mismatch rows and the trim under mismatch are in `doc/mismatch.md`.
 
 `powerdown_output` is the greatest output current with `pd` high and each output in the middle
 of its window. With `pd` high `gn` goes to `vss` and `gp` and `vcp` to `vdd`, so an output passes
@@ -153,11 +155,11 @@ corner ran clean at 0.1 us (figures at code 0, the worse of the two codes everyw
 
 | Corner | Worst | Blip | Dip | Glitch | Schematic, 2026-12-25 |
 | --- | --- | --- | --- | --- | --- |
-| typical | 5.00 us | 5.00 us | 3.89 us | 3.07 us | 4.67 us |
-| slow_cold | 11.08 us | 11.08 us | 6.63 us | 7.48 us | 8.96 us |
-| fast_hot | 3.05 us | 3.05 us | 2.24 us | 2.09 us | 2.96 us |
-| slow_0c | 8.06 us | 8.06 us | 5.41 us | 5.35 us | 6.89 us |
-| fast_85c | 3.38 us | 3.38 us | 2.32 us | 2.32 us | 3.20 us |
+| typical | 4.82 us | 4.82 us | 3.91 us | 3.03 us | 4.67 us |
+| slow_cold | 10.95 us | 10.95 us | 6.49 us | 7.41 us | 8.96 us |
+| fast_hot | 3.03 us | 3.03 us | 2.20 us | 2.07 us | 2.96 us |
+| slow_0c | 7.93 us | 7.93 us | 5.22 us | 5.25 us | 6.89 us |
+| fast_85c | 3.33 us | 3.33 us | 2.30 us | 2.28 us | 3.20 us |
 
 The wiring capacitance of the extracted block adds some 2 us at `slow_cold`. The blip sets the
 worst at every corner. After it `vcn` has fallen only part way
@@ -170,12 +172,16 @@ was taken out, and what is still open about it.
 
 The core's three faults run against its rows and the block's two against its rows, all after
 extraction: each fault's build draws both layouts again from the patched description. From the
-sign-off run of 2026-12-26 (15 min 39 s on this machine, 745 s of it for the faults):
+sign-off run of 2026-12-26 (15 min 52 s on this machine, 753 s of it for the faults; verdict
+SIGNOFF PASS):
 
 | Fault | Patch | Caught by | Worst |
 | --- | --- | --- | --- |
 | `startup_removed` | MS2 removed | `core_startup` | 100 us (no start) at typical |
 | `ng_pulldown_removed` | MPD1 removed | `core_powerdown_gate` | 278 mV at fast_hot |
-| `resistor_halved` | RF at half its length | `core_current_high` | 4.54 uA at fast_85c |
-| `block_resistor_halved` | RF at half its length | `iout_high` | 9.01 uA at fast_85c |
+| `resistor_halved` | RF (hand sizes) and the segments at half their length | `core_current_high` | 4.67 uA at fast_85c |
+| `block_resistor_halved` | the same | `iout_high` | 9.27 uA at fast_85c |
 | `block_startup_removed` | MS2 removed | `startup` | 100 us (no start) at typical |
+
+In the run before it the resistor patch still halved RF in the searched sizes, which the hand
+sizes override, and neither resistor fault was caught (review finding B16).

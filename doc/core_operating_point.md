@@ -58,18 +58,19 @@ layout draws, so the two share one operating point. One run holds this: `core_op
 `slow_cold` on the schematic and on the extracted core (`signoff sim ... core_op --corner
 slow_cold`, with and without `--schematic`, 2026-12-25) put every node within 4 uV of the other
 (`pg` 0.322169 and 0.322173 V, `vcn` 0.785066 V in both). Before the netlist gave the fingers,
-the two differed by up to 21 mV (review finding B11). From `make margins` on 2026-12-25 (a
+the two differed by up to 21 mV (review finding B11). From `make margins` on 2026-12-26, with RF at 7.49 um (a
 fingered device at its first finger):
 
 | Device | slow_cold | fast_85c |
 | --- | --- | --- |
-| MP1, MP2 | 795 mV, 1122 mV | 1123 mV, 919 mV |
-| MNC1, MNC2 | 435 mV, 100 mV | 258 mV, 443 mV |
-| MN1, MN2 (first unit) | 103 mV, 59 mV | 129 mV, 77 mV |
-| MBP (`vcn` feed), MVN (`vcp` feed) | 625 mV, 233 mV | 894 mV, 602 mV |
+| MP1, MP2 | 800 mV, 1147 mV | 1123 mV, 943 mV |
+| MNC1, MNC2 | 419 mV, 64 mV | 241 mV, 403 mV |
+| MN1, MN2 (first unit) | 120 mV, 74 mV | 145 mV, 92 mV |
+| MBP (`vcn` feed), MVN (`vcp` feed) | 591 mV, 233 mV | 855 mV, 603 mV |
 
-The tightest device is MN2 at `slow_cold` and code 0, 59 mV from `VDSAT` (58 mV inside the
-block, whose bank loads `vcn` and `vcp`). `bin/isabias check`
+The tightest device is MNC2 at `slow_cold` and code 7, 64 mV from `VDSAT` (62 mV inside the
+block, whose bank loads `vcn` and `vcp`). With RF at the search's 7.81 um (`make margins` of
+2026-12-25) it was MN2, at 59 mV: the shorter RF drops less across the resistor. `bin/isabias check`
 reads the same figures from its own deck at the code that the model picks (code 6 at
 `slow_cold`): 75 mV for MNC2 and 87 mV for MN2, between this bench's two codes.
 
@@ -119,9 +120,9 @@ With Gear integration the dc bench's two readings of each hold agree to every pr
 1 ms power-down at `slow_cold`, where `vcn` has fallen only part way through MBN and the pull-up
 runs below full strength (finding B7).
 
-The cell is 66.4 x 40.6 um (2719.6 um2 in `signoff run` of 2026-12-26). The tracks of its five
-ports that the block's bank uses run on to its right edge (`doc/layout.md`); before they did, it
-was 40.3 um high (2677 um2). It was 45.7 um wide before the second pull-up device MS5
+The cell is 2698.3 um2 (`signoff run` of 2026-12-26, with RF at 7.49 um). The tracks of its
+five ports that the block's bank uses run on to its right edge (`doc/layout.md`); before they
+did, it was 66.4 x 40.3 um (2677 um2). It was 45.7 um wide before the second pull-up device MS5
 and the wider `vcp` diode MVP, both 8 um long, were added to the top row, and 54.8 um (2208 um2)
 before the PMOS pair took a dummy finger on each side and its ring of n-well tap.
 

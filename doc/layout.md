@@ -70,24 +70,26 @@ kind, supply and the box of each unit's gate (`doc/guard_ring.md`).
 
 `layout/sky130/bias_generator.tcl` writes the split beside the GDS
 (`build/gds/sky130/bias_generator.area`), from Magic's box of each part. From the build of
-2026-12-26:
+2026-12-26, with RF at 7.49 um:
 
 | Part | um2 |
 | --- | --- |
-| core without its resistor | 2295.0 |
-| resistor (boxes of RF and the seven segments) | 401.7 |
+| core without its resistor | 2274.0 |
+| resistor (boxes of RF and the seven segments) | 401.5 |
 | inside the bank's four rings | 3404.8 |
 | the bank's four rings | 226.3 |
-| the rest: channel, power-down devices, feed, joins and spacing | 6302.6 |
-| total (Magic's box, 290.99 x 43.405 um) | 12630.4 |
+| the rest: channel, power-down devices, feed, joins and spacing | 6230.8 |
+| total (Magic's box) | 12537.3 |
 
-Sign-off's figure is 12699 um2, against the row's 20000 um2; its box is that of the GDS, where
-the resistors' marker layer, which Magic adds only at output, reaches 0.46 um beyond the poly.
-`bin/isabias area designs/bias_generator.tcl --kit sky130` estimates 4768 um2 for the block, so
-the drawn block is 2.66 times the estimate (12699 / 4768), far from the project's aim of 15%
-(review finding B13). The rest is half the block: one long channel under a source mirror array
-that is 182 um long, with the shorter NMOS row beside it and the empty corner under the core's
-PMOS row.
+Sign-off's figure is 12606 um2 (`signoff run` of 2026-12-26), against the row's 20000 um2; its
+box is that of the GDS, where the resistors' marker layer, which Magic adds only at output,
+reaches 0.46 um beyond the poly. `bin/isabias area designs/bias_generator.tcl --kit sky130`
+estimates 7432 um2 for the block with the hand sizes laid over the searched ones (1894 um2 of it
+for the core and resistor), so the drawn block is 1.70 times the estimate (12606 / 7432) and the
+drawn core 1.42 times its part (2698.3 / 1894), both far from the project's aim of 15% (review
+finding B13). Until 2026-12-26 the command left the hand sizes out and gave 4768 um2. The rest
+is half the block: one long channel under a source mirror array that is 182 um long, with the
+shorter NMOS row beside it and the empty corner under the core's PMOS row.
 
 ## Extraction and the schematic
 
@@ -98,17 +100,17 @@ layout draws, so its operating point is the schematic's. One run holds this for 
 bench `op` (code 4, a power-up from zero, each output in the middle of its window, Gear
 integration) at `slow_cold` on the extracted block and on the schematic (`signoff sim
 signoff/bias_generator_sky130.toml op --corner slow_cold`, with and without `--schematic`,
-2026-12-26) printed the same figures to the five digits that it prints:
+2026-12-26, with RF at 7.49 um) printed the same figures to the five digits that it prints:
 
 | Net | mV |
 | --- | --- |
-| `vcn` | 785.06 |
-| `vcp` | 299.33 |
-| `gn`, `gp` | 641.73, 360.92 |
-| under each sink's cascode, `sn1` to `sn4` | 136.16 |
-| under each source's cascode, `sp1` to `sp4` | 1438.9 |
+| `vcn` | 788.15 |
+| `vcp` | 295.88 |
+| `gn`, `gp` | 643.21, 358.52 |
+| under each sink's cascode, `sn1` to `sn4` | 137.63 |
+| under each source's cascode, `sp1` to `sp4` | 1437.4 |
 
-and 2.8026 uA out of each sink and 2.796 uA out of each source, so every node and output is
+and 2.9046 uA into each sink and 2.8979 uA out of each source, so every node and output is
 within 0.1 mV and 0.1 nA of the other. With the trapezoidal rule the same run read the
 extracted outputs up to 0.7% apart from the schematic's, from ringing of the wiring
 capacitance in the leads of the output sources (review finding B12); the block's dc bench now

@@ -1,0 +1,99 @@
+# Mismatch, trim under mismatch and temperature (SKY130)
+
+## The mc bench
+
+`benches/mc.sp` is one mismatch sample per run; sign-off draws the sample with its own fixed
+seeds and keeps it through the run. The bench trims as in production, at `trim_temp` (27 C) and
+`vdd_nom` on the corner's process, with the outputs in the middle of their windows: the code
+steps from 0 to 7 within one transient from zero (review finding BK5), each code held 10 us and
+read 0.5 us before its end, and the code nearest the target by the mean of the eight outputs is
+kept. A second transient at the corner's temperature and the chosen code holds the outputs in
+the middle, at the bottom and at the top of their windows. It prints each output's deviation
+from the mean of all eight at the middle (`sink1_pct` ... `source4_pct`), whether the chosen
+code lies within half a step of the target (`trim_reached`, the step taken toward the target as
+in `core_dc.sp`), and the least and greatest output over both ends of the windows
+(`iout_min_ua`, `iout_max_ua`). Both transients read with Gear integration (finding B12).
+
+The locked rows `mismatch_sink1` ... `mismatch_source4` take 30 samples at `typical` with the
+`3sigma` statistic. The project's own rows `mc_trim_reach`, `mc_iout_low` and `mc_iout_high` take
+30 samples at `slow_0c` and at `fast_85c`, and every sample must hold.
+
+tcltest `mc-1` to `mc-7` run the bench's own control section on a stand-in block of known
+currents: unequal outputs in both orders (a +0.1 uA output reads +2.326% of a 4.3 uA mean), the
+least and greatest over the window, a target just within and just past half a step above the
+highest code, an output just past 6.75 uA, and a missing output reading, which prints no figure.
+
+## Prediction
+
+`bin/isabias mismatch designs/bias_generator.tcl --kit sky130` gives the Pelgrom prediction of
+each output's 3 sigma deviation from the mean of all eight, from the kit fit's `AVT` and `ABETA`
+at the nearest fitted length: the two mirror units of each output, its cascode's offset through
+the mirror's drain (the bank review's BK2), the sink reference, and for the sources the source
+reference and the source feed MFN, which copies the sink reference. Errors common to all eight
+outputs drop out of the deviation. It reads 2.31% for each sink and 1.99% for each source.
+
+From `signoff run signoff/bias_generator_sky130.toml` of 2026-12-26 on the extracted block, three
+times the standard deviation of the 30 samples' readings, and the `3sigma` row's greater bound
+about the mean:
+
+| Output | 3 sigma of the samples | Row's worst bound | Prediction |
+| --- | --- | --- | --- |
+| sink 1 | 2.52% | -2.70% | 2.31% |
+| sink 2 | 2.63% | -2.65% | 2.31% |
+| sink 3 | 2.36% | -2.37% | 2.31% |
+| sink 4 | 2.61% | 2.63% | 2.31% |
+| source 1 | 1.68% | 1.78% | 1.99% |
+| source 2 | 2.15% | 2.22% | 1.99% |
+| source 3 | 2.21% | 2.31% | 1.99% |
+| source 4 | 1.97% | -2.04% | 1.99% |
+
+Every row is met; the tightest is sink 1, at 2.70% against 3%. tcltest `mc-8` runs 30 samples
+of the bench on the schematic at `typical` and holds the samples' 3 sigma at sink 1 within a
+factor of 1.5 of the prediction either way.
+
+## Trim under mismatch
+
+The search's resistor left the slow corners at the top of the trim range. Each attempt was run
+on the schematic with `signoff sim signoff/bias_generator_sky130.toml mc --corner C --schematic`
+(30 samples, 2026-12-26), and the one kept in the sign-off run:
+
+| Attempt | RF (0.69 um wide) | slow_0c | fast_85c |
+| --- | --- | --- | --- |
+| the search's | 7.81 um | sample 10 missed: code 7 gave a mean of 3.94 uA, 0.24 uA under the 4.18 uA target, where half a step was 0.16 uA; the others reached | every sample reached |
+| 1 | 7.17 um, one segment's resistance shorter | every sample reached, codes 5 to 7 | every sample reached, but 6 of 30 at code 0, the bottom of the range |
+| 2 (kept) | 7.49 um, half a segment's resistance shorter | every sample reached, codes 5 to 7 | every sample reached, codes 1 to 3 |
+
+RF is shortened in `designs/bias_generator_sky130.hand.tcl`. In the sign-off run of 2026-12-26,
+on the extracted block, every sample reached its target at both corners (`mc_trim_reach` 1 in
+all 60), with the codes at 5 (2 samples), 6 (26) and 7 (2) at `slow_0c` and at 0 (1), 1 (13) and
+2 (16) at `fast_85c`; the outputs stayed between 3.66 uA (`slow_0c`, sample 25) and 5.10 uA
+(`fast_85c`, sample 24). The range now spans the process corners with about one code to spare
+at each end for mismatch, which is all that a 3-bit trim of 5.7 to 8.5% steps gives (finding
+B15).
+
+## Temperature
+
+`benches/temp.sp` trims at 27 C as `mc.sp` does, then reads sink 1 at -40, -20, 0, 27, 50, 85,
+105 and 125 C, each from a transient from zero at the chosen code, and prints the box-method
+drift: the greatest less the least current over the 27 C current and 165 C. Beside it,
+`drift_card_ppm` is the same figure with each current scaled by the model card's resistor
+change, `(R_card(T) / R_card(27 C))^-alpha`, where the card's body gives tc1 = -2.47e-3/K and
+tc2 = 2.7e-6/K2 about 25 C and `alpha = -d ln I / d ln R` is read at 27 C from the chosen code and
+its neighbour (the plan's known model gap: ngspice applies no coefficient to res_xhigh_po).
+
+From the sign-off run of 2026-12-26 on the extracted block: code 4, `alpha` 0.984, 2855 ppm/C as
+simulated and 5721 ppm/C with the card's coefficients, against the stretch row's 300 ppm/C. The
+row is missed by the block's nature: the beta multiplier's current is `n UT ln K / R` in weak
+inversion, so `d ln I / dT = 1/T - alpha tc1`, which is 1/300 K = 3333 ppm/C with the simulated
+resistor and 3333 + 0.984 x 2470 = 5764 ppm/C with the card's, beside the bench's 2855 and 5721
+ppm/C (the box figure of a curve that is not straight reads below its slope at 27 C). tcltest
+`temp-1` holds the bench's arithmetic on a stand-in whose outputs rise 0.3% a degree: 3000 ppm/C,
+and the card's figure against a hand calculation within 0.1%. A stretch row gates nothing;
+meeting it needs a PTAT-cancelling reference (the plan's later PTAT and bandgap option,
+`roadmap:ptat_bandgap`).
+
+## Run time
+
+The mc bench's 90 runs (30 at each of three corners) and the temp bench added little to the
+sign-off: the whole spec group ran in 217 s, against 194 s before them (both on the extracted
+block, `signoff run` of 2026-12-26). The dc bench still runs one transient per code.
