@@ -414,7 +414,10 @@ Findings while building
 Findings on the SG13G2 core
 ---------------------------
 
-From the schematic study in ``studies/sg13g2_core/`` (``doc/sg13g2_core.md``), not yet reviewed.
+From the schematic study in ``studies/sg13g2_core/`` (``doc/sg13g2_core.md``), and G2 to G9 from
+an independent review of its proposed form b1 (``studies/sg13g2_core/review/REVIEW.md``), by one
+reviewer who had no part in it and was given only the plan and the proposal. Its verdict: do not
+adopt as proposed.
 
 .. list-table::
    :header-rows: 1
@@ -436,8 +439,72 @@ From the schematic study in ``studies/sg13g2_core/`` (``doc/sg13g2_core.md``), n
        ``fast_85c`` with under 2 mV of tolerance on ``vcp`` and misses at ``slow_0c`` and
        ``fast_hot``.
      - The study's decks (``studies/sg13g2_core/``).
-     - Open: the form needs an independent review and a ``vcp`` bias with tolerance before the
-       description takes it (``roadmap:sg13g2_sizing``).
+     - Open: reviewed (G2 to G9), not adopted; a revised form returns for review
+       (``roadmap:sg13g2_sizing``).
+   * - G2
+     - ``vcp`` has no tolerance: its window is 26 mV wide at ``slow_cold`` and 44 mV at
+       ``fast_85c``, with its tight edges on opposite sides, so the two corners share 1.7 mV.
+       Over 30 mismatch samples 14 fail at ``slow_cold`` (MPC1 down to 33.3 mV) and 12 at
+       ``fast_85c`` (MP2 down to 40.6 mV).
+     - high
+     - Widen the window instead of tuning ``vcp``: a wider MP1 and MP2, a lower ``n1``; aim for
+       65 mV or more on both sides at both corners.
+     - ``review/mc.py``.
+     - Open.
+   * - G3
+     - MPC1's margin at ``slow_cold`` falls about 2.5 mV per 1% of core current: 47.3 mV at the
+       plan's trim target, and MNC2 47.9 mV one step high.
+     - high
+     - Check the margins at the code the trim picks, half a step high; needs G2's widening.
+     - ``review/run.py``.
+     - Open.
+   * - G4
+     - The 3/1 unit runs in moderate inversion (current about R^-1.3): over 0 to 85 C the core
+       moves 0.83 to 1.45 times, the first trim step is about 12%, and the outputs reach 3.36 uA
+       at ``slow_0c`` and 6.61 uA at ``fast_85c``, leaving almost nothing for the bank, the
+       supply and mismatch.
+     - medium
+     - Finer or geometric segments, or a fourth bit; the unit further into weak inversion; the
+       trim target from these slopes.
+     - ``review/trim.py``, ``review/temp.py``.
+     - Open.
+   * - G5
+     - Without the ``vcp`` injector the core settles 46.7 us after the supply ramp at
+       ``slow_cold``; the plan's pull-up on ``vcn`` has no node left in this core.
+     - medium
+     - The ``vcp`` injector becomes a required part of the core; the ``vcn`` pull-up moves to the
+       bank.
+     - ``review/startup.py``.
+     - Open.
+   * - G6
+     - With ``vcp`` pulled to ``vdd`` in power-down while the injector follows ``su``, the block
+       draws 13.7 uA at ``typical``; with ``vcp`` left free it draws 14 pA to 5 nA and restarts
+       within 0.11 us.
+     - high
+     - Leave ``vcp`` free in power-down, or gate the injector with ``pd``.
+     - ``review/pd/``.
+     - Open.
+   * - G7
+     - The operating point is unique, and the zero-current state is no equilibrium: MN2's
+       leakage starts the core on its own at ``typical`` (3.95 us) and ``fast_85c``, not at
+       ``slow_cold``, so the fault ``startup_removed`` is caught only at the slow corners.
+     - low
+     - Keep the fault; record which corners catch it.
+     - ``review/loop/gen.py``.
+     - Open.
+   * - G8
+     - ``x2`` sits 17 to 51 mV above ``x1``; the current moves 0.06% per mV of cascode offset,
+       but MN2's and MNC2's margins move one for one with it.
+     - low
+     - Count the offset in the margin budget.
+     - ``review/vos.py``.
+     - Open.
+   * - G9
+     - The core changes 0.72 to 0.87% over 1.08 to 1.32 V at all five corners, against 1.5%.
+     - none
+     - None.
+     - ``review/supply.py``.
+     - No change needed.
 
 Review of the changes to the plan
 ---------------------------------

@@ -19,7 +19,36 @@ Its conclusions:
   At `slow_0c` MNC2 has 32 mV, and at `fast_hot` MN2 and MNC1 have 23 mV.
 
 Form b1 changes the core's topology (MNC1 as a diode, MNC2 on its drain, `vcp` fed from `x1`,
-no `vcn` in the core) and K, so it needs the design review that every change of the
-architecture gets before the description takes it (review finding G1). The study left out the
+no `vcn` in the core) and K, so it went to an independent review
+(`studies/sg13g2_core/review/REVIEW.md`, findings G2 to G9 in `doc/design_review.rst`). Its
+verdict is not to adopt it as proposed: the operating point is unique, the core keeps its
+current within 0.72 to 0.87% over 1.08 to 1.32 V, and with a `vcp` injector it starts and leaves
+power-down quickly, but about half of 30 mismatch samples break the 50 mV rule at `slow_cold` and
+`fast_85c`, one trim step breaks it at `slow_cold`, the moderate-inversion unit coarsens the
+trim to a 12% first step, and `vcp` needs a defined power-down state. A revised form returns for
+review with 65 mV or more on both sides of the `vcp` window over 30 samples at the picked code, a
+finer trim and a power-down state for `vcp`. The study left out the
 start-up, the header, the segmented trim, the supply sweep, mismatch and the bank's `vcn`
 branch. Until then the SG13G2 rows, its configuration and its layout stay in `signoff/pending`.
+
+## Power-down leakage (review finding R6)
+
+`studies/sg13g2_core/leakage.sp` reads the off current of single lv devices at `ff`, 125 C and
+1.32 V, gate on source and drain across the supply (`.op`, 2026-12-26):
+
+| Device | Off current |
+| --- | --- |
+| PMOS 4/0.13, the kit table's header | 50.3 nA |
+| PMOS 4/0.5 | 4.57 nA |
+| PMOS 4/1 | 2.59 nA |
+| NMOS 1/0.13 | 7.10 nA |
+| NMOS 10/1 | 706 nA |
+| NMOS 0.42/0.5 | 23.1 nA |
+
+The NMOS figures are those of the issue on the SG13G2 core (7.1 and 706 nA): per micron of
+width the 10/1 NMOS leaks ten times what the 1/0.13 one does. With the header off the core sees no supply, so its off current is the header's,
+some 50 nA, against the 1000 nA of `core_powerdown_current`; no SG13G2 bench reads
+`core_pd_na` yet to set beside it. Every NMOS that holds a supply in power-down leaks on this
+scale: a bank sink unit of W/L about 2 to 10 with its gate pulled to `vss` would pass tens to
+hundreds of nA into its output, against the own row `powerdown_output`'s 125 nA, so the SG13G2
+bank needs its output devices' leakage counted when it is sized.

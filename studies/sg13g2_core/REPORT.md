@@ -8,7 +8,7 @@ and `res_bcs` (`signoff/bias_generator_sg13g2.limits.toml`); with the ideal trim
 that moves the trimmed current, not the form's judgement.
 
 The study checks the plan's beta-multiplier core (section "Reference core" of the architecture)
-against the lv devices of IHP SG13G2 at 1.08 to 1.32 V. We find that the plan's form, with the
+against the lv devices of IHP SG13G2 at 1.08 to 1.32 V. It finds that the plan's form, with the
 gate of MN1 at the top of its cascode, cannot hold the 50 mV `VDS - VDSAT` rule at `typical` or
 `fast_85c`. The form with MN1 diode-connected below its cascode leaves the branch's top node
 undefined unless MNC1 is diode-connected too. With that change (called form b1 below), K = 6, a
@@ -158,8 +158,8 @@ confirms the state, but it did not find it unaided.
 
 ### Sizes found
 
-The search was by hand (runs `b1_t2` to `b1_t7_*` and `candA_*`). Each change below is tied to
-the margin it traded.
+The sizes come from a sequence of trial runs (`b1_t2` to `b1_t7_*` and `candA_*`). Each change
+below is tied to the margin it traded.
 
 | Device | W/L (um) | Reason and run |
 | --- | --- | --- |
@@ -244,7 +244,7 @@ classes, but a checker that reads every PMOS would flag it.
 - The margins at `slow_cold` and `fast_85c` hold with no tolerance. The `vcp` that a
   transistor branch can make moves with corner differently from the window it must hit. The
   window is 26 mV wide at `slow_cold` and 44 mV at `fast_85c`, and the overlap in `vdd - vcp`
-  is only about 2 mV for the stack found. We tried a single PMOS diode (0.42/4, 0.42/8, 1/4, 1/8,
+  is only about 2 mV for the stack found. The runs tried a single PMOS diode (0.42/4, 0.42/8, 1/4, 1/8,
   0.42/2) on a 1/1 or 3/1 feed, and the two-device stack on 1/1, 3/1, 3/2 and 3/4 feeds. None
   left more room (runs `candA_vcp_*`, `candA_vq_*`).
 - `slow_0c` misses: MNC2 32 mV and MPC1 44 mV. `fast_hot` misses: MN1 40, MN2 23, MNC1 23, MP1
