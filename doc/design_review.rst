@@ -439,8 +439,9 @@ adopt as proposed.
        ``fast_85c`` with under 2 mV of tolerance on ``vcp`` and misses at ``slow_0c`` and
        ``fast_hot``.
      - The study's decks (``studies/sg13g2_core/``).
-     - Open: reviewed (G2 to G9), not adopted; a revised form returns for review
-       (``roadmap:sg13g2_sizing``).
+     - Open: reviewed (G2 to G9), not adopted. A revision, form b2
+       (``studies/sg13g2_core/b2/``), leaves 3 of 30 samples under 50 mV at ``slow_cold`` and 1
+       at ``fast_85c``, with trim steps of up to 13%; not reviewed (``roadmap:sg13g2_sizing``).
    * - G2
      - ``vcp`` has no tolerance: its window is 26 mV wide at ``slow_cold`` and 44 mV at
        ``fast_85c``, with its tight edges on opposite sides, so the two corners share 1.7 mV.
@@ -449,8 +450,9 @@ adopt as proposed.
      - high
      - Widen the window instead of tuning ``vcp``: a wider MP1 and MP2, a lower ``n1``; aim for
        65 mV or more on both sides at both corners.
-     - ``review/mc.py``.
-     - Open.
+     - ``review/mc.py``; its seeds were set in ``.spiceinit``, which did not repeat a draw in
+       the b2 study, so the counts may not be repeatable.
+     - Open; b2 leaves 3 of 30 at ``slow_cold`` and 1 of 30 at ``fast_85c``.
    * - G3
      - MPC1's margin at ``slow_cold`` falls about 2.5 mV per 1% of core current: 47.3 mV at the
        plan's trim target, and MNC2 47.9 mV one step high.

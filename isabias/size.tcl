@@ -1610,7 +1610,9 @@ proc isabias::sizes_point {sizes} {
     return $point
 }
 
-proc isabias::cli::area {arguments} {
+# One design file, --kit and an optional --sizes (the kit's committed sizes by default), read with
+# the hand sizes beside them laid over, as every netlist has them. Returns {context sizes}.
+proc isabias::cli::sized_design {arguments} {
     lassign [options $arguments {--kit --sizes}] positional options
     if {[llength $positional] != 1 || ![dict exists $options --kit]} {
         isabias::fail "give one design file and the kit with --kit"
@@ -1619,7 +1621,12 @@ proc isabias::cli::area {arguments} {
     set path [expr {[dict exists $options --sizes] ? [dict get $options --sizes]
         : "[file rootname [lindex $positional 0]]_$kit_name.sizes.tcl"}]
     set context [isabias::search_context $kit_name]
-    set point [isabias::sizes_point [isabias::load_sizes $path [isabias::hand_sizes_path $path]]]
+    list $context [isabias::load_sizes $path [isabias::hand_sizes_path $path]]
+}
+
+proc isabias::cli::area {arguments} {
+    lassign [sized_design $arguments] context sizes
+    set point [isabias::sizes_point $sizes]
     set split [isabias::point_area $context $point]
     puts "area estimate in um2, before layout"
     foreach part {resistor core bank overhead total} {
@@ -1633,15 +1640,8 @@ proc isabias::cli::area {arguments} {
 }
 
 proc isabias::cli::mismatch {arguments} {
-    lassign [options $arguments {--kit --sizes}] positional options
-    if {[llength $positional] != 1 || ![dict exists $options --kit]} {
-        isabias::fail "give one design file and the kit with --kit"
-    }
-    set kit_name [dict get $options --kit]
-    set path [expr {[dict exists $options --sizes] ? [dict get $options --sizes]
-        : "[file rootname [lindex $positional 0]]_$kit_name.sizes.tcl"}]
-    set context [isabias::search_context $kit_name]
-    set prediction [isabias::bank_prediction $context [isabias::load_sizes $path [isabias::hand_sizes_path $path]]]
+    lassign [sized_design $arguments] context sizes
+    set prediction [isabias::bank_prediction $context $sizes]
     puts "copy mismatch prediction: 3 sigma of each output's deviation from the mean of all eight, in %"
     puts "(Pelgrom, from the kit fit; units, references, the source feed and the cascodes' offsets)"
     dict for {name pct} $prediction {

@@ -100,6 +100,20 @@ test mc-8 {the Pelgrom prediction at sink 1 against 30 samples} -body {
     list [expr {$ratio > 1 / 1.5 && $ratio < 1.5}] [format %.2f $predicted]
 } -result {1 2.31}
 
+test mc-9 {the prediction on a garbled sizes file fails} -body {
+    isabias_cli mismatch designs/bias_generator.tcl --kit sky130 --sizes tests/cases/check_output_garbled.txt
+} -match glob -result {1 {isabias: tests/cases/check_output_garbled.txt: invalid command name*}}
+
+test mc-10 {the prediction on sizes with no bank fails} -setup {
+    set folder [scratch_dir mc_no_bank]
+    set path [file join $folder nobank_sky130.sizes.tcl]
+    set handle [open $path w]
+    puts $handle [join [lsearch -all -inline -not -regexp [split [isabias::read_file [file join $root designs bias_generator_sky130.sizes.tcl]] \n] {^size bank_}] \n]
+    close $handle
+} -body {
+    isabias_cli mismatch designs/bias_generator.tcl --kit sky130 --sizes $path
+} -result {1 {isabias: the sizes give no size bank_n}}
+
 # TEMPERATURE BENCH
 # The same stand-in, each output rising 0.3% a degree from 27 C, run through the temp bench's
 # control section. Hand figures: a straight line gives a box drift of 3000 ppm/C. The trim keeps

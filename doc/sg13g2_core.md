@@ -27,7 +27,21 @@ power-down quickly, but about half of 30 mismatch samples break the 50 mV rule a
 `fast_85c`, one trim step breaks it at `slow_cold`, the moderate-inversion unit coarsens the
 trim to a 12% first step, and `vcp` needs a defined power-down state. A revised form returns for
 review with 65 mV or more on both sides of the `vcp` window over 30 samples at the picked code, a
-finer trim and a power-down state for `vcp`. The study left out the
+finer trim and a power-down state for `vcp`.
+
+A first revision, form b2 (`studies/sg13g2_core/b2/REPORT.md`), keeps b1's topology with longer
+NMOS cascodes (6/2, 10/2), a 5/4 mirror, 32/0.5 PMOS cascodes, a fixed rhigh strip in the `vcp`
+branch, a real segmented trim (rhigh 1.5/25.6 um and seven 1.5/2.45 um segments behind 16/0.13
+switches), a 4/0.13 header and `vcp` left free in power-down. At the code that the 27 C trim
+picks every ruled device keeps 55 mV or more at `slow_cold` and `fast_85c`, and the `vcp`
+window's sides keep 64 to 78 mV; over 30 mismatch samples, each trimmed anew, 3 fail at
+`slow_cold` (least 45.5 mV) and 1 at `fast_85c` (49.9 mV). The power-down draws 0.01 to 58.9 nA
+and the core restarts within 0.31 us. Still open: the trim's steps reach 12 to 13% and the slow
+and fast processes land on the two end codes, the core moves 0.84 to 1.45 times over 0 to 85 C,
+`slow_0c` and `fast_hot` miss the rule, cross corners and resistor mismatch were not run, and b2
+has not been reviewed. The revision also found that a seed set with `set rndseed` in
+`.spiceinit` did not repeat a mismatch draw while `.option seed` in the deck did, so the review's
+mismatch counts for b1 may not be repeatable. The study left out the
 start-up, the header, the segmented trim, the supply sweep, mismatch and the bank's `vcn`
 branch. Until then the SG13G2 rows, its configuration and its layout stay in `signoff/pending`.
 
