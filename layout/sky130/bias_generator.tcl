@@ -34,7 +34,6 @@ draw {
     lassign [select bbox] x1 y1 x2 y2
     set total [expr {($x2 - $x1) * ($y2 - $y1)}]
     lassign [extent bias_core all] x1 y1 x2 y2
-    load bias_generator
     set resistor [dict get $core resistor_area]
     set split [dict create total $total core [expr {($x2 - $x1) * ($y2 - $y1) - $resistor}] \
         resistor $resistor arrays $arrays_area rings $rings_area]

@@ -8,7 +8,7 @@
 # that the block joins them there; the cell alone is drawn the same.
 set design_path [file join $root designs bias_generator.tcl]
 set port_names [load_cell $design_path bias_core sky130]
-set exits [exit_nets $design_path sky130 bias_core bias_generator {vdd vss}]
+set exits [exit_nets bias_core bias_generator {vdd vss}]
 start_layout bias_core_parts
 
 # NMOS ROW
@@ -203,8 +203,7 @@ for {set k 1} {$k <= $segment_count} {incr k} {
 }
 
 # Switches
-# Gates under 0.26 um long take their contacts on alternate sides; the two gate bars then meet round the
-# left end of the switch.
+# Gates under 0.26 um long take their contacts on alternate sides, joined by gate_link.
 set trim_upper [list [list [lindex $junctions 0] $fixed_center $fixed_low v v]]
 set trim_lower {}
 set switch_bottom 0
@@ -216,18 +215,8 @@ for {set k 1} {$k <= $segment_count} {incr k} {
         lappend trim_upper [list $net [column $device $j] [expr {[level $device low] + [grid 0.16]}] v v]
         incr j
     }
-    set link_x [expr {[column $device 0] - [grid 0.45]}]
-    set bars {}
-    dict for {side pad} [dict get $device sides] {
-        lassign $pad y left right
-        set y [expr {$y + [dict get $device y]}]
-        rect m1 [expr {$link_x - [grid 0.13]}] [expr {$y - [grid 0.13]}] \
-            [expr {$right + [dict get $device x]}] [expr {$y + [grid 0.13]}]
-        lappend bars $y
-    }
-    rect m1 [expr {$link_x - [grid 0.13]}] [expr {[tcl::mathfunc::min {*}$bars] - [grid 0.13]}] \
-        [expr {$link_x + [grid 0.13]}] [expr {[tcl::mathfunc::max {*}$bars] + [grid 0.13]}]
-    dict set places [net MT$k g] [list $link_x [tcl::mathfunc::max {*}$bars]]
+    set link [gate_link $device]
+    dict set places [net MT$k g] [list [dict get $link x] [expr {max([dict get $link top], [dict get $link bottom])}]]
     set switch_bottom [expr {min($switch_bottom, [edge $device bottom])}]
 }
 

@@ -1,8 +1,8 @@
 # GLOBALS
-# load_cell sets parts (the cell's devices by name, each with its kind, sizing, nets by pin,
-# repeat and fingers as the netlist gives them), sizes (width and length of each sizing) and
-# drawn (the parts that the layout has asked for). start_layout sets layout_cell, the cell that
-# the devices are placed in.
+# load_cell sets design (the description with its sizes), parts (the cell's devices by name, each
+# with its kind, sizing, nets by pin, repeat and fingers as the netlist gives them), sizes (width
+# and length of each sizing) and drawn (the parts that the layout has asked for). start_layout
+# sets layout_cell, the cell that the devices are placed in.
 lappend auto_path [file normalize [file join [file dirname [file normalize [info script]]] .. .. ..]]
 package require isabias
 
@@ -21,7 +21,7 @@ proc draw {body} {
 # and the nets of the netlist. ISABIAS_SIZES and ISABIAS_KIT in the environment replace the
 # committed sizes and the kit, and any kit but the one that the script draws fails.
 proc load_cell {design_path cell kit} {
-    global env parts sizes drawn
+    global env parts sizes drawn design
     set kit_name [expr {[info exists env(ISABIAS_KIT)] ? $env(ISABIAS_KIT) : $kit}]
     set table [isabias::load_kit $kit_name]
     if {$kit_name ne $kit} {
@@ -51,10 +51,11 @@ proc sizes_path {design_path kit} {
 }
 
 # EXITS
-# The ports of cell, other than the rails, whose nets the devices of the cell above it use. The
-# cell brings them to its right edge, where the cell above joins them.
-proc exit_nets {design_path kit cell above rails} {
-    set design [isabias::load_design $design_path [sizes_path $design_path $kit]]
+# The ports of cell, other than the rails, whose nets the devices of the cell above it use, in
+# the design that load_cell read. The cell brings them to its right edge, where the cell above
+# joins them.
+proc exit_nets {cell above rails} {
+    global design
     set ports [dict get $design cells $cell ports]
     set used {}
     dict for {name device} [dict get $design cells $above devices] {

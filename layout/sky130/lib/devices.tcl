@@ -115,6 +115,30 @@ proc finger {device k} {
     return [expr {([column $device $k] + [column $device [expr {$k + 1}]]) / 2}]
 }
 
+# GATE LINK
+# The kit puts the contacts of gates under 0.26 um long on alternate sides. Both gate bars then run
+# left to a link 0.45 um beside the first column. Returns {x link_x top y bottom y}, the link's x
+# and each bar's y; dry only measures.
+proc gate_link {device {dry 0}} {
+    set link [dict create x [expr {[column $device 0] - [grid 0.45]}]]
+    set x [dict get $link x]
+    dict for {side pad} [dict get $device sides] {
+        lassign $pad y left right
+        set y [expr {$y + [dict get $device y]}]
+        if {!$dry} {
+            rect m1 [expr {$x - [grid 0.13]}] [expr {$y - [grid 0.13]}] \
+                [expr {$right + [dict get $device x]}] [expr {$y + [grid 0.13]}]
+        }
+        dict set link $side $y
+    }
+    set low [expr {min([dict get $link top], [dict get $link bottom])}]
+    set high [expr {max([dict get $link top], [dict get $link bottom])}]
+    if {!$dry} {
+        rect m1 [expr {$x - [grid 0.13]}] [expr {$low - [grid 0.13]}] [expr {$x + [grid 0.13]}] [expr {$high + [grid 0.13]}]
+    }
+    return $link
+}
+
 # CHANNEL TERMINALS
 # Strips on the tap net run to the tap bar, the rest and the gate get vias for channel drops. The
 # terminals are {net x y m1 m2}; dry only lists them. A gate too short to take its via between the
@@ -141,31 +165,14 @@ proc hookup {device nets gate toward tap_net tap_y {gate_via middle} {dry 0}} {
         }
     }
 
-    # Gates on both sides
-    # The kit puts the contacts of gates under 0.26 um long on alternate sides. Both gate bars then
-    # run left to a link 0.45 um beside the first column, and the via sits on the bar toward the
-    # channel at the link. No strip may cross the far bar to a tap.
-    set sides [dict get $device sides]
-    if {[dict size $sides] == 2} {
+    # Gates on both sides: the via sits on the bar toward the channel, at the link. No strip may
+    # cross the far bar to a tap.
+    if {[dict size [dict get $device sides]] == 2} {
         if {$tap_net in $nets} {
             error "a device with gate contacts on both sides cannot take its strips to the tap"
         }
-        set link_x [expr {[column $device 0] - [grid 0.45]}]
-        set bars {}
-        dict for {side pad} $sides {
-            lassign $pad y left right
-            set y [expr {$y + [dict get $device y]}]
-            if {!$dry} {
-                rect m1 [expr {$link_x - [grid 0.13]}] [expr {$y - [grid 0.13]}] \
-                    [expr {$right + [dict get $device x]}] [expr {$y + [grid 0.13]}]
-            }
-            dict set bars $side $y
-        }
-        if {!$dry} {
-            rect m1 [expr {$link_x - [grid 0.13]}] [expr {min([dict get $bars top], [dict get $bars bottom]) - [grid 0.13]}] \
-                [expr {$link_x + [grid 0.13]}] [expr {max([dict get $bars top], [dict get $bars bottom]) + [grid 0.13]}]
-        }
-        lappend terminals [list $gate $link_x [dict get $bars [expr {$toward eq "up" ? "top" : "bottom"}]] h h]
+        set link [gate_link $device $dry]
+        lappend terminals [list $gate [dict get $link x] [dict get $link [expr {$toward eq "up" ? "top" : "bottom"}]] h h]
         return $terminals
     }
 
