@@ -22,19 +22,7 @@
 * in; the heads, some 2% of a segment, and the switches are left out). The card's figure is an
 * estimate beside the simulated one; it assumes alpha holds over temperature.
 .option method=gear
-vmode mode 0 0
-vramp ramp 0 pwl(0 0 10u {vdd_nom})
-bvdd vdd 0 v = v(ramp)
-
-vstep0 step0 0 pwl(0 0 25u 0 25.01u {vdd_nom} 35u {vdd_nom} 35.01u 0 45u 0 45.01u {vdd_nom} 55u {vdd_nom} 55.01u 0 65u 0 65.01u {vdd_nom} 75u {vdd_nom} 75.01u 0 85u 0 85.01u {vdd_nom})
-vstep1 step1 0 pwl(0 0 35u 0 35.01u {vdd_nom} 55u {vdd_nom} 55.01u 0 75u 0 75.01u {vdd_nom})
-vstep2 step2 0 pwl(0 0 55u 0 55.01u {vdd_nom})
-vhold0 hold0 0 0
-vhold1 hold1 0 0
-vhold2 hold2 0 0
-bb0 b0 0 v = v(mode) > 0.5 ? v(hold0) : v(step0)
-bb1 b1 0 v = v(mode) > 0.5 ? v(hold1) : v(step1)
-bb2 b2 0 v = v(mode) > 0.5 ? v(hold2) : v(step2)
+.include $ROOT/benches/trim_steps.sp
 
 bsink sinkbus 0 v = sink_min + 0.5*(v(vdd) - sink_min)
 bsource sourcebus 0 v = 0.5*(v(vdd) - source_headroom)

@@ -20,7 +20,7 @@ test faults-2 {the resistor patch applies and says what it is} -body {
 } -result {1 0}
 
 # With the hand sizes laid over the searched ones, as every netlist has them: a patch of a size
-# that the hand file overrides would plant nothing (RF, once its length was set by hand).
+# that the hand file overrides would plant nothing (RF, once its length moved to the hand sizes).
 test faults-3 {the resistor patch halves both resistor lengths of the sizes that the netlist takes} -body {
     set folder [scratch_dir halved]
     file mkdir [file join $folder designs]

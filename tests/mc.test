@@ -2,6 +2,12 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set supply {vdd 1.8 vdd_min 1.62 vdd_nom 1.8 vdd_max 1.98 trim_temp 27 output_target_ua 4.3}
 
+# The supply and code drive that mc.sp and temp.sp include
+proc drive_lines {} {
+    global root
+    regexp -all -inline -line {^[^*\s].*$} [isabias::read_file [file join $root benches trim_steps.sp]]
+}
+
 # MC MEASUREMENT
 # The bench's own drive lines (supply, code steps and holds, place) with a stand-in block: each
 # output gives 3.5 + 0.2 x code + its own offset, in uA, with a slope across its window (per unit
@@ -9,7 +15,7 @@ set supply {vdd 1.8 vdd_min 1.62 vdd_nom 1.8 vdd_max 1.98 trim_temp 27 output_ta
 proc mc_figures {offsets {window_slope 0.0} {missing ""} {parameters {}}} {
     global supply root
     set text [isabias::read_file [file join $root benches mc.sp]]
-    set lines [regexp -all -inline -line {^(?:vmode|vramp|bvdd|vstep[0-2]|vhold[0-2]|bb[0-2]|vplace|bplace) .*$} $text]
+    set lines [concat [drive_lines] [regexp -all -inline -line {^(?:vplace|bplace) .*$} $text]]
     lappend lines "btemperature temperature 0 v=temper"
     set code "(v(b0)/1.8 + 2*v(b1)/1.8 + 4*v(b2)/1.8)"
     foreach output {vs1 vs2 vs3 vs4 vr1 vr2 vr3 vr4} offset $offsets {
@@ -122,8 +128,7 @@ test mc-10 {the prediction on sizes with no bank fails} -setup {
 # resistance ratio to the power -alpha.
 proc temp_figures {{missing ""}} {
     global supply root
-    set text [isabias::read_file [file join $root benches temp.sp]]
-    set lines [regexp -all -inline -line {^(?:vmode|vramp|bvdd|vstep[0-2]|vhold[0-2]|bb[0-2]) .*$} $text]
+    set lines [drive_lines]
     set code "(v(b0)/1.8 + 2*v(b1)/1.8 + 4*v(b2)/1.8)"
     foreach output {vs1 vs2 vs3 vs4 vr1 vr2 vr3 vr4} {
         if {$output eq $missing} continue

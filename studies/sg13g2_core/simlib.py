@@ -1,6 +1,6 @@
 import os, re, subprocess
 
-PDK = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice"
+PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice")
 ROOT = os.path.dirname(os.path.abspath(__file__))
 
 # CORNERS
