@@ -401,4 +401,65 @@ test block-startup-15 {an output of copy ramp that settles 23 us after the suppl
     block_blip_figures {5 2 3} 4 {} 6 23
 } -result {{23.00 23.00} {4.00 4.00} {6.00 6.00} {23.00 23.00}}
 
+# BLOCK POWER-DOWN MEASUREMENT
+
+# The stand-in block holds its gates gn, gp and vcp at given levels and its core's rs at 0.06 V,
+# or at a given level. Every output carries the running current from 10 to 50 us and the given
+# off current from then on, or its own {running off} pair. A name in missing leaves that output
+# or gate out.
+proc powerdown_figures {gates {running 4.2} {off 0.1} {odd {}} {missing ""} {rs 0.06}} {
+    set lines [list "vdd vdd 0 1.8" ".subckt standin_core" "vrs rs 0 $rs" ".ends" ".subckt standin_block"]
+    dict for {gate level} $gates {
+        if {$gate ne $missing} {
+            lappend lines "v$gate $gate 0 $level"
+        }
+    }
+    lappend lines "xcore standin_core" ".ends" "xdut standin_block"
+    foreach output {vsink1 vsink2 vsink3 vsink4 vsource1 vsource2 vsource3 vsource4} {
+        if {$output eq $missing} continue
+        lassign [expr {[dict exists $odd $output] ? [dict get $odd $output] : [list $running $off]}] on leak
+        lappend lines "$output n$output 0 0" "i$output 0 n$output pwl(0 0 10u 0 10.1u ${on}u 50u ${on}u 50.1u ${leak}n)"
+    }
+    set deck [bench_on powerdown.sp [join $lines \n] {vdd 1.8} 27]
+    set output [run_ngspice [scratch_dir block_powerdown] $deck]
+    set result {}
+    foreach name {running_ua gn_mv gp_mv vcp_mv gate_mv out_na} {
+        set value [lindex [figures $output $name] 0]
+        lappend result [expr {$value eq "" ? "" : [format %.4g $value]}]
+    }
+    return $result
+}
+
+test block-powerdown-1 {each gate's distance from its off rail and the greatest of them} -body {
+    powerdown_figures {gn 0.03 gp 1.78 vcp 1.79}
+} -result {4.2 30 20 10 30 0.1}
+
+test block-powerdown-2 {the greatest gate distance is taken from gp or from vcp} -body {
+    list [lindex [powerdown_figures {gn 0.01 gp 1.76 vcp 1.8}] 4] [lindex [powerdown_figures {gn 0.01 gp 1.8 vcp 1.76}] 4]
+} -result {40 40}
+
+test block-powerdown-3 {a gate just past 50 mV on either side of its rail reads just past it} -body {
+    list [lindex [powerdown_figures {gn 0.0501 gp 1.8 vcp 1.8}] 4] [lindex [powerdown_figures {gn -0.0501 gp 1.8 vcp 1.8}] 4] \
+        [lindex [powerdown_figures {gn 0 gp 1.8 vcp 1.8501}] 4]
+} -result {50.1 50.1 50.1}
+
+test block-powerdown-4 {the greatest output current in power-down, given to a sink or to a source} -body {
+    list [lindex [powerdown_figures {gn 0 gp 1.8 vcp 1.8} 4.2 1 {vsink3 {4.2 126}}] 5] \
+        [lindex [powerdown_figures {gn 0 gp 1.8 vcp 1.8} 4.2 1 {vsource2 {4.2 126}}] 5]
+} -result {126 126}
+
+test block-powerdown-5 {the least running output is read, and a block under 1 uA before the power-down gives no figure} -body {
+    list [powerdown_figures {gn 0 gp 1.8 vcp 1.8} 4.2 0.1 {vsource4 {1.01 0.1}}] \
+        [powerdown_figures {gn 0 gp 1.8 vcp 1.8} 4.2 0.1 {vsink2 {0.99 0.1}}]
+} -result {{1.01 0 0 0 0 0.1} {{} {} {} {} {} {}}}
+
+test block-powerdown-6 {a missing output or gate gives no figure} -body {
+    list [powerdown_figures {gn 0 gp 1.8 vcp 1.8} 4.2 0.1 {} vsource3] [powerdown_figures {gn 0 gp 1.8 vcp 1.8} 4.2 0.1 {} vcp]
+} -result {{{} {} {} {} {} {}} {{} {} {} {} {} {}}}
+
+test block-powerdown-7 {an rs just past a rail is a false state and gives no figure, just inside it is read} -body {
+    list [powerdown_figures {gn 0 gp 1.8 vcp 1.8} 4.2 0.1 {} "" 1.81] [powerdown_figures {gn 0 gp 1.8 vcp 1.8} 4.2 0.1 {} "" -1.81] \
+        [lindex [powerdown_figures {gn 0 gp 1.8 vcp 1.8} 4.2 0.1 {} "" 1.79] 0]
+} -result {{{} {} {} {} {} {}} {{} {} {} {} {} {}} 4.2}
+
 cleanupTests

@@ -19,6 +19,14 @@ test faults-2 {the resistor patch applies and says what it is} -body {
     fault_applies resistor_halved
 } -result {1 0}
 
+test faults-6 {the gn pull-down patch applies and says what it is} -body {
+    fault_applies gn_pulldown_removed
+} -result {1 0}
+
+test faults-7 {the vcp pull-up patch applies and says what it is} -body {
+    fault_applies vcp_pullup_removed
+} -result {1 0}
+
 # With the hand sizes laid over the searched ones, as every netlist has them: a patch of a size
 # that the hand file overrides would plant nothing (RF, once its length moved to the hand sizes).
 test faults-3 {the resistor patch halves both resistor lengths of the sizes that the netlist takes} -body {

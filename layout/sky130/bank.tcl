@@ -62,6 +62,9 @@ proc row_items {facing plains arrays rail} {
     set items {}
     set cursor $bank_left
     foreach name $plains {
+        if {![present $name]} {
+            continue
+        }
         set item [plain $name $facing $cursor]
         lappend items [list plain $item]
         set cursor [expr {[edge [lindex $item 0] right] + $gap}]
