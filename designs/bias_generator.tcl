@@ -3,6 +3,13 @@ design bias_generator
 cell bias_core {
     ports vdd vss vsr pd trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 trim_t6 trim_t7 ng pg vcn vcp vsw
 
+    # RAIL OF PG
+    # A PMOS on pg with its source on vdd is fully on in power-down, where pg sits near vss, and
+    # while the core runs it copies the core current high by the header's drop. The netlister
+    # holds every PMOS on pg to a source on vsw, here and in every cell above on the nets that it
+    # ties to pg and vsw.
+    rail pg vsw
+
     # POWER-DOWN HEADER
     # MPD1 holds ng at vss in power-down, so the core leaves every power-down from one state
     # (review finding D3). vcn needs no pull-down of its own (finding B7).

@@ -139,17 +139,37 @@ proc isabias::describe_design {var name} {
 proc isabias::describe_cell {var name body} {
     upvar 1 $var design
     set sizes [dict get $design sizes]
-    set cell [dict create ports {} devices {} instances {}]
+    set cell [dict create ports {} devices {} instances {} rails {}]
     set commands {}
     foreach command {ports mos res} {
         dict set commands $command [list isabias::describe_$command cell $sizes]
     }
     dict set commands inst [list isabias::describe_inst cell [dict get $design cells]]
+    dict set commands rail [list isabias::describe_rail cell]
     evaluate "cell $name" $body $commands [dict get $sizes values]
     if {[llength [dict get $cell ports]] == 0} {
         fail "cell $name has no ports"
     }
+    set nets [cell_nets $cell]
+    foreach rail [dict get $cell rails] {
+        foreach net $rail {
+            if {$net ni $nets} {
+                fail "cell $name: rail [join $rail] names '$net', which is no net of the cell"
+            }
+        }
+    }
     dict set design cells $name $cell
+}
+
+proc isabias::cell_nets {cell} {
+    set nets [dict get $cell ports]
+    dict for {name device} [dict get $cell devices] {
+        lappend nets {*}[dict get $device nets]
+    }
+    dict for {name instance} [dict get $cell instances] {
+        lappend nets {*}[dict get $instance nets]
+    }
+    lsort -unique $nets
 }
 
 proc isabias::describe_ports {var sizes args} {
@@ -187,6 +207,15 @@ proc isabias::describe_inst {var cells name cell args} {
         fail "instance $name is described twice"
     }
     dict set body instances $name [dict create cell $cell nets $args]
+}
+
+# A rail holds every PMOS whose gate is on one net to a source on another.
+proc isabias::describe_rail {var args} {
+    upvar 1 $var cell
+    if {[llength $args] != 2} {
+        fail "rail takes a gate net and a source net, not '[join $args]'"
+    }
+    dict lappend cell rails $args
 }
 
 proc isabias::add_device {var sizes name kind size nets options} {
@@ -340,6 +369,9 @@ proc isabias::device_model {spec size name} {
 proc isabias::netlist {design kit cell {title ""}} {
     set order {}
     netlist_order $design $cell order
+    foreach name $order {
+        check_rails $design $name
+    }
     set lines [list $title]
     foreach name $order {
         lappend lines {*}[subcircuit $design $kit $name]
@@ -359,6 +391,46 @@ proc isabias::netlist_order {design cell var} {
         }
     }
     lappend order $cell
+}
+
+# RAILS
+# A cell's rails hold in every cell above it, on the nets that each instance ties to them. A gate
+# inside an instance reaches no device above it. A source inside one is out of reach too, so it
+# takes the name INSTANCE/NET above, and any PMOS there on the gate breaks the rail.
+proc isabias::cell_rails {design cell} {
+    set body [dict get $design cells $cell]
+    set rails [lmap rail [dict get $body rails] {list {*}$rail $cell $rail {}}]
+    dict for {name instance} [dict get $body instances] {
+        set child [dict get $instance cell]
+        set ports [dict get $design cells $child ports]
+        set nets [dict get $instance nets]
+        foreach rail [cell_rails $design $child] {
+            lassign $rail gate source origin rule path
+            set gate_index [lsearch -exact $ports $gate]
+            if {$gate_index < 0} continue
+            set source_index [lsearch -exact $ports $source]
+            set outer [expr {$source_index < 0 ? "$name/$source" : [lindex $nets $source_index]}]
+            lappend rails [list [lindex $nets $gate_index] $outer $origin $rule [linsert $path 0 $name]]
+        }
+    }
+    return $rails
+}
+
+proc isabias::check_rails {design cell} {
+    set devices [dict get $design cells $cell devices]
+    foreach rail [cell_rails $design $cell] {
+        lassign $rail gate source origin rule path
+        dict for {name device} $devices {
+            lassign [dict get $device nets] - device_gate device_source
+            if {[dict get $device kind] ne "pmos" || $device_gate ne $gate || $device_source eq $source} continue
+            set message "$cell: $name has its gate on $gate and its source on $device_source;\
+                every PMOS on $gate must have its source on $source"
+            if {[llength $path] > 0} {
+                append message " (rail [join $rule] of $origin, instance [join $path /])"
+            }
+            fail $message
+        }
+    }
 }
 
 proc isabias::subcircuit {design kit cell} {

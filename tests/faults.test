@@ -39,4 +39,20 @@ test faults-3 {the resistor patch halves both resistor lengths of the sizes that
     }
 } -result {0.5 0.5}
 
+test faults-4 {the sink feed patch applies and says what it is} -body {
+    fault_applies sink_feed_on_vdd
+} -result {1 0}
+
+test faults-5 {with the sink feed patch the core still emits and the block fails the rail of pg} -body {
+    set folder [scratch_dir sink_feed]
+    file mkdir [file join $folder designs]
+    file copy [file join $root designs bias_generator.tcl] [file join $folder designs]
+    exec sh -c {cd "$0" && patch -s -p1 < "$1"} $folder [file join $root tests faults sink_feed_on_vdd.patch]
+    set design [isabias::load_design [file join $folder designs bias_generator.tcl] \
+        [file join $root designs bias_generator_sky130.sizes.tcl]]
+    set kit [isabias::load_kit sky130]
+    list [regexp -line {^\.ends bias_core$} [isabias::netlist $design $kit bias_core]] \
+        [catch {isabias::netlist $design $kit bias_generator} message] $message
+} -result {1 1 {bias_generator: MFP has its gate on pg and its source on vdd; every PMOS on pg must have its source on vsw (rail pg vsw of bias_core, instance CORE)}}
+
 cleanupTests

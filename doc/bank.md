@@ -44,6 +44,12 @@ mirror is not cascoded, `vcp` serves only them, so its diode MVP has its source 
 SG13G2, MVP stays on `vsw` (tcltest `netlist-32`). The SG13G2 hand trial has no PMOS cascodes
 yet, so both kits' netlists have MVP on `vdd`.
 
+The netlister enforces the rule. The core's description carries the line `rail pg vsw`, and
+`bin/isabias netlist` fails on either cell and kit when a PMOS with its gate on `pg` has its
+source on any net but `vsw`, in the core or in the block, where it follows the nets that `CORE`
+ties to those ports. The tcltest suite `rails` holds the check to its cases, and the planted fault
+`sink_feed_on_vdd` (tcltest `faults-5`) moves MFP to `vdd` and must stop `make -B netlists`.
+
 ## PMOS side from a hand calculation
 
 The search placed `vcp` with its closed-form `VDSAT` (finding S5) and left the first netlist's
