@@ -24,3 +24,19 @@ size trim_switch        w 16     l 0.15   fingers 4
 # half a step was 0.16 uA, and a whole segment put 6 of 30 samples at code 0 at fast_85c
 # (doc/mismatch.md).
 size res_fixed          w 0.69   l 7.49
+
+# With its 2.0% mismatch screen the search keeps the core's point and takes 5/8 sink units and
+# 8/8 source units, and with them a 5/0.5 core cascode and a 0.42/4 vcn diode, both on vcn with
+# the sink units (doc/sizing.md). The bank's units are set here, so the core keeps the cascode
+# and the vcn diode with which it was signed off.
+size cascode_n          w 24     l 0.5
+size diode_n            w 0.42   l 2
+
+# The sink units, the sink reference and the source feed share one size. At 12/4 the sinks'
+# 3 sigma over 200 samples of the signed-off block read 2.27 to 2.52%, too close to the 3% row
+# for a 30-sample estimate. At 20/8 the prediction is 1.45% for the sinks and 1.61% for the
+# sources, and the units keep 66 mV or more over VDSAT at slow_cold and fast_85c. The two 10 um
+# fingers keep the sink array as long as the source array, where 24/6 in four fingers made it
+# the block's longest row (doc/mismatch.md).
+size bank_n             w 20     l 8
+size bank_cascode_n     w 12     l 0.5

@@ -7,18 +7,18 @@ value core_target_ua   2.09
 value output_target_ua 4.179
 
 size unit_n             w 10     l 1
-size cascode_n          w 24     l 0.5
+size cascode_n          w 5      l 0.5
 size mirror_p           w 4      l 4
 size feed_p             w 2      l 4
 size feed_n             w 5      l 1
-size diode_n            w 0.42   l 2
+size diode_n            w 0.42   l 4
 size diode_p            w 2      l 8
 size res_fixed          w 0.69   l 7.81
 size res_segment        w 5.73   l 5.65
-size bank_n             w 12     l 4
-size bank_cascode_n     w 12     l 0.5
-size bank_p             w 5      l 8
-size bank_cascode_p     w 5      l 0.5
+size bank_n             w 5      l 8
+size bank_cascode_n     w 5      l 0.5
+size bank_p             w 8      l 8
+size bank_cascode_p     w 8      l 0.5
 size feed_sink          w 4      l 4
 size feed_sink_cascode  w 4      l 0.5
 size header             w 4      l 0.15

@@ -242,7 +242,7 @@ namespace eval isabias {
     variable output_ua 5.0
     variable bank_ratios {1 2 4}
     variable mirror_ratios {2 3 4 5 6 7 8 9 10 11 12 13 14 15 16}
-    variable search_limits {margin 0.05 change_pct 1.5 supply_ua 20.0 mismatch_pct 2.4 step_pct 10.0}
+    variable search_limits {margin 0.05 change_pct 1.5 supply_ua 20.0 mismatch_pct 2.0 step_pct 10.0}
     variable fit_cache
     variable bank_window_cache
 }
@@ -635,9 +635,14 @@ proc isabias::bank_area {context ratio sink source mirror {sink_cascode ""} {sou
     dict create nmos $nmos pmos $pmos
 }
 
+# The budget holds the prediction to 2.0% against the 3% row, because sign-off estimates each
+# row's 3 sigma from 30 samples: at a true 2.5% that estimate reads over 3% on one draw in eight.
+proc isabias::mismatch_screen {pct} {
+    expr {$pct <= [dict get $isabias::search_limits mismatch_pct]}
+}
+
 # Bank units that meet the copy mismatch budget, least area first.
 proc isabias::bank_options {context ratio current} {
-    set limit [dict get $isabias::search_limits mismatch_pct]
     set units {}
     foreach l [dict get $context kit size_lengths] {
         foreach w [dict get $context kit size_widths] {
@@ -657,7 +662,7 @@ proc isabias::bank_options {context ratio current} {
         foreach source $units {
             incr evaluated
             lassign [bank_mismatch $ratio [dict get $figures nmos $sink] [dict get $figures pmos $source]] worst pct
-            if {$pct > $limit} continue
+            if {![mismatch_screen $pct]} continue
             # Wider cascodes run less dense, which opens the gate window of a dense unit.
             foreach factor {1 2 4} {
                 set sink_cascode [list [expr {$factor * [lindex $sink 0]}] 0.5]

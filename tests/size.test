@@ -145,6 +145,17 @@ test size-7 {a term with no sigma fails} -body {
     isabias::deviation_sigmas {a {x 1} b {y 1}} {x 3.0}
 } -returnCodes error -result {no sigma for the mismatch term 'y'}
 
+# MISMATCH SCREEN
+
+test size-49 {the mismatch screen keeps 2.0% and refuses just past it} -body {
+    list [isabias::mismatch_screen 1.999] [isabias::mismatch_screen 2.0] [isabias::mismatch_screen 2.001]
+} -result {1 1 0}
+
+test size-50 {every bank that the search keeps predicts 2.0% at most, and the search keeps some} -body {
+    set worst [tcl::mathfunc::max {*}[lmap bank $banks {dict get $bank mismatch_pct}]]
+    list [expr {[llength $banks] > 0}] [expr {$worst <= 2.0}] [expr {$worst > 1.9}]
+} -result {1 1 1}
+
 # BANK RATIO AND SUPPLY CURRENT
 
 test size-8 {Ic of 5 uA with bank ratio 2 is rejected} -body {
