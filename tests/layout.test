@@ -266,4 +266,84 @@ print(box.width() * box.height())
     list [expr {abs($parts - $total) < 0.5}] [expr {$box >= $total && $box < 1.01 * $total}]
 } -result {1 1}
 
+# LEGAL DRAWING
+# The start-up pull-ups MS1 and MS5 at 0.42/0.8 in place of 0.42/8 once drew vcn shorted to vss
+# and ended without an error (issue 17, item 6): MBN stands under MS1, and MS1's gate drop on vcn
+# ran down through the via of MBN's source on vss. The router now holds every piece of metal 2 of
+# a channel 0.14 um (met2.2) from the pieces of every other net and fails the build otherwise.
+# Each case is the committed sizes, with the hand sizes beside them, and the pull-ups' length.
+proc startup_pull_case {length} {
+    global root
+    set folder [scratch_dir layout_sizes_startup_pull_$length]
+    set sizes [file join $folder case_sky130.sizes.tcl]
+    set text [isabias::read_file [file join $root designs bias_generator_sky130.sizes.tcl]]
+    if {![regsub -line {^size startup_pull +w 0\.42 +l [0-9.]+$} $text "size startup_pull       w 0.42   l $length" text]} {
+        error "the committed sizes give no startup_pull 0.42 um wide"
+    }
+    set handle [open $sizes w]
+    puts -nonewline $handle $text
+    close $handle
+    file copy [file join $root designs bias_generator_sky130.hand.tcl] [file join $folder case_sky130.hand.tcl]
+    return $sizes
+}
+
+# Magic's extraction of a built cell: each device as {model w l d g s b}
+proc extracted_devices {gds cell} {
+    global env
+    set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+    set folder [file join [file dirname $gds] extract]
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $folder extract.tcl] w]
+    puts $handle [join [list "gds read [list $gds]" "load $cell" "extract all" "ext2spice lvs" ext2spice "quit -noprompt"] \n]
+    close $handle
+    exec sh -c {cd "$1" && exec magic -dnull -noconsole -rcfile "$2" extract.tcl < /dev/null > extract.log 2>&1} sh \
+        $folder [file join $pdk sky130A libs.tech magic sky130A.magicrc]
+    set devices {}
+    foreach line [split [isabias::read_file [file join $folder $cell.spice]] \n] {
+        if {[regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) (\S+) .* w=(\S+) l=(\S+)} $line -> d g s b model w l]} {
+            lappend devices [list $model $w $l $d $g $s $b]
+        }
+    }
+    return $devices
+}
+
+test layout-19 {pull-ups MS1 and MS5 at 0.42/0.8 fail the core's build: MS1's gate drop would short vcn to vss} -body {
+    lassign [layout_run startup_pull_short [list ISABIAS_SIZES=[startup_pull_case 0.8]]] status output
+    list $status [lindex [split $output \n] end]
+} -match glob -result {1 {layout failed: in the channel, the drop of MS1 on vcn at x * um overlaps the via of MBN on vss at * um, and would short vcn to vss}}
+
+test layout-20 {the block fails the same on pull-ups at 0.42/0.8} -body {
+    lassign [layout_run block_startup_pull_short [list ISABIAS_SIZES=[startup_pull_case 0.8]] bias_generator] status output
+    list $status [lindex [split $output \n] end]
+} -match glob -result {1 {layout failed: in the channel, the drop of MS1 on vcn at x * um overlaps the via of MBN on vss at * um, and would short vcn to vss}}
+
+# The limit: at 1.65 um MS1's drain drop on sm passes MBN's gate via 0.145 um away, at 1.64 um
+# 0.135 um, under the spacing of metal 2.
+test layout-21 {pull-ups at 0.42/1.64 fail: MS1's drain drop passes MBN's gate via closer than metal 2 allows} -body {
+    lassign [layout_run startup_pull_close [list ISABIAS_SIZES=[startup_pull_case 1.64]]] status output
+    list $status [lindex [split $output \n] end]
+} -match glob -result {1 {layout failed: in the channel, the drop of MS1 on sm at x * um comes 0.135 um from the via of MBN on vcn at * um, where metal 2 of two nets needs 0.14 um}}
+
+test layout-22 {pull-ups at 0.42/1.65 build, and Magic's extraction holds sm, vcn and vss apart} -body {
+    lassign [layout_run startup_pull_clear [list ISABIAS_SIZES=[startup_pull_case 1.65]]] status output
+    if {$status} {
+        error "the build failed: $output"
+    }
+    set pulls {}
+    set diodes {}
+    foreach device [extracted_devices [file join $root build test_runs layout_startup_pull_clear bias_core.gds] bias_core] {
+        lassign $device model w l d g s b
+        set terminals [list $g $b [lsort [list $d $s]]]
+        if {$w == 0.42 && $l == 1.65 && [string match *pfet* $model]} {
+            lappend pulls $terminals
+        } elseif {$w == 0.42 && $l == 2 && [string match *nfet* $model]} {
+            lappend diodes $terminals
+        }
+    }
+    # MS1 and MS5 share sm, a net without a label
+    set shared [lmap node [lindex $pulls 0 2] {expr {$node in [lindex $pulls 1 2] ? $node : [continue]}}]
+    list [lsort [string map [list $shared sm] $pulls]] $diodes
+} -result {{{vcn vdd {sm su}} {vcn vdd {sm vsw}}} {{vcn vss {vcn vss}}}}
+
 cleanupTests

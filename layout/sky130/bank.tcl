@@ -27,7 +27,7 @@ set column [expr {$core_right + [grid 0.8]}]
 set jogs {}
 dict for {name wire} [dict get $core exits] {
     lassign $wire y left right
-    lappend jogs [list $name $column $y h v]
+    lappend jogs [list $name $column $y h v "the core's exit"]
     rect m1 [expr {$right - [grid 0.3]}] [expr {$y - [grid 0.13]}] [expr {$column + [grid 0.16]}] [expr {$y + [grid 0.13]}]
     set column [expr {$column + $gap}]
 }
@@ -47,6 +47,7 @@ proc plain {name facing cursor} {
         set device [arrange_below [mos $pfet $w [length [sizing $name]] $count bottom] $cursor \
             [expr {-[grid 0.145] - [grid 0.35]}]]
     }
+    dict set device name $name
     return [list $device [contacts $name $count] [net $name g] middle [net $name b]]
 }
 

@@ -31,7 +31,7 @@ dict set fixed x [expr {$fixed_center - [dict get $fixed center]}]
 dict set fixed y [expr {$tap_half + [grid 0.6] - [dict get $fixed bottom]}]
 lappend devices $fixed
 set fixed_low [expr {[dict get $fixed y] + [dict get $fixed bottom] + [grid 0.4]}]
-lappend lower [list [net RF a] $fixed_center [expr {[dict get $fixed y] + [dict get $fixed top] - [grid 0.4]}] v v]
+lappend lower [list [net RF a] $fixed_center [expr {[dict get $fixed y] + [dict get $fixed top] - [grid 0.4]}] v v RF]
 # The resistor marker is drawn at GDS output, 0.46 um beyond the poly, and N+ diffusion must stay
 # 0.525 um from it (rpm.3, rpm.6, nsd.5a). A narrow RF has a narrow contact head, so the row goes
 # on from whichever is further.
@@ -48,6 +48,7 @@ proc nmos_group {names} {
         set count [drawn_fingers $name]
         set device [mos $nfet [isabias::finger_width $w $count] [length [sizing $name]] $count top]
         set device [arrange $device $cursor $floor]
+        dict set device name $name
         lappend devices $device
         lappend lower {*}[hookup $device [contacts $name $count] [net $name g] up $ground 0]
         set cursor [expr {[edge $device right] + $gap}]
@@ -118,9 +119,9 @@ for {set i 0} {$i < $count} {incr i} {
     if {$i == 0 || $i == $count - 1} {
         tie $device 0 $ring_top
     } elseif {$i == $middle} {
-        lappend lower [list $reference_drain $c0 $drain_y v v]
+        lappend lower [list $reference_drain $c0 $drain_y v v MN1]
         rect m1 [expr {$c1 - $strip}] 0 [expr {$c1 + $strip}] $strip_bottom
-        lappend lower [list $unit_gate [finger $device 0] $gate_y h h]
+        lappend lower [list $unit_gate [finger $device 0] $gate_y h h MN1]
     } elseif {$i < $middle} {
         lappend sources_left $c0
         lappend drains_left $c1
@@ -143,7 +144,7 @@ foreach sources [list $sources_left $sources_right] exit [list $gap_left $gap_ri
     set xs [concat $sources $exit]
     rect m1 [expr {[tcl::mathfunc::min {*}$xs] - [grid 0.16]}] [expr {$source_y - [grid 0.13]}] \
         [expr {[tcl::mathfunc::max {*}$xs] + [grid 0.16]}] [expr {$source_y + [grid 0.13]}]
-    lappend lower [list $unit_source $exit $source_y h v]
+    lappend lower [list $unit_source $exit $source_y h v MN2]
 }
 
 # Drains of each half
@@ -153,13 +154,13 @@ foreach drains [list $drains_left $drains_right] exit [list [lindex $drains_left
     }
     rect m2 [expr {[lindex $drains 0] - [grid 0.13]}] [expr {$drain_y - [grid 0.13]}] \
         [expr {[lindex $drains end] + [grid 0.13]}] [expr {$drain_y + [grid 0.13]}]
-    lappend lower [list $unit_drain $exit $drain_y v v]
+    lappend lower [list $unit_drain $exit $drain_y v v MN2]
 }
 
 # Gate bar and ring tie
 rect m1 [expr {[dict get [lindex $units 1] x] + [dict get $unit gate_left]}] [expr {$gate_y - [grid 0.13]}] \
     [expr {[dict get [lindex $units end-1] x] + [dict get $unit gate_right]}] [expr {$gate_y + [grid 0.13]}]
-lappend lower [list $ground [finger [lindex $units 0] 0] $ring_top h v]
+lappend lower [list $ground [finger [lindex $units 0] 0] $ring_top h v "the NMOS array's ring"]
 set cursor [expr {$ring_right + $gap}]
 
 # Bias and start-up
@@ -204,7 +205,7 @@ for {set k 1} {$k <= $segment_count} {incr k} {
 
 # Switches
 # Gates under 0.26 um long take their contacts on alternate sides, joined by gate_link.
-set trim_upper [list [list [lindex $junctions 0] $fixed_center $fixed_low v v]]
+set trim_upper [list [list [lindex $junctions 0] $fixed_center $fixed_low v v RF]]
 set trim_lower {}
 set switch_bottom 0
 for {set k 1} {$k <= $segment_count} {incr k} {
@@ -212,7 +213,7 @@ for {set k 1} {$k <= $segment_count} {incr k} {
     lappend devices $device
     set j 0
     foreach net [contacts MT$k $count] {
-        lappend trim_upper [list $net [column $device $j] [expr {[level $device low] + [grid 0.16]}] v v]
+        lappend trim_upper [list $net [column $device $j] [expr {[level $device low] + [grid 0.16]}] v v MT$k]
         incr j
     }
     set link [gate_link $device]
@@ -229,7 +230,8 @@ for {set k 1} {$k <= $segment_count + 1} {incr k} {
     set left [expr {$k == 1 ? [lindex $gaps 0] - [grid 0.16] : [lindex $centers [expr {$k - 2}]]}]
     set right [expr {$k > $segment_count ? [lindex $gaps end] + [grid 0.16] : [lindex $centers [expr {$k - 1}]]}]
     lappend links [list $side $left $right]
-    lappend trim_lower [list [lindex $junctions [expr {$k - 1}]] [lindex $gaps [expr {$k - 1}]] $side h v]
+    lappend trim_lower [list [lindex $junctions [expr {$k - 1}]] [lindex $gaps [expr {$k - 1}]] $side h v \
+        [expr {$k == 1 ? "RF" : "R[expr {$k - 1}]"}]]
 }
 
 # Segments and their links
@@ -265,8 +267,9 @@ dict set places $ground [list [expr {$tap_right / 2}] [grid 0.115]]
 # finger of the same size on each side, in a ring of n-well tap whose upper side is the row's tap bar.
 # Their drops cross the ring's lower side on metal 2. MBN, as thin as MS1, stands under it in a pocket
 # of the n-well, on a substrate tap that its source ties to the channel; it sits 0.6 um to the right so
-# that the drops of the two pass each other. The row hangs from its n-well tap bar and faces the channel
-# below it; it is placed once the channel is planned.
+# that the drops of the two pass each other. MS1's drops run down past MBN's vias, and where a short MS1
+# brings one within 0.14 um of another net's, the router fails the build (clearance). The row hangs
+# from its n-well tap bar and faces the channel below it; it is placed once the channel is planned.
 set supply [net MP1 b]
 if {[net MP1 s] ne [net MP2 s] || [net MP1 g] ne [net MP2 g] || [sizing MP1] ne [sizing MP2]} {
     error "the mirror pair expects MP1 and MP2 to share source, gate and size"
@@ -293,6 +296,7 @@ foreach {name gate_via} {MH west MP1 middle MBP middle MVP middle MS5 middle MS1
         set pair_dummies [list [arrange_below $dummy [expr {$cursor + $ring_bar + [grid 0.2]}] 0]]
         set device [arrange_below [mos $pfet $w [length [sizing MP1]] $count bottom] \
             [expr {[edge [lindex $pair_dummies 0] right] + [grid 0.1]}] 0]
+        dict set device name "MP1 and MP2"
         lappend pair_dummies [arrange_below $dummy [expr {[edge $device right] + [grid 0.1]}] 0]
         set pair_right [expr {[edge [lindex $pair_dummies 1] right] + [grid 0.2] + $ring_bar}]
         set pair_floor [expr {[level $device gate] - [grid 0.13] - [grid 0.2] - $ring_bar}]
@@ -308,6 +312,7 @@ foreach {name gate_via} {MH west MP1 middle MBP middle MVP middle MS5 middle MS1
     # PMOS
     if {$name ne "MBN"} {
         set device [arrange_below [mos $pfet $w [length [sizing $name]] $count bottom] $cursor 0]
+        dict set device name $name
         lappend top_row [list $device $nets [net $name g] $gate_via $supply]
         set cursor [expr {[edge $device right] + $gap}]
         if {$name eq "MS1"} {
@@ -324,6 +329,7 @@ foreach {name gate_via} {MH west MP1 middle MBP middle MVP middle MS5 middle MS1
     set ground_tap_y [expr {$pocket_top - [grid 0.8] - $tap_half}]
     set device [mos $nfet $w [length [sizing MBN]] $count bottom]
     set device [arrange_below $device [expr {[edge $host left] + [grid 0.6]}] [expr {$ground_tap_y - $tap_half - [grid 0.35]}]]
+    dict set device name MBN
     lappend top_row [list $device $nets [net MBN g] $gate_via $ground]
     set pocket_left [expr {[edge $device left] - [grid 0.6]}]
     set ground_tap [list [edge $device left] [edge $device right]]
@@ -336,7 +342,8 @@ proc top_terminals {device nets gate gate_via tap_net tap_y dry} {
     global ground
     set terminals [hookup $device $nets $gate down $tap_net $tap_y $gate_via $dry]
     if {$tap_net eq $ground} {
-        lappend terminals [list $ground [column $device [lsearch $nets $ground]] [expr {[level $device low] + [grid 0.16]}] v v]
+        lappend terminals [list $ground [column $device [lsearch $nets $ground]] [expr {[level $device low] + [grid 0.16]}] v v \
+            [dict get $device name]]
     }
     return $terminals
 }

@@ -109,9 +109,9 @@ proc unit_array {label names left facing rail} {
         if {[net $name s] eq $rail} {
             lappend ties $source
         } else {
-            lappend terminals [list [net $name s] $source $end v v]
+            lappend terminals [list [net $name s] $source $end v v $name]
         }
-        lappend terminals [list [net $name d] $drain $end v v]
+        lappend terminals [list [net $name d] $drain $end v v $name]
     }
 
     # Gate via
@@ -126,7 +126,7 @@ proc unit_array {label names left facing rail} {
             error "the units of [join $names {, }] are too short to take their gate via between their drops"
         }
     }
-    lappend terminals [list $gate $gate_x $gate_y h h]
+    lappend terminals [list $gate $gate_x $gate_y h h "the array $label"]
     # The n-well reaches 0.18 um past the ring's lower side.
     set reach [expr {$facing eq "up" ? $far : $far - [grid 0.18]}]
     return [dict create label $label names $names slots $slots units $units left $left right $right far $far reach $reach \

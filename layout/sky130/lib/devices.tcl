@@ -141,9 +141,11 @@ proc gate_link {device {dry 0}} {
 
 # CHANNEL TERMINALS
 # Strips on the tap net run to the tap bar, the rest and the gate get vias for channel drops. The
-# terminals are {net x y m1 m2}; dry only lists them. A gate too short to take its via between the
-# drops of its strips takes it beside the device (west or east).
+# terminals are {net x y m1 m2 owner}, the owner being the device's name where the caller has set
+# it (name in the device); dry only lists them. A gate too short to take its via between the drops
+# of its strips takes it beside the device (west or east).
 proc hookup {device nets gate toward tap_net tap_y {gate_via middle} {dry 0}} {
+    set owner [expr {[dict exists $device name] ? [dict get $device name] : ""}]
     set terminals {}
     set half [grid 0.115]
     set k 0
@@ -159,9 +161,9 @@ proc hookup {device nets gate toward tap_net tap_y {gate_via middle} {dry 0}} {
                 }
             }
         } elseif {$toward eq "up"} {
-            lappend terminals [list $net $x [expr {[level $device high] - [grid 0.16]}] v v]
+            lappend terminals [list $net $x [expr {[level $device high] - [grid 0.16]}] v v $owner]
         } else {
-            lappend terminals [list $net $x [expr {[level $device low] + [grid 0.16]}] v v]
+            lappend terminals [list $net $x [expr {[level $device low] + [grid 0.16]}] v v $owner]
         }
     }
 
@@ -172,7 +174,7 @@ proc hookup {device nets gate toward tap_net tap_y {gate_via middle} {dry 0}} {
             error "a device with gate contacts on both sides cannot take its strips to the tap"
         }
         set link [gate_link $device $dry]
-        lappend terminals [list $gate [dict get $link x] [dict get $link [expr {$toward eq "up" ? "top" : "bottom"}]] h h]
+        lappend terminals [list $gate [dict get $link x] [dict get $link [expr {$toward eq "up" ? "top" : "bottom"}]] h h $owner]
         return $terminals
     }
 
@@ -189,7 +191,7 @@ proc hookup {device nets gate toward tap_net tap_y {gate_via middle} {dry 0}} {
     if {!$dry} {
         rect m1 $left [expr {$y - [grid 0.13]}] $right [expr {$y + [grid 0.13]}]
     }
-    lappend terminals [list $gate $x $y h h]
+    lappend terminals [list $gate $x $y h h $owner]
     return $terminals
 }
 

@@ -13,19 +13,28 @@ proc rect {layer x1 y1 x2 y2} {
 # Each metal reaches 0.03 um further along one axis (h or v), as via.5a and met2.5 ask.
 proc via {x y {lower v} {upper v}} {
     set half [grid 0.13]
-    set long [grid 0.16]
     foreach layer {m1 m2} direction [list $lower $upper] {
-        if {$direction eq "v"} {
-            rect $layer [expr {$x - $half}] [expr {$y - $long}] [expr {$x + $half}] [expr {$y + $long}]
-        } else {
-            rect $layer [expr {$x - $long}] [expr {$y - $half}] [expr {$x + $long}] [expr {$y + $half}]
-        }
+        rect $layer {*}[via_pad $x $y $direction]
     }
     rect m2c [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# The box of one metal of a via
+proc via_pad {x y direction} {
+    set half [grid 0.13]
+    set long [grid 0.16]
+    if {$direction eq "v"} {
+        return [list [expr {$x - $half}] [expr {$y - $long}] [expr {$x + $half}] [expr {$y + $long}]]
+    }
+    return [list [expr {$x - $long}] [expr {$y - $half}] [expr {$x + $long}] [expr {$y + $half}]]
+}
+
 proc drop {x y1 y2} {
-    rect m2 [expr {$x - [grid 0.07]}] $y1 [expr {$x + [grid 0.07]}] $y2
+    rect m2 {*}[drop_box $x $y1 $y2]
+}
+
+proc drop_box {x y1 y2} {
+    return [list [expr {$x - [grid 0.07]}] [expr {min($y1, $y2)}] [expr {$x + [grid 0.07]}] [expr {max($y1, $y2)}]]
 }
 
 # TAPS

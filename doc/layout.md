@@ -20,6 +20,15 @@ The core draws the same cell in both runs. Its ports that the bank's devices use
 `vcn`, `vcp`, `vsw`, found from the description by `exit_nets`) run on their channel tracks to
 the core's right edge, whether the core is drawn alone or in the block.
 
+The channel router draws nothing until every piece of metal 2 that it would draw (a terminal's via,
+its drop, the via or join on its track) stands 0.14 um (met2.2) from every other net's, and
+otherwise fails the build naming both devices: MBN stands in a pocket under MS1, so MS1's drops
+run past MBN's vias, and with the start-up pull-ups at 0.42/0.8 in place of 0.42/8 MS1's gate drop
+on `vcn` crossed the via of MBN's source on `vss` and the build drew the short without an error
+(issue 17, item 6). With MBN at 0.42/2 the pull-ups now build from 1.65 to 2.08 um long and from
+2.76 um to the committed 8 um, and fail below 1.65 um and between (`tests/layout.test`, layout-19
+to layout-22).
+
 ## Floor plan of the block
 
 The bank stands right of the core as one channel between two rows:
