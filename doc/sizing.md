@@ -43,7 +43,7 @@ fails, or misses a margin, the supply change or the supply current, is set aside
 | headroom | `VDS - VDSAT` of 50 mV or more for every mirror and cascode device, body effect included | `slow_cold` (screen and full solve), `fast_85c` (cascode windows and full solve) |
 | supply change | 1.5% at most from `vdd_min` to `vdd_max` | `typical`, `slow_cold`, `fast_hot` |
 | supply current | 20 uA at most, core, feeds, start-up and both bank references | `fast_hot` |
-| copy mismatch | 3 sigma of 2.4% at most | Pelgrom's law on the fitted AVT and ABETA |
+| copy mismatch | 3 sigma of 2.0% at most | Pelgrom's law on the fitted AVT and ABETA |
 | trim step | 10% at most, the largest current step between codes | `typical` |
 | output | 3.41 to 6.41 uA over 0 to 85 C after trim, with half a step | `typical`, `slow_cold`, `fast_hot` |
 | bank ratio | whole, with `Ic` times the ratio equal to 5 uA | every point |
@@ -51,13 +51,22 @@ fails, or misses a margin, the supply change or the supply current, is set aside
 | resistor pieces | at least the kit table's shortest length (5 um on SKY130, 2 um on SG13G2) | every point |
 
 The output limits are the specification's 3.25 to 6.75 uA, narrowed by 5% on each side for the
-bank's own copy error. The mismatch limit holds a margin under the specification's 3% for the
-30-sample estimate of the `mc` bench.
+bank's own copy error.
+
+The mismatch limit is 2.0% against the specification's 3% because sign-off estimates each
+output's 3 sigma from 30 samples, and that estimate spreads widely about the true figure. A row
+whose true 3 sigma is 2.5% reads over 3% on about one 30-sample draw in eight, so one of four
+such rows fails on about two draws in five, and a change that only draws the samples anew can
+fail CI. At 2.0% a row reads over 3% on about one draw in a thousand. The limit was 2.4% until
+the sinks of the signed-off block, predicted at 2.31%, read 2.27 to 2.52% over 200 samples
+(review finding B17). tcltest `size-49` holds the screen just inside and just past 2.0%, and
+`size-50` every bank that the search keeps.
 
 ## SKY130
 
 The committed sizes come from `bin/isabias size designs/bias_generator.tcl --kit sky130 --ratio 2`
-(run on 2026-12-25, report below). The search was held to bank ratio 2 because the block of the
+(run on 2026-12-25 with the 2.4% mismatch limit, report below, and again on 2026-12-26 with the
+2.0% limit, as in the next section). The search was held to bank ratio 2 because the block of the
 plan copies a 2.5 uA core by two and the bank issue that follows builds two mirror units behind
 each cascode, and because the core's own rows (1.71 to 3.21 uA) are the output window divided by
 two. Over all three ratios the least-area point has ratio 4, so a core of a quarter of the
@@ -102,6 +111,22 @@ chosen point (areas in um2, estimates before layout):
   least margin at slow_cold and fast_85c 65 mV (MN2 at slow_cold, full solve); vcn diode 3 mV and vcp diode 48 mV inside their windows
   copy mismatch 3 sigma 2.36% (worst sink2)
 ```
+
+With the mismatch limit at 2.0% (run of 2026-12-26, search 275.1 s) the search keeps the same core
+point and the same resistor, and its least-area point changes only where the bank reaches:
+
+```
+rank   ratio   K unit_n    mirror_p bank_n    bank_p    resistor     core     bank overhead    total
+least    2   6 10/1      4/4      5/8       8/8            425      553     1486     2251     4714
+  copy mismatch 3 sigma 1.93% (worst source1)
+```
+
+The bank units move to 5/8 and 8/8, and with them the core cascode from 24/0.5 to 5/0.5 and the
+`vcn` diode from 0.42/2 to 0.42/4, both on `vcn` with the sink units. The block does not take
+the search's bank. Its PMOS side was already sized over the search (finding B8), and its sink
+units are 20/8, from the 200-sample runs of `doc/mismatch.md`. The hand sizes therefore keep
+the core cascode and the `vcn` diode at the sizes with which the core was signed off, and the
+netlists differ from the earlier ones only in the sink units.
 
 The search's own figures for the committed point, against simulation:
 
