@@ -410,6 +410,59 @@ Findings while building
        ``faults-3`` reads the sizes as the netlist takes them, the hand file laid over.
      - ``faults-3``; the faults ``resistor_halved`` and ``block_resistor_halved`` in sign-off.
      - Fixed.
+   * - B17
+     - The sinks' copy mismatch rows were met with too little room for the 30-sample estimate of
+       sign-off. Over 200 samples at ``typical`` (seed 2718, figures given with the issue that
+       asked for this change, not rerun here) each sink's 3 sigma read 2.27 to 2.52%, and a
+       30-sample estimate of a true 2.5% reads over 3% on one draw in eight. One-device changes
+       that only drew the samples anew read sink rows at 3.01 to 3.26%.
+     - high
+     - Sink units, sink reference and source feed from 12/4 to 20/8 in two 10 um fingers (hand
+       sizes), predicted at 1.45% for the sinks and 1.61% for the sources; the search's
+       mismatch screen from 2.4% to 2.0% (``doc/sizing.md``).
+     - ``spec:mismatch_sink1`` ... ``spec:mismatch_source4`` (30 samples); the 200-sample runs
+       of ``doc/mismatch.md``; tcltest ``size-49`` and ``size-50``.
+     - Fixed: see ``doc/mismatch.md`` for the 200-sample figures at three corners.
+   * - B18
+     - A mutation run left two single-device changes to the bank passing every row: without the
+       ``gn`` pull-down MPD3 and without the ``vcp`` pull-up MPU2. Their outputs stay off in
+       power-down because the cascode gates go to their off rails, so no output row sees them,
+       but the gate they hold floats on leakage: without MPD3 ``gn`` sat 314 mV above ``vss`` at
+       ``slow_cold`` 950 us into a power-down entered from a running block, and without MPU2
+       ``vcp`` sat 466 to 751 mV below ``vdd`` (``signoff sim ... powerdown --schematic`` on a
+       copy of the description without each device, 2026-12-26).
+     - medium
+     - Both stay. The block bench ``powerdown`` runs the block, powers it down for 1 ms and
+       reads each bank gate's distance from its off rail and every output's current 950 us in.
+     - ``spec:powerdown_bank_gates`` (own row, 50 mV) with the faults ``gn_pulldown_removed``
+       and ``vcp_pullup_removed``; ``spec:powerdown_entry_output`` (own row, 125 nA); tcltest
+       ``block-powerdown-1`` to ``block-powerdown-7``.
+     - Fixed.
+   * - B19
+     - The same run left the sink feed MFP with its source on ``vdd`` in place of ``vsw``
+       passing every row: its cascode MFPC is off in power-down, and the trim takes out the
+       header's drop that the copy then sees.
+     - medium
+     - The description carries the rule ``rail pg vsw`` in ``bias_core``, and the netlister
+       fails when a PMOS with its gate on ``pg`` has its source off ``vsw``, in the core or in
+       any cell above it through the instance's port map.
+     - tcltest suite ``rails`` and ``faults-5``; the fault ``sink_feed_on_vdd``, a command fault
+       that must stop ``make -B netlists``.
+     - Fixed.
+   * - B20
+     - With the start-up pull-ups MS1 and MS5 at 0.42/0.8 in place of 0.42/8 the layout build
+       drew ``vcn`` shorted to ``vss`` and ended without an error, and the ring rule passed the
+       layout: MBN stands under MS1, and MS1's gate drop on ``vcn`` crossed the via of MBN's
+       source on ``vss``. Only sign-off's LVS would have stopped it. The router never compared
+       two drops of the same row.
+     - high
+     - The channel router lists every piece of metal 2 that it would draw and fails the build,
+       naming both devices, where two nets' pieces come within 0.14 um (met2.2). The pull-ups
+       build from 1.65 to 2.08 um long and from 2.76 um up, and fail at the other lengths tried.
+     - tcltest ``layout-19`` to ``layout-22``; both committed layouts identical on every layer
+       before and after.
+     - Fixed for metal 2 of the channels. Metal 1 hookup against other nets' metal 1, and
+       router metal 2 against metal 2 drawn elsewhere, are not checked by it.
 
 Findings on the SG13G2 core
 ---------------------------
