@@ -34,9 +34,20 @@ xcontrol_release request_release pd_release vdd_release pd_control
 xcontrol_pulse request_pulse pd_pulse vdd_pulse pd_control
 xcontrol_kicked request_low pd_kicked vdd_kicked pd_control
 
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
+* TRIM DRIVE
+* While mode is 0 the code steps from 0 to 7 within the trim run: code 0 until 45 us, then each
+* later code for 10 us. Once the bench sets mode to 1 the decoder takes the code held on vb0 to
+* vb2, and the stepping sources are made flat, so that they add no breakpoint to the start-up runs.
+vmode mode 0 0
+vstep0 step0 0 pwl(0 0 45u 0 45.01u {vdd} 55u {vdd} 55.01u 0 65u 0 65.01u {vdd} 75u {vdd} 75.01u 0 85u 0 85.01u {vdd} 95u {vdd} 95.01u 0 105u 0 105.01u {vdd})
+vstep1 step1 0 pwl(0 0 55u 0 55.01u {vdd} 75u {vdd} 75.01u 0 95u 0 95.01u {vdd})
+vstep2 step2 0 pwl(0 0 75u 0 75.01u {vdd})
+vb0 hold0 0 0
+vb1 hold1 0 0
+vb2 hold2 0 0
+bb0 b0 0 v = v(mode) > 0.5 ? v(hold0) : v(step0)
+bb1 b1 0 v = v(mode) > 0.5 ? v(hold1) : v(step1)
+bb2 b2 0 v = v(mode) > 0.5 ? v(hold2) : v(step2)
 xdecoder b0 b1 b2 t1 t2 t3 t4 t5 t6 t7 vdd_kicked trim_decoder
 btemperature temperature 0 v=temper
 
@@ -99,6 +110,7 @@ let blip = vector(2)*0
 let glitch = vector(2)*0
 let dip = vector(2)*0
 let attempt = 0
+let runs = 2
 let retry = 0
 let step = 0
 let step_us = 0
@@ -116,28 +128,23 @@ let corner_temperature = v(temperature)
 
 * TRIM SEARCH
 * As in dc.sp, on the kicked copy at trim_temp: the code whose mean output comes nearest the
-* target. The supply is the corner's here, where dc.sp trims at vdd_nom.
+* target. The supply is the corner's here, where dc.sp trims at vdd_nom. The codes step within
+* one run (review finding BK5), each read 0.5 us before its end.
+*   code    0     1     2     3     4     5     6     7
+*   read   44.5  54.5  64.5  74.5  84.5  94.5  104.5 114.5 us
+option temp=$&trim_temperature
+tran 0.1u 115u uic
 while code < 8
-  let bit0 = code - 2*floor(code/2)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit2 = floor(code/4)
-  let level0 = bit0*vdd_level
-  let level1 = bit1*vdd_level
-  let level2 = bit2*vdd_level
-  alter vb0 dc = $&level0
-  alter vb1 dc = $&level1
-  alter vb2 dc = $&level2
-  option temp=$&trim_temperature
-  tran 0.1u 42u uic
+  let at = 44.5e-6 + 10e-6*code
   let sum = 0
   let count = 0
   * Each reading has a name of its own, so that a failed measure leaves no stale value.
   foreach output vs1 vs2 vs3 vs4 vr1 vr2 vr3 vr4
     let found = 0
-    meas tran reading_$output find i({$output}_kicked) at=40u
-    let found = reading_$output*0 + 1
+    meas tran reading_{$output}_$&code find i({$output}_kicked) at=$&at
+    let found = reading_{$output}_$&code*0 + 1
     if found eq 1
-      let sum = sum + reading_$output
+      let sum = sum + reading_{$output}_$&code
       let count = count + 1
     end
   end
@@ -168,8 +175,17 @@ end
 * its step, and a code where all three land there gives no figure.
 let const.codes[0] = chosen
 let const.codes[1] = 0
+alter vmode dc = 1
+alter @vstep0[pwl] = [ 0 0 1 0 ]
+alter @vstep1[pwl] = [ 0 0 1 0 ]
+alter @vstep2[pwl] = [ 0 0 1 0 ]
+* With code 0 chosen (a block that never starts reads alike at every code) the run at code 0
+* would repeat the first exactly, so it is not made and its figures are the first run's.
+if chosen eq 0
+  let runs = 1
+end
 let attempt = 0
-while attempt < 2
+while attempt < runs
   let code = const.codes[attempt]
   let bit0 = code - 2*floor(code/2)
   let bit1 = floor(code/2) - 2*floor(code/4)
@@ -298,6 +314,12 @@ while attempt < 2
     end
   end
   let attempt = attempt + 1
+end
+if runs eq 1
+  let const.worst[1] = const.worst[0]
+  let const.blip[1] = const.blip[0]
+  let const.glitch[1] = const.glitch[0]
+  let const.dip[1] = const.dip[0]
 end
 
 if complete eq 1

@@ -319,7 +319,10 @@ proc block_startup_run {delays {odd {}} {missing ""} {false_copy ""} {rs_level 1
             }
         }
     }
-    lappend lines "btemperature temperature 0 v=temper" "vb0 b0 0 0" "vb1 b1 0 0" "vb2 b2 0 0"
+    lappend lines "btemperature temperature 0 v=temper" "vmode mode 0 0" "vb0 hold0 0 0" "vb1 hold1 0 0" "vb2 hold2 0 0"
+    foreach bit {0 1 2} {
+        lappend lines "vstep$bit step$bit 0 pwl(0 0 45u 0 45.01u 1.8)"
+    }
     set deck [bench_on startup.sp [join $lines \n] {vdd 1.8 output_target_ua 4.18 trim_temp 27} 27]
     return [run_ngspice [scratch_dir block_startup] $deck]
 }
@@ -339,6 +342,41 @@ proc block_blip_figures {delays blip {odd {}} {glitch 0} {dip 0}} {
         [lmap value [figures $output glitch_us] {format %.2f $value}] \
         [lmap value [figures $output dip_us] {format %.2f $value}]
 }
+
+# The kicked copy's outputs follow the code that the bench's own trim drive gives the decoder,
+# 3.5 + 0.2 x code uA; the other copies give 4.2 uA. The rs of one copy may sit at 100 V.
+proc block_stepped_run {target {false_copy ""}} {
+    global root
+    set text [isabias::read_file [file join $root benches startup.sp]]
+    if {![regexp {(?s)\n(vmode .*?)\nxdecoder } $text - drive]} {
+        error "startup.sp has no trim drive"
+    }
+    set lines [list $drive "btemperature temperature 0 v=temper"]
+    foreach copy {ramp release pulse kicked} {
+        lappend lines "v$copy vdd_$copy 0 1.8" ".subckt standin_$copy port" "xcore port standin_core_$copy" ".ends" \
+            ".subckt standin_core_$copy port" "vrs rs 0 [expr {$copy eq $false_copy ? 100 : 0.06}]" "rrs rs port 1meg" ".ends" \
+            "x$copy n_$copy standin_$copy" "rport_$copy n_$copy 0 1k"
+        foreach output {vs1 vs2 vs3 vs4 vr1 vr2 vr3 vr4} {
+            set name ${output}_$copy
+            set current [expr {$copy eq "kicked" ? "1e-6*(3.5 + 0.2*(v(b0) + 2*v(b1) + 4*v(b2))/1.8)" : "4.2e-6"}]
+            lappend lines "$name n$name 0 0" "b$name 0 n$name i = $current"
+        }
+    }
+    set deck [bench_on startup.sp [join $lines \n] [list vdd 1.8 output_target_ua $target trim_temp 27] 27]
+    run_ngspice [scratch_dir block_stepped] $deck
+}
+
+test block-startup-16 {the codes step within one run, and the code nearest the target is kept on either side of a midpoint} -body {
+    lmap target {4.19 4.21 4.89} {figures [block_stepped_run $target] startup_code}
+} -result {3 4 7}
+
+# With a code other than 0 chosen, both codes are run; with code 0 chosen, one run stands for both.
+test block-startup-17 {a copy in a false state is run again at every step at both codes, once at code 0 alone} -body {
+    set both [block_stepped_run 4.19 pulse]
+    set alone [block_stepped_run 3.5 pulse]
+    list [figures $both false_state_code3] [figures $both false_state_code0] [figures $alone false_state_code0] \
+        [figures $alone time_us]
+} -result {{0.1 0.07 0.13} {0.1 0.07 0.13} {0.1 0.07 0.13} {}}
 
 test block-startup-1 {the worst output of the three copies is the start-up time, at both codes} -body {
     block_startup_figures {5 2 3} {vr3_release {7 4.2}}
@@ -364,18 +402,19 @@ test block-startup-6 {with one output of the kicked copy missing the bench print
     block_startup_figures {1 1 1} {} vs3_kicked
 } -result {{} {}}
 
+# The stand-in's kicked copy reads alike at every code, so code 0 is chosen and run once.
 test block-startup-7 {a copy whose rs leaves the rails in every run at all three steps voids the run} -body {
     block_startup_figures {1 1 1} {} "" pulse
-} -result {{} {0.1 0.07 0.13 0.1 0.07 0.13}}
+} -result {{} {0.1 0.07 0.13}}
 
 test block-startup-8 {an rs just past either rail is a false state, and just inside it is not} -body {
     list [block_startup_figures {1 1 1} {} "" ramp 1.81] [block_startup_figures {1 1 1} {} "" ramp -1.81] \
         [block_startup_figures {1 1 1} {} "" ramp 1.79]
-} -result {{{} {0.1 0.07 0.13 0.1 0.07 0.13}} {{} {0.1 0.07 0.13 0.1 0.07 0.13}} {{1.00 1.00} {}}}
+} -result {{{} {0.1 0.07 0.13}} {{} {0.1 0.07 0.13}} {{1.00 1.00} {}}}
 
 test block-startup-9 {a copy's supply just past 1 mA is a false state, and just under it is not} -body {
     list [block_startup_figures {1 1 1} {} "" release 0.06 1010] [block_startup_figures {1 1 1} {} "" release 0.06 990]
-} -result {{{} {0.1 0.07 0.13 0.1 0.07 0.13}} {{1.00 1.00} {}}}
+} -result {{{} {0.1 0.07 0.13}} {{1.00 1.00} {}}}
 
 test block-startup-10 {an output of copy release that settles 25 us after the short power-down sets both figures} -body {
     block_blip_figures {5 2 3} 25
