@@ -39,9 +39,10 @@ let gate = 0
 let leak = 0
 let first = 1
 
-* The step is held to 0.5 us, so that the ramp cannot carry res_xhigh_po onto its false state
-* (review finding B5); a run whose rs leaves the rails gives no figure.
-tran 0.1u 1050u 0 0.5u uic
+* The step is held to 0.2 us, so that the ramp cannot carry res_xhigh_po onto its false state
+* (review finding B5); a run whose rs leaves the rails gives no figure. At 0.5 us one extracted
+* copy without MPD3 stopped at 15.8 us at typical with its time step too small.
+tran 0.1u 1050u 0 0.2u uic
 let found = 0
 meas tran peak max v(xdut.xcore.rs)
 meas tran floor min v(xdut.xcore.rs)
