@@ -110,7 +110,6 @@ let blip = vector(2)*0
 let glitch = vector(2)*0
 let dip = vector(2)*0
 let attempt = 0
-let runs = 2
 let retry = 0
 let step = 0
 let step_us = 0
@@ -179,13 +178,8 @@ alter vmode dc = 1
 alter @vstep0[pwl] = [ 0 0 1 0 ]
 alter @vstep1[pwl] = [ 0 0 1 0 ]
 alter @vstep2[pwl] = [ 0 0 1 0 ]
-* With code 0 chosen (a block that never starts reads alike at every code) the run at code 0
-* would repeat the first exactly, so it is not made and its figures are the first run's.
-if chosen eq 0
-  let runs = 1
-end
 let attempt = 0
-while attempt < runs
+while attempt < 2
   let code = const.codes[attempt]
   let bit0 = code - 2*floor(code/2)
   let bit1 = floor(code/2) - 2*floor(code/4)
@@ -314,12 +308,6 @@ while attempt < runs
     end
   end
   let attempt = attempt + 1
-end
-if runs eq 1
-  let const.worst[1] = const.worst[0]
-  let const.blip[1] = const.blip[0]
-  let const.glitch[1] = const.glitch[0]
-  let const.dip[1] = const.dip[0]
 end
 
 if complete eq 1

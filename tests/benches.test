@@ -370,13 +370,10 @@ test block-startup-16 {the codes step within one run, and the code nearest the t
     lmap target {4.19 4.21 4.89} {figures [block_stepped_run $target] startup_code}
 } -result {3 4 7}
 
-# With a code other than 0 chosen, both codes are run; with code 0 chosen, one run stands for both.
-test block-startup-17 {a copy in a false state is run again at every step at both codes, once at code 0 alone} -body {
-    set both [block_stepped_run 4.19 pulse]
-    set alone [block_stepped_run 3.5 pulse]
-    list [figures $both false_state_code3] [figures $both false_state_code0] [figures $alone false_state_code0] \
-        [figures $alone time_us]
-} -result {{0.1 0.07 0.13} {0.1 0.07 0.13} {0.1 0.07 0.13} {}}
+test block-startup-17 {after a stepped trim search, a copy in a false state is run again at every step at both codes} -body {
+    set output [block_stepped_run 4.19 pulse]
+    list [figures $output false_state_code3] [figures $output false_state_code0] [figures $output time_us]
+} -result {{0.1 0.07 0.13} {0.1 0.07 0.13} {}}
 
 test block-startup-1 {the worst output of the three copies is the start-up time, at both codes} -body {
     block_startup_figures {5 2 3} {vr3_release {7 4.2}}
@@ -402,19 +399,18 @@ test block-startup-6 {with one output of the kicked copy missing the bench print
     block_startup_figures {1 1 1} {} vs3_kicked
 } -result {{} {}}
 
-# The stand-in's kicked copy reads alike at every code, so code 0 is chosen and run once.
 test block-startup-7 {a copy whose rs leaves the rails in every run at all three steps voids the run} -body {
     block_startup_figures {1 1 1} {} "" pulse
-} -result {{} {0.1 0.07 0.13}}
+} -result {{} {0.1 0.07 0.13 0.1 0.07 0.13}}
 
 test block-startup-8 {an rs just past either rail is a false state, and just inside it is not} -body {
     list [block_startup_figures {1 1 1} {} "" ramp 1.81] [block_startup_figures {1 1 1} {} "" ramp -1.81] \
         [block_startup_figures {1 1 1} {} "" ramp 1.79]
-} -result {{{} {0.1 0.07 0.13}} {{} {0.1 0.07 0.13}} {{1.00 1.00} {}}}
+} -result {{{} {0.1 0.07 0.13 0.1 0.07 0.13}} {{} {0.1 0.07 0.13 0.1 0.07 0.13}} {{1.00 1.00} {}}}
 
 test block-startup-9 {a copy's supply just past 1 mA is a false state, and just under it is not} -body {
     list [block_startup_figures {1 1 1} {} "" release 0.06 1010] [block_startup_figures {1 1 1} {} "" release 0.06 990]
-} -result {{{} {0.1 0.07 0.13}} {{1.00 1.00} {}}}
+} -result {{{} {0.1 0.07 0.13 0.1 0.07 0.13}} {{1.00 1.00} {}}}
 
 test block-startup-10 {an output of copy release that settles 25 us after the short power-down sets both figures} -body {
     block_blip_figures {5 2 3} 25

@@ -28,7 +28,10 @@ netlists from a hand trial of its core, because no SG13G2 point passes the searc
 `make signoff` runs the sign-off on every configuration, and `bash .ci/run` does what CI does.
 `make check-rules` runs the project's guard ring rule on every built layout and on its cases
 (`doc/guard_ring.md`). `make datasheet` writes `doc/datasheet_sky130.md` and its plots from the
-last sign-off run (`bin/datasheet`).
+last sign-off run (`bin/datasheet`). `bin/run_times build/signoff/bias_generator_sky130` tables each
+bench's and each fault's run time from a sign-off run, and `bin/compare_figures BEFORE AFTER`
+holds two runs' figures equal to the six digits that the benches print (`doc/ci_time.md`).
+`.ci/run` prints the time of each of its steps.
 `make check` runs the operating-point check on both kits, and `make margins` the margin check of
 the SKY130 core and of the block. `make sizes` runs the least-area search
 again and rewrites the committed sizes (minutes on SKY130, longer on SG13G2, where it searches a
@@ -70,7 +73,9 @@ resistances in SPICE notation (`10u`, `11.9k`). The device model and the fits ar
 search, its choice and the check in `doc/sizing.md`.
 
 Bad input (an unknown kit such as `nokit`, a missing or garbled file) ends with a message and a
-non-zero exit. A layout script reads the committed sizes of its kit unless `ISABIAS_SIZES` (a
+non-zero exit. The netlister also refuses a description that breaks one of its `rail` lines: in
+`bias_core`, `rail pg vsw` holds every PMOS whose gate is on `pg` to a source on `vsw`, in the
+core and in every cell above it. A layout script reads the committed sizes of its kit unless `ISABIAS_SIZES` (a
 sizes file) or `ISABIAS_KIT` is set in the environment, and fails on any kit but its own. It
 writes its GDS under `build/gds/` unless `ISABIAS_GDS` names another file.
 
@@ -86,6 +91,7 @@ writes its GDS under `build/gds/` unless `ISABIAS_GDS` names another file.
 | `rules/` | the guard ring rule, a KLayout Python script, and the layer tables of both kits |
 | `signoff/` | sign-off configuration, locked limits and the open list |
 | `bin/datasheet` | writes a datasheet and its SVG plots from a sign-off run (`make datasheet`) |
+| `bin/run_times`, `bin/compare_figures` | run times of a sign-off run, and its figures against another run's |
 | `tests/` | tcltest suites, test inputs in `tests/cases/` (with `rings.py`, which draws the ring rule's cases), planted faults in `tests/faults/`, and the KLayout Python count of the matched arrays' dummies and rings that `tests/layout.test` runs |
 | `studies/` | our own studies that no configuration runs: `sg13g2_core/`, the SG13G2 core's headroom (`doc/sg13g2_core.md`) |
 | `doc/` | design notes, the operating point and the design review table |

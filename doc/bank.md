@@ -16,10 +16,10 @@ core current `Ic`, 4.18 uA at the trim target.
 | Devices | Role | Size (um) | Sizes from |
 | --- | --- | --- | --- |
 | MFP, MFPC | cascoded PMOS copy of the core on `vsw`, feeding the sink reference | 4/4, 40/0.25 | search, hand |
-| MRN, MRNC | sink reference and its cascode on `vcn`, gate `gn` | 12/4, 12/0.5 | search |
-| MFN, MFNC | cascoded NMOS copy of the sink reference, feeding the source reference | 12/4, 12/0.5 | search |
+| MRN, MRNC | sink reference and its cascode on `vcn`, gate `gn` | 20/8, 12/0.5 | hand, hand |
+| MFN, MFNC | cascoded NMOS copy of the sink reference, feeding the source reference | 20/8, 12/0.5 | hand, hand |
 | MRP, MRPC | source reference on `vdd` and its cascode on `vcp`, gate `gp` | 20/8, 10/0.5 | hand |
-| MSN1 ... MSN4, MSNC1 ... MSNC4 | sinks, each two units behind two cascode units | 2 x 12/4, 2 x 12/0.5 | search |
+| MSN1 ... MSN4, MSNC1 ... MSNC4 | sinks, each two units behind two cascode units | 2 x 20/8, 2 x 12/0.5 | hand, hand |
 | MSP1 ... MSP4, MSPC1 ... MSPC4 | sources, each two units behind two cascode units | 2 x 20/8, 2 x 10/0.5 | hand |
 | MVP (in the core) | `vcp` diode on `vdd`, fed by MVN | 3.5/8 | hand |
 | MPD3 | pulls `gn` to `vss` in power-down | 0.42/0.5 | kit table |
@@ -27,15 +27,17 @@ core current `Ic`, 4.18 uA at the trim target.
 | MPU1, MPU2 | pull `gp` and `vcp` to `vdd` in power-down | 0.42/0.5 | kit table |
 
 Sizes are given for the whole device. The netlist splits a device wider than 10 um into equal
-fingers, as the layout draws it (MFPC as four 10/0.25 fingers, the 12 um NMOS as two of 6 um,
-the 20/8 source units as two of 10/8). MFP copies the core's PMOS mirror and takes its 2 um
+fingers, as the layout draws it (MFPC as four 10/0.25 fingers, the 20/8 NMOS units and source
+units as two of 10/8, the 12 um NMOS cascodes as two of 6 um). MFP copies the core's PMOS mirror and takes its 2 um
 fingers, because the kit bins its models by finger width, and a copy in another bin carries
 another ratio: with MFP as one 4 um finger the outputs fell 15% and the trim ran out of range
-at `slow_0c` (3.34 uA at code 7, `signoff run` of 2026-12-25). The NMOS side and the feed MFP keep the sizes that the
-least-area search wrote (`designs/bias_generator_sky130.sizes.tcl`, `doc/sizing.md`). The PMOS
-side, the sink feed's cascode and the `vcp` diode are set by the hand calculation below and
-written in `designs/bias_generator_sky130.hand.tcl`, which `bin/isabias` lays over the searched
-sizes and names in every netlist's title line (review finding B8).
+at `slow_0c` (3.34 uA at code 7, `signoff run` of 2026-12-25). The feed MFP keeps the size that the least-area search wrote
+(`designs/bias_generator_sky130.sizes.tcl`, `doc/sizing.md`). The PMOS side, the sink feed's
+cascode and the `vcp` diode are set by the hand calculation below (review finding B8), and the
+NMOS units by the copy mismatch that sign-off must measure from 30 samples (finding B17,
+`doc/mismatch.md`). They are written in `designs/bias_generator_sky130.hand.tcl`, which
+`bin/isabias` lays over the searched sizes and names in every netlist's title line. The NMOS
+cascodes keep the 12/0.5 of the first search.
 
 Every PMOS copy of `pg` (MP1, MP2, MBP, MFP) has its source on `vsw`, which `bias_core` brings
 out as a port. The source units and MRP sit on `vdd`, and on SKY130, where the core's PMOS
@@ -72,7 +74,9 @@ to 3.5/8, which lowers `VSG(MVP)` and moves the split toward the cascode. With i
 
 The sink feed MFP copies the core at the core's own density, denser than the sink units on the
 same `vcp`. Its cascode was made wide and short (40/0.25) instead of raising `vcp`, as the bank
-review asked (BK1). The NMOS side needed no change.
+review asked (BK1). The NMOS side needed no change for its margins. Its units later went from
+12/4 to 20/8 for copy mismatch, and a unit of the same width at 8 um in place of 4 um keeps
+66 mV or more over `VDSAT` (a 12/8 unit fell to 43 mV at `fast_85c`).
 
 ## Margins
 
@@ -81,21 +85,21 @@ review asked (BK1). The NMOS side needed no change.
 window, and reads two copies of the block at codes 0 and 7. It fails when any device is under
 50 mV or missing. It runs on the schematic, whose operating point the extracted block shares
 (`doc/layout.md`). The netlist gives every device in the fingers that the layout draws (at
-most 10 um wide, review finding B11), and the bench reads the first finger. From `make
-margins` on 2026-12-26, with RF at 7.49 um, the least margin of each group (the lesser of the
-two codes):
+most 10 um wide, review finding B11), and the bench reads the first finger. From `bin/isabias
+margins designs/bias_generator.tcl --kit sky130 --cell bias_generator` on 2026-12-26, with the
+20/8 sink units, the least margin of each group (the lesser of the two codes):
 
 | Devices | slow_cold | fast_85c |
 | --- | --- | --- |
-| MFP, MFPC (sink reference feed) | 137 mV, 605 mV | 242 mV, 781 mV |
-| MRN, MRNC (sink reference) | 88 mV, 451 mV | 88 mV, 296 mV |
-| MFN, MFNC (source reference feed) | 86 mV, 147 mV | 91 mV, 538 mV |
-| MRP, MRPC (source reference) | 75 mV, 1021 mV | 140 mV, 718 mV |
-| MSN, MSNC (sink units and cascodes) | 87 mV, 303 mV | 88 mV, 216 mV |
-| MSP, MSPC (source units and cascodes) | 71 mV, 252 mV | 136 mV, 67 mV |
+| MFP, MFPC (sink reference feed) | 135 mV, 600 mV | 244 mV, 767 mV |
+| MRN, MRNC (sink reference) | 69 mV, 465 mV | 67 mV, 313 mV |
+| MFN, MFNC (source reference feed) | 67 mV, 160 mV | 70 mV, 548 mV |
+| MRP, MRPC (source reference) | 75 mV, 1019 mV | 141 mV, 715 mV |
+| MSN, MSNC (sink units and cascodes) | 68 mV, 317 mV | 67 mV, 228 mV |
+| MSP, MSPC (source units and cascodes) | 71 mV, 249 mV | 136 mV, 61 mV |
 
-The tightest in the bank are the source cascodes at `fast_85c` (67 mV) and the source units at
-`slow_cold` (71 mV). The core's own devices are in `doc/core_operating_point.md`, with MNC2 at
+The tightest in the bank are the source cascodes at `fast_85c` (61 mV) and the sink units and
+references at `fast_85c` (67 mV). The core's own devices are in `doc/core_operating_point.md`, with MNC2 at
 62 mV at `slow_cold` the tightest of the block.
 
 ## Figures after extraction

@@ -25,7 +25,7 @@ its drop, the via or join on its track) stands 0.14 um (met2.2) from every other
 otherwise fails the build naming both devices: MBN stands in a pocket under MS1, so MS1's drops
 run past MBN's vias, and with the start-up pull-ups at 0.42/0.8 in place of 0.42/8 MS1's gate drop
 on `vcn` crossed the via of MBN's source on `vss` and the build drew the short without an error
-(issue 17, item 6). With MBN at 0.42/2 the pull-ups now build from 1.65 to 2.08 um long and from
+(review finding B20). With MBN at 0.42/2 the pull-ups now build from 1.65 to 2.08 um long and from
 2.76 um to the committed 8 um, and fail below 1.65 um and between (`tests/layout.test`, layout-19
 to layout-22).
 
@@ -60,7 +60,7 @@ it on the right.
 | --- | --- | --- | --- |
 | core NMOS pair | MN1 1, MN2 6 | 10/1 | p+ on `vss` |
 | core PMOS pair | MP1 2, MP2 2 (fingers A B B A) | 2/4 | n+ on `vdd` |
-| sink mirror | MRN 2, MFN 2, MSN1 to MSN4 4 each | 6/4 | p+ on `vss` |
+| sink mirror | MRN 2, MFN 2, MSN1 to MSN4 4 each | 10/8 | p+ on `vss` |
 | sink cascodes | MRNC 2, MFNC 2, MSNC1 to MSNC4 4 each | 6/0.5 | p+ on `vss` |
 | source mirror | MRP 2, MSP1 to MSP4 4 each | 10/8 | n+ on `vdd` |
 | source cascodes | MRPC 1 (in the middle), MSPC1 to MSPC4 2 each | 10/0.5 | n+ on `vdd` |
@@ -79,26 +79,29 @@ kind, supply and the box of each unit's gate (`doc/guard_ring.md`).
 
 `layout/sky130/bias_generator.tcl` writes the split beside the GDS
 (`build/gds/sky130/bias_generator.area`), from Magic's box of each part. From the build of
-2026-12-26, with RF at 7.49 um:
+2026-12-26, with the 20/8 sink units (review finding B17), beside the build of the same day with
+12/4 units:
 
-| Part | um2 |
-| --- | --- |
-| core without its resistor | 2274.0 |
-| resistor (boxes of RF and the seven segments) | 401.5 |
-| inside the bank's four rings | 3404.8 |
-| the bank's four rings | 226.3 |
-| the rest: channel, power-down devices, feed, joins and spacing | 6230.8 |
-| total (Magic's box) | 12537.3 |
+| Part | um2, 20/8 sink units | um2, 12/4 sink units |
+| --- | --- | --- |
+| core without its resistor | 2274.0 | 2274.0 |
+| resistor (boxes of RF and the seven segments) | 401.5 | 401.5 |
+| inside the bank's four rings | 4888.4 | 3404.8 |
+| the bank's four rings | 279.6 | 226.3 |
+| the rest: channel, power-down devices, feed, joins and spacing | 5779.6 | 6230.8 |
+| total (Magic's box) | 13623.0 | 12537.3 |
 
-Sign-off's figure is 12606 um2 (`signoff run` of 2026-12-26), against the row's 20000 um2; its
-box is that of the GDS, where the resistors' marker layer, which Magic adds only at output,
-reaches 0.46 um beyond the poly. `bin/isabias area designs/bias_generator.tcl --kit sky130`
-estimates 7432 um2 for the block with the hand sizes laid over the searched ones (1894 um2 of it
-for the core and resistor), so the drawn block is 1.70 times the estimate (12606 / 7432) and the
-drawn core 1.42 times its part (2698.3 / 1894), both far from the project's aim of 15% (review
-finding B13). Until 2026-12-26 the command left the hand sizes out and gave 4768 um2. The rest
-is half the block: one long channel under a source mirror array that is 182 um long, with the
-shorter NMOS row beside it and the empty corner under the core's PMOS row.
+Sign-off's figure is 13696 um2 (`signoff run` of 2026-12-26), against the row's 20000 um2, and
+was 12606 um2 with the 12/4 units; its box is that of the GDS, where the resistors' marker
+layer, which Magic adds only at output, reaches 0.46 um beyond the poly. The sink mirror array,
+of 20 units 8 um long, is now about as long as the source mirror array of 18 such units, so the
+NMOS row fills the channel's length and the rest shrinks. A trial with 24/6 units in four 6 um fingers made the sink array the longest row
+and the block 18016 um2. `bin/isabias area designs/bias_generator.tcl --kit sky130` estimates
+9912 um2 for the block with the hand sizes laid over the searched ones (1894 um2 of it for the
+core and resistor), so the drawn block is 1.38 times the estimate (13696 / 9912) and the drawn
+core 1.42 times its part (2698.3 / 1894), both far from the project's aim of 15% (review finding
+B13). The rest is two fifths of the block: one long channel under the two mirror arrays, each
+some 180 um long, and the empty corner under the core's PMOS row.
 
 ## Extraction and the schematic
 
@@ -109,18 +112,20 @@ layout draws, so its operating point is the schematic's. One run holds this for 
 bench `op` (code 4, a power-up from zero, each output in the middle of its window, Gear
 integration) at `slow_cold` on the extracted block and on the schematic (`signoff sim
 signoff/bias_generator_sky130.toml op --corner slow_cold`, with and without `--schematic`,
-2026-12-26, with RF at 7.49 um) printed the same figures to the five digits that it prints:
+2026-12-26, with the 20/8 sink units) printed the same node voltages to the six digits that it
+prints:
 
 | Net | mV |
 | --- | --- |
-| `vcn` | 788.15 |
-| `vcp` | 295.88 |
-| `gn`, `gp` | 643.21, 358.52 |
-| under each sink's cascode, `sn1` to `sn4` | 137.63 |
-| under each source's cascode, `sp1` to `sp4` | 1437.4 |
+| `vcn` | 788.153 |
+| `vcp` | 295.881 |
+| `gn`, `gp` | 637.666, 358.510 |
+| under each sink's cascode, `sn1` to `sn4` | 137.631 |
+| under each source's cascode, `sp1` to `sp4` | 1437.41 |
 
-and 2.9046 uA into each sink and 2.8979 uA out of each source, so every node and output is
-within 0.1 mV and 0.1 nA of the other. With the trapezoidal rule the same run read the
+and 2.89822 uA out of each source in both, with 2.90433 uA into each sink extracted and
+2.90432 uA on the schematic, so every node is within 1 uV and every output within 0.01 nA of
+the other. With the trapezoidal rule the same run read the
 extracted outputs up to 0.7% apart from the schematic's, from ringing of the wiring
 capacitance in the leads of the output sources (review finding B12); the block's dc bench now
 reads its holds with Gear integration as the core's does.
