@@ -104,7 +104,7 @@ test mc-8 {the Pelgrom prediction at sink 1 against 30 samples} -body {
     set sampled [expr {3.0 * sqrt($variance)}]
     set ratio [expr {$sampled / $predicted}]
     list [expr {$ratio > 1 / 1.5 && $ratio < 1.5}] [format %.2f $predicted]
-} -result {1 2.31}
+} -result {1 1.45}
 
 test mc-9 {the prediction on a garbled sizes file fails} -body {
     isabias_cli mismatch designs/bias_generator.tcl --kit sky130 --sizes tests/cases/check_output_garbled.txt

@@ -500,7 +500,7 @@ test size-46 {the area command on a garbled sizes file fails} -body {
 test size-46b {the area command lays the hand sizes over the searched ones} -body {
     lassign [isabias_cli area designs/bias_generator.tcl --kit sky130] status output
     list $status [regexp -inline -line {^  total +[0-9]+$} $output] [regexp -inline -line {^  bank +[0-9]+$} $output]
-} -result {0 {{  total         7432}} {{  bank          2769}}}
+} -result {0 {{  total         9912}} {{  bank          4009}}}
 
 # TRIM TARGET
 

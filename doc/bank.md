@@ -75,8 +75,8 @@ to 3.5/8, which lowers `VSG(MVP)` and moves the split toward the cascode. With i
 The sink feed MFP copies the core at the core's own density, denser than the sink units on the
 same `vcp`. Its cascode was made wide and short (40/0.25) instead of raising `vcp`, as the bank
 review asked (BK1). The NMOS side needed no change for its margins. Its units later went from
-12/4 to 20/8 for copy mismatch, and a unit of the same width at 8 um in place of 4 um keeps
-66 mV or more over `VDSAT` (a 12/8 unit fell to 43 mV at `fast_85c`).
+12/4 to 20/8 for copy mismatch, and at 20/8 they keep 66 mV or more over `VDSAT`, where a 12/8
+unit fell to 43 mV at `fast_85c`.
 
 ## Margins
 
@@ -109,28 +109,52 @@ judged on the mean of the eight outputs in the middle of their windows, the near
 4.18 uA target taken. At the corner's temperature it then holds `vdd_min`, `vdd_nom` with the
 outputs at the middle, the bottom and the top of their windows, and `vdd_max`, and last reads
 the supply current with `pd` high. Its holds are read with Gear integration (review finding
-B12). From `signoff run signoff/bias_generator_sky130.toml` on 2026-12-26, on the extracted
-block with RF at 7.49 um (every row met), beside the schematic's figures of the sign-off run of
-2026-12-25, which read the holds with the trapezoidal rule and had RF at 7.81 um:
+B12). The table sets the sign-off run of 2026-12-26 on the extracted block with the 20/8 sink
+units (every row met, SIGNOFF PASS) beside the extracted block of the same day's earlier run
+with the 12/4 units:
 
-| Row | Limit | Worst, extracted | Where | Schematic, 2026-12-25 |
+| Row | Limit | Worst, extracted | Where | 12/4 sink units |
 | --- | --- | --- | --- | --- |
-| `iout_low` | at least 3.25 uA | 3.810 uA | slow_0c | 3.969 uA |
-| `iout_high` | at most 6.75 uA | 5.009 uA | fast_85c | 4.856 uA |
-| `supply_change` | at most 3% | 0.73% | slow_cold | 1.31% at typical |
-| `compliance` | at most 2% | 0.85% | slow_cold | 0.84% |
-| `startup` | at most 20 us | 10.95 us | slow_cold | 8.96 us |
-| `supply_current` | at most 30 uA | 14.00 uA | fast_hot | 13.57 uA |
-| `powerdown_current` | at most 1000 nA | 47.2 nA | fast_hot | 66.4 nA |
+| `iout_low` | at least 3.25 uA | 3.810 uA | slow_0c | 3.810 uA |
+| `iout_high` | at most 6.75 uA | 5.008 uA | fast_85c | 5.009 uA |
+| `supply_change` | at most 3% | 0.72% | slow_cold | 0.73% |
+| `compliance` | at most 2% | 0.85% | slow_cold | 0.85% |
+| `startup` | at most 20 us | 12.85 us | slow_cold | 10.95 us |
+| `supply_current` | at most 30 uA | 14.00 uA | fast_hot | 14.00 uA |
+| `powerdown_current` | at most 1000 nA | 47.3 nA | fast_hot | 47.2 nA |
 | `trim_monotonic` | 1 | 1 | every corner | 1 |
-| `area` | at most 20000 um2 | 12606 um2 | the block's box | no layout |
-| `powerdown_output` (own) | at most 125 nA | 0.99 nA | fast_hot | 0.133 nA |
+| `area` | at most 20000 um2 | 13696 um2 | the block's box | 12606 um2 |
+| `powerdown_output` (own) | at most 125 nA | 1.15 nA | fast_hot | 0.99 nA |
+| `powerdown_bank_gates` (own) | at most 50 mV | 0.01 mV | fast_hot | no bench |
+| `powerdown_entry_output` (own) | at most 125 nA | 1.18 nA | fast_hot | no bench |
+
+The sink units set only the bank, so every row of the core's current stays where it was; the
+start-up at `slow_cold` takes 1.9 us longer, and `gn` carries 3.3 times the gate area.
 
 The copy mismatch rows and the trim under mismatch are in `doc/mismatch.md`.
 
 `powerdown_output` is the greatest output current with `pd` high and each output in the middle
 of its window. With `pd` high `gn` goes to `vss` and `gp` and `vcp` to `vdd`, so an output passes
 only its own off devices' leakage, and each may take an eighth of the block's 1000 nA limit.
+
+## Power-down from a running block
+
+The dc bench holds `pd` high from the start. `benches/powerdown.sp` powers the block up at code
+4, runs it to 50 us and holds it in power-down for 1 ms. At 1000 us it reads each bank gate's
+distance from its off rail (`gn` from `vss`, `gp` and `vcp` from `vdd`) and every output's
+current, with the outputs in the middle of their windows. A block whose least output is under
+1 uA at 45 us, before the power-down, gives no figure, because a block that never ran holds its
+gates at the rails anyway. The own row `powerdown_bank_gates` holds the gates to 50 mV, as
+`core_powerdown_gate` holds `ng`, and `powerdown_entry_output` the outputs to 125 nA.
+
+No output row sees a missing pull: with the cascode gates at their off rails the outputs stay
+off whatever their mirror gates do. The gate rows do. Without MPD3, `gn` is left on leakage and
+sits 375 mV above `vss` at `slow_cold` (15 mV at `fast_hot`), and without MPU2 `vcp` sits 481 to
+761 mV below `vdd` (the faults' runs in the sign-off run of 2026-12-26, review finding B18). The
+bench holds its steps to 0.2 us. At 0.5 us the extracted copy without MPD3 stopped at typical
+with its time step too small, in the power-down control's output source, and the run gave no
+figure. tcltest `block-powerdown-1` to `block-powerdown-7` hold the bench's arithmetic on a
+stand-in block.
 
 ## Supply current against a hand figure
 
@@ -154,22 +178,24 @@ power-down (the blip), and the ramp copy a dip of its supply to 0.5 V for 5 us a
 power-down (the glitch), each judged from its end. The bench runs at the code that its own trim
 search picks at `trim_temp` and at code 0, and prints the blip's, the dip's and the glitch's
 own times beside the worst. The trim lines of every copy come from one decoder on the kicked
-copy's supply, so they do not dip.
+copy's supply, so they do not dip. The trim search steps the codes within one run of 115 us, as
+the mc bench does, in place of one 42 us run for each code (`doc/ci_time.md`).
 
 A step of the transient can carry the solution onto the res_xhigh_po false state (review
 finding B5). A run in which any copy's `rs` leaves the rails or its supply passes 1 mA is run
 again at the next step (0.1, 0.07 and 0.13 us), and the run used prints its step. The bench
 names the inner net `rs` of each copy in full (`v(xramp.xcore.rs)`), so that sign-off finds it
-in the extracted netlist. From the sign-off run of 2026-12-26 on the extracted block, every
-corner ran clean at 0.1 us (figures at code 0, the worse of the two codes everywhere):
+in the extracted netlist. From the sign-off run of 2026-12-26 on the extracted block with the
+20/8 sink units, every corner ran clean at 0.1 us (figures at code 0, the worse of the two codes
+everywhere), beside the worst of the 12/4 block's sign-off run of the same day:
 
-| Corner | Worst | Blip | Dip | Glitch | Schematic, 2026-12-25 |
+| Corner | Worst | Blip | Dip | Glitch | 12/4 sink units |
 | --- | --- | --- | --- | --- | --- |
-| typical | 4.82 us | 4.82 us | 3.91 us | 3.03 us | 4.67 us |
-| slow_cold | 10.95 us | 10.95 us | 6.49 us | 7.41 us | 8.96 us |
-| fast_hot | 3.03 us | 3.03 us | 2.20 us | 2.07 us | 2.96 us |
-| slow_0c | 7.93 us | 7.93 us | 5.22 us | 5.25 us | 6.89 us |
-| fast_85c | 3.33 us | 3.33 us | 2.30 us | 2.28 us | 3.20 us |
+| typical | 6.15 us | 6.15 us | 4.04 us | 4.04 us | 4.82 us |
+| slow_cold | 12.85 us | 12.85 us | 6.68 us | 8.72 us | 10.95 us |
+| fast_hot | 3.89 us | 3.89 us | 2.42 us | 2.73 us | 3.03 us |
+| slow_0c | 9.55 us | 9.55 us | 5.49 us | 6.39 us | 7.93 us |
+| fast_85c | 4.34 us | 4.34 us | 2.49 us | 2.99 us | 3.33 us |
 
 The wiring capacitance of the extracted block adds some 2 us at `slow_cold`. The blip sets the
 worst at every corner. After it `vcn` has fallen only part way
@@ -180,10 +206,10 @@ was taken out, and what is still open about it.
 
 ## Faults
 
-The core's three faults run against its rows and the block's two against its rows, all after
-extraction: each fault's build draws both layouts again from the patched description. From the
-sign-off run of 2026-12-26 (15 min 52 s on this machine, 753 s of it for the faults; verdict
-SIGNOFF PASS):
+The core's three faults run against its rows and the block's four against its rows, all after
+extraction: each fault's build draws both layouts again from the patched description. The
+eighth fault is a command that must fail. From the sign-off run of 2026-12-26 with the 20/8
+sink units (verdict SIGNOFF PASS):
 
 | Fault | Patch | Caught by | Worst |
 | --- | --- | --- | --- |
@@ -192,6 +218,9 @@ SIGNOFF PASS):
 | `resistor_halved` | RF (hand sizes) and the segments at half their length | `core_current_high` | 4.67 uA at fast_85c |
 | `block_resistor_halved` | the same | `iout_high` | 9.27 uA at fast_85c |
 | `block_startup_removed` | MS2 removed | `startup` | 100 us (no start) at typical |
+| `gn_pulldown_removed` | MPD3 removed | `powerdown_bank_gates` | 375 mV at slow_cold |
+| `vcp_pullup_removed` | MPU2 removed | `powerdown_bank_gates` | 761 mV at slow_cold |
+| `sink_feed_on_vdd` | MFP's source on `vdd` | `make -B netlists` fails on the rail of `pg` | |
 
 In the run before it the resistor patch still halved RF in the searched sizes, which the hand
 sizes override, and neither resistor fault was caught (review finding B16).

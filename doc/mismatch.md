@@ -30,24 +30,46 @@ each output's 3 sigma deviation from the mean of all eight, from the kit fit's `
 at the nearest fitted length: the two mirror units of each output, its cascode's offset through
 the mirror's drain (the bank review's BK2), the sink reference, and for the sources the source
 reference and the source feed MFN, which copies the sink reference. Errors common to all eight
-outputs drop out of the deviation. It reads 2.31% for each sink and 1.99% for each source.
+outputs drop out of the deviation. The source reference and the source feed reach the sinks too,
+through the mean, each with half its weight.
 
-From `signoff run signoff/bias_generator_sky130.toml` of 2026-12-26 on the extracted block, three
-times the standard deviation of the 30 samples' readings, and the `3sigma` row's greater bound
-about the mean:
+Sign-off estimates each row's 3 sigma from 30 samples, and that estimate spreads widely: a row
+whose true 3 sigma is 2.5% reads over 3% on about one draw in eight, and at 2.0% on about one
+in a thousand. The 12/4 sink units were predicted at 2.31% and read 2.27 to 2.52% over 200
+samples (review finding B17), so the sink units, the sink reference and the source feed are now
+20/8 in two 10 um fingers. The prediction is 1.45% for each sink and 1.61% for each source, and
+the least-area search holds its prediction to 2.0% (`doc/sizing.md`).
 
-| Output | 3 sigma of the samples | Row's worst bound | Prediction |
-| --- | --- | --- | --- |
-| sink 1 | 2.52% | -2.70% | 2.31% |
-| sink 2 | 2.63% | -2.65% | 2.31% |
-| sink 3 | 2.36% | -2.37% | 2.31% |
-| sink 4 | 2.61% | 2.63% | 2.31% |
-| source 1 | 1.68% | 1.78% | 1.99% |
-| source 2 | 2.15% | 2.22% | 1.99% |
-| source 3 | 2.21% | 2.31% | 1.99% |
-| source 4 | 1.97% | -2.04% | 1.99% |
+| Sink units | Sinks | Sources | Least margin of the units | Block area |
+| --- | --- | --- | --- | --- |
+| 12/4 (signed off before) | 2.31% | 1.99% | 69.0 mV | 12606 um2 |
+| 24/6, three 8 um fingers | 1.58% | 1.66% | 73.8 mV | not drawn (an odd finger count for MRN and MFN) |
+| 24/6, four 6 um fingers | 1.58% | 1.66% | 73.8 mV | 18016 um2 |
+| 12/8 | 1.59% | 1.66% | 42.9 mV | not drawn |
+| 20/6 | 1.65% | 1.69% | 71.1 mV | not drawn |
+| 20/8 (kept) | 1.45% | 1.61% | 66.5 mV | 13696 um2 |
 
-Every row is met; the tightest is sink 1, at 2.70% against 3%. tcltest `mc-8` runs 30 samples
+The margins are the least of MRN, MFN and the sink units at `slow_cold` and `fast_85c` from the
+block's margin bench on the schematic (`bin/isabias margins ... --cell bias_generator`,
+2026-12-26). The areas are sign-off's box for the kept and the earlier units, and the build's
+own figure (`build/gds/sky130/bias_generator.area`) for the 24/6 trial.
+
+From `signoff run signoff/bias_generator_sky130.toml` of 2026-12-26 on the extracted block with
+the 20/8 units, the `3sigma` row's greater bound about the mean over 30 samples, beside the run
+with the 12/4 units of the same day:
+
+| Output | 20/8, 30 samples | Prediction | 12/4, 30 samples | Prediction |
+| --- | --- | --- | --- | --- |
+| sink 1 | 1.58% | 1.45% | 2.70% | 2.31% |
+| sink 2 | 1.34% | 1.45% | 2.65% | 2.31% |
+| sink 3 | 1.49% | 1.45% | 2.37% | 2.31% |
+| sink 4 | 1.79% | 1.45% | 2.63% | 2.31% |
+| source 1 | 1.45% | 1.61% | 1.78% | 1.99% |
+| source 2 | 1.37% | 1.61% | 2.22% | 1.99% |
+| source 3 | 1.60% | 1.61% | 2.31% | 1.99% |
+| source 4 | 1.55% | 1.61% | 2.04% | 1.99% |
+
+Every row is met; the tightest is sink 4, at 1.79% against 3%. tcltest `mc-8` runs 30 samples
 of the bench on the schematic at `typical` and holds the samples' 3 sigma at sink 1 within a
 factor of 1.5 of the prediction either way.
 
