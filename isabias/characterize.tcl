@@ -291,16 +291,142 @@ proc isabias::char::trial {fixed free arguments kelvin} {
     figures_from $values $kelvin
 }
 
-# The squared error of ln(I) over the points in the fit window.
-proc isabias::char::cost {points w l kelvin fixed free args} {
+# COST LOOP
+
+# The optimiser calls the cost about half a million times a kit, so its loop takes the drain
+# current inline rather than through isabias::ekv_current, and the terms of the threshold that
+# only held figures set are taken once per point. Every expression is the one of ekv_current,
+# threshold and ekv_f with the same operands in the same order, so the currents are the same to
+# the bit; tests fast-1 to fast-5 of tests/fit.test hold the two equal. Tcl 8.6 defines max() as
+# a Tcl proc, which took a third of the loop's time, so the body term's floor is chosen with ?:,
+# which returns the same argument as max() does.
+
+# Each point {vg vs vd} as the loop takes it: VGS, VS, VDS, -|VDS|, and the body term and DIBL
+# fall of the threshold where the held figures set them (psi, and delta with knee).
+proc isabias::char::model_points {points {held {}}} {
+    # HELD FIGURES
+    set used {}
+    foreach keys {psi {delta knee}} {
+        if {[dict size [dict filter $held key {*}$keys]] == [llength $keys]} {
+            foreach key $keys {
+                if {![string is double -strict [dict get $held $key]]} {
+                    isabias::fail "held $key '[dict get $held $key]' is not a number"
+                }
+                dict set used $key [dict get $held $key]
+            }
+        }
+    }
+    set prepared {}
+    foreach point $points {
+        if {[catch {llength $point} count] || $count < 3} {
+            isabias::fail "cost point '$point' has no gate, source and drain voltage"
+        }
+        lassign $point vg vs vd
+        foreach value [list $vg $vs $vd] {
+            if {![string is double -strict $value]} {
+                isabias::fail "cost point '$point': '$value' is not a number"
+            }
+        }
+        set vds [expr {$vd - $vs}]
+        set falloff [expr {-abs($vds)}]
+        set root -
+        if {[dict exists $used psi]} {
+            set psi [dict get $used psi]
+            set body_floor [expr {-0.9 * $psi}]
+            set body [expr {$vs > $body_floor ? $vs : $body_floor}]
+            set root [expr {sqrt($psi + $body) - sqrt($psi)}]
+        }
+        set drop -
+        if {[dict exists $used knee]} {
+            set drop [expr {[dict get $used delta] * (1.0 - exp($falloff / [dict get $used knee]))}]
+        }
+        lappend prepared [expr {$vg - $vs}] $vs $vds $falloff $root $drop
+    }
+    list $used $prepared
+}
+
+# The currents of isabias::ekv_current at the prepared points, for the figures of one length. The
+# points come in groups of the given size (a point and its reference for the ratio cost), and the
+# loop ends after the first group that holds a current not above zero, as the cost does.
+proc isabias::char::model_currents {figures w l prepared {group 1}} {
+    if {[dict exists $figures blend]} {
+        isabias::fail "the cost loop takes the figures of one fitted length, not a blend"
+    }
+    foreach key {kelvin vt0 n kp gamma psi theta sigma delta knee lambda} {
+        if {![dict exists $figures $key]} {
+            isabias::fail "the cost loop's figures have no $key"
+        }
+        set $key [dict get $figures $key]
+    }
+    lassign $prepared used points
+    dict for {key value} $used {
+        if {[dict get $figures $key] != $value} {
+            isabias::fail "the cost loop's points hold $key at $value, not [dict get $figures $key]"
+        }
+    }
+    set held_root [dict exists $used psi]
+    set held_drop [dict exists $used knee]
+
+    # ONE TRIAL
+    set ut [isabias::thermal_voltage $kelvin]
+    set slope [expr {$n * $ut}]
+    set specific [expr {2.0 * $n * $kp * $ut * $ut * $w / $l}]
+    set mobility [expr {$theta * 2.0 * $ut}]
+    set body_floor [expr {-0.9 * $psi}]
+    set root_psi [expr {sqrt($psi)}]
+
+    # EACH POINT
+    set currents {}
+    set stop 0
+    foreach {vgs vs vds falloff root drop} $points {
+        if {!$held_root} {
+            set body [expr {$vs > $body_floor ? $vs : $body_floor}]
+            set root [expr {sqrt($psi + $body) - $root_psi}]
+        }
+        if {!$held_drop} {
+            set drop [expr {$delta * (1.0 - exp($falloff / $knee))}]
+        }
+        set overdrive [expr {$vgs - ($vt0 + $gamma * $root - $sigma * $vds - $drop)}]
+        set scaled [expr {$overdrive / $slope}]
+        set half [expr {$scaled > 80 ? 0.5 * $scaled + log(1.0 + exp(-0.5 * $scaled)) : log(1.0 + exp(0.5 * $scaled))}]
+        set forward [expr {$half * $half}]
+        set scaled [expr {($overdrive - $n * $vds) / $slope}]
+        set half [expr {$scaled > 80 ? 0.5 * $scaled + log(1.0 + exp(-0.5 * $scaled)) : log(1.0 + exp(0.5 * $scaled))}]
+        set reverse [expr {$half * $half}]
+        set current [expr {$specific * ($forward - $reverse) * (1.0 + $lambda * $vds)
+            / (1.0 + $mobility * sqrt($forward))}]
+        lappend currents $current
+        if {$current <= 0} {
+            set stop 1
+        }
+        if {$stop && [llength $currents] % $group == 0} {
+            break
+        }
+    }
+    return $currents
+}
+
+# The squared error of ln(I) over the points in the fit window. The data are the prepared points
+# and their measured currents.
+proc isabias::char::cost_data {points held} {
+    set measured_list [lmap point $points {
+        set measured [lindex $point 3]
+        if {![string is double -strict $measured]} {
+            isabias::fail "cost point '$point' has no measured current"
+        }
+        set measured
+    }]
+    list [model_points $points $held] $measured_list
+}
+
+proc isabias::char::cost {data w l kelvin fixed free args} {
     set figures [trial $fixed $free $args $kelvin]
     if {$figures eq ""} {
         return 1e9
     }
+    lassign $data prepared measured_list
     set total 0.0
-    foreach point $points {
-        lassign $point vg vs vd measured
-        set model [isabias::ekv_current $figures $w $l $vg $vs $vd]
+    foreach model [model_currents $figures $w $l $prepared] measured $measured_list {
         if {$model <= 0} {
             return 1e9
         }
@@ -310,10 +436,11 @@ proc isabias::char::cost {points w l kelvin fixed free args} {
 }
 
 proc isabias::char::minimise {cost points w l kelvin fixed free start scale {rounds 4}} {
+    set data [${cost}_data $points $fixed]
     set best $start
     for {set round 0} {$round < $rounds} {incr round} {
         set result [math::optimize::nelderMead \
-            [list isabias::char::$cost $points $w $l $kelvin $fixed $free] $best \
+            [list isabias::char::$cost $data $w $l $kelvin $fixed $free] $best \
             -scale $scale -maxiter 3000 -ftol 1e-10]
         set best [dict get $result x]
         set scale [lmap value $scale {expr {$value / 4.0}}]
@@ -322,21 +449,36 @@ proc isabias::char::minimise {cost points w l kelvin fixed free start scale {rou
 }
 
 # The squared error of each point's ln(I) change from the point of the same gate and source
-# voltages at the reference drain voltage, so that only the drain-voltage terms are judged.
-proc isabias::char::ratio_cost {points w l kelvin fixed free args} {
+# voltages at the reference drain voltage, so that only the drain-voltage terms are judged. The
+# data are each point followed by its reference, prepared, and the measured ln(I) changes.
+proc isabias::char::ratio_cost_data {points held} {
+    set pairs {}
+    set changes {}
+    foreach point $points {
+        lassign $point vg vs vd measured reference_vd reference_current
+        foreach value [list $measured $reference_vd $reference_current] {
+            if {![string is double -strict $value]} {
+                isabias::fail "ratio point '$point' has no measured current, reference drain voltage and reference current"
+            }
+        }
+        lappend pairs [list $vg $vs $vd] [list $vg $vs $reference_vd]
+        lappend changes [expr {log($measured / $reference_current)}]
+    }
+    list [model_points $pairs $held] $changes
+}
+
+proc isabias::char::ratio_cost {data w l kelvin fixed free args} {
     set figures [trial $fixed $free $args $kelvin]
     if {$figures eq ""} {
         return 1e9
     }
+    lassign $data prepared changes
     set total 0.0
-    foreach point $points {
-        lassign $point vg vs vd measured reference_vd reference_current
-        set model [isabias::ekv_current $figures $w $l $vg $vs $vd]
-        set model_reference [isabias::ekv_current $figures $w $l $vg $vs $reference_vd]
+    foreach {model model_reference} [model_currents $figures $w $l $prepared 2] change $changes {
         if {$model <= 0 || $model_reference <= 0} {
             return 1e9
         }
-        set total [expr {$total + pow(log($model / $model_reference) - log($measured / $reference_current), 2)}]
+        set total [expr {$total + pow(log($model / $model_reference) - $change, 2)}]
     }
     return $total
 }

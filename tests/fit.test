@@ -311,6 +311,206 @@ test errors-1 {the worst error is the greatest magnitude, in both orders} -body 
     }
 } -result {7.00 7.00}
 
+# COST LOOP
+
+# The cost loop's current at each point, taken alone so that no current ends the loop, beside
+# isabias::ekv_current's; once with every threshold term taken in the loop and once with psi,
+# delta and knee held. Returns the points where the two differ.
+proc fast_misses {figures w l points} {
+    set misses {}
+    foreach held [list {} [dict filter $figures key psi delta knee]] {
+        foreach point $points {
+            lassign $point vg vs vd
+            set fast [isabias::char::model_currents $figures $w $l [isabias::char::model_points [list $point] $held]]
+            set general [isabias::ekv_current $figures $w $l $vg $vs $vd]
+            if {[llength $fast] != 1 || !([lindex $fast 0] == $general)} {
+                lappend misses [list $point [dict size $held] $fast $general]
+            }
+        }
+    }
+    return $misses
+}
+
+# The arguments of F for the forward and reverse currents, as ekv_current forms them.
+proc f_arguments {figures vg vs vd} {
+    set ut [isabias::thermal_voltage [dict get $figures kelvin]]
+    set vt [isabias::threshold $figures $vs $vd]
+    set n [dict get $figures n]
+    set overdrive [expr {$vg - $vs - $vt}]
+    list [expr {$overdrive / ($n * $ut)}] [expr {($overdrive - $n * ($vd - $vs)) / ($n * $ut)}]
+}
+
+# The two adjacent gate voltages where F's forward (index 0) or reverse (index 1) argument passes
+# 80, the branch of ekv_f.
+proc f_branch_gates {figures vs vd index} {
+    set low $vs
+    set high [expr {$vs + 8.0}]
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {$middle == $low || $middle == $high} break
+        if {[lindex [f_arguments $figures $middle $vs $vd] $index] > 80} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    list $low $high
+}
+
+# The old cost loops, point by point through ekv_current.
+proc general_cost {points w l kelvin values} {
+    set figures [isabias::char::figures_from $values $kelvin]
+    set total 0.0
+    foreach point $points {
+        lassign $point vg vs vd measured
+        set model [isabias::ekv_current $figures $w $l $vg $vs $vd]
+        if {$model <= 0} {
+            return 1e9
+        }
+        set total [expr {$total + pow(log($model / $measured), 2)}]
+    }
+    return $total
+}
+
+proc general_ratio_cost {points w l kelvin values} {
+    set figures [isabias::char::figures_from $values $kelvin]
+    set total 0.0
+    foreach point $points {
+        lassign $point vg vs vd measured reference_vd reference_current
+        set model [isabias::ekv_current $figures $w $l $vg $vs $vd]
+        set model_reference [isabias::ekv_current $figures $w $l $vg $vs $reference_vd]
+        if {$model <= 0 || $model_reference <= 0} {
+            return 1e9
+        }
+        set total [expr {$total + pow(log($model / $model_reference) - log($measured / $reference_current), 2)}]
+    }
+    return $total
+}
+
+# The cost of the fit's loop for the values, with the free names given to the optimiser.
+proc fast_cost {cost points w l kelvin values free} {
+    set fixed [dict remove $values {*}$free]
+    set data [isabias::char::${cost}_data $points $fixed]
+    isabias::char::$cost $data $w $l $kelvin $fixed $free {*}[lmap name $free {dict get $values $name}]
+}
+
+set fast_values {vt0 0.61 log_kp -7.5 n 1.38 gamma 0.45 psi 0.8 theta 0.35 sigma 0.006 delta 0.004 knee 0.3 lambda 0.02}
+
+test fast-1 {the cost loop's currents equal ekv_current's in weak, moderate and strong inversion, either sign of VS and VDS, VDS near 0 and F's argument above 80} -body {
+    set misses {}
+    set covered {}
+    foreach {kit kind l} {sky130 nmos 1 sg13g2 pmos 4} {
+        set figures [isabias::fit_at [isabias::load_fit $kit] $kind 5 $l 27]
+        set points {}
+        foreach vs {-0.3 0.0 0.45} {
+            foreach vds {0.0 1e-9 -1e-9 0.05 -0.2 0.9 spread} {
+                for {set step -10} {$step <= 120} {incr step} {
+                    set vg [expr {$vs + 0.05 * $step}]
+                    set vd [expr {$vds eq "spread" ? $vs + 0.0131 * ($step % 37) - 0.1 : $vs + $vds}]
+                    lappend points [list $vg $vs $vd]
+                    set level [isabias::inversion_level $figures 5 $l $vg $vs $vd]
+                    lassign [f_arguments $figures $vg $vs $vd] forward reverse
+                    dict set covered [isabias::region $level] 1
+                    if {$forward > 80} {dict set covered forward_above_80 1}
+                    if {$reverse > 80} {dict set covered reverse_above_80 1}
+                }
+            }
+        }
+        lappend misses {*}[fast_misses $figures 5 $l $points]
+    }
+    list [lsort [dict keys $covered]] $misses
+} -result {{forward_above_80 moderate reverse_above_80 strong weak} {}}
+
+test fast-2 {the cost loop's currents equal ekv_current's just either side of each branch: F's argument at 80 (and far above it), the body term's floor at -0.9 psi and VDS at 0} -body {
+    set figures [isabias::fit_at [isabias::load_fit sky130] nmos 5 1 27]
+    set floor [expr {-0.9 * [dict get $figures psi]}]
+    set points {}
+    set sides {}
+    foreach {vd index} {0.9 0 0.05 1} {
+        foreach vg [f_branch_gates $figures 0.0 $vd $index] {
+            lappend points [list $vg 0.0 $vd]
+            lappend sides [expr {[lindex [f_arguments $figures $vg 0.0 $vd] $index] > 80}]
+        }
+    }
+    foreach vs [list [expr {$floor - 1e-12}] $floor [expr {$floor + 1e-12}]] {
+        lappend points [list 0.2 $vs [expr {$vs + 0.9}]]
+    }
+    foreach vds {-1e-15 0.0 1e-15} {
+        lappend points [list 0.7 0.1 [expr {0.1 + $vds}]]
+    }
+    # Far above 80, where exp(v / 2) of the other branch would overflow.
+    lappend points {60.0 0.0 0.9}
+    lappend sides [expr {[lindex [f_arguments $figures 60.0 0.0 0.9] 0] > 1500}]
+    list $sides [fast_misses $figures 5 1 $points]
+} -result {{0 1 0 1 1} {}}
+
+test fast-3 {the fit's costs equal the old sums over ekv_current, with held and free threshold terms, and out of range} -body {
+    set figures [isabias::fit_at [isabias::load_fit sky130] nmos 5 1 27]
+    set kelvin [dict get $figures kelvin]
+    set points {}
+    set ratio_points {}
+    foreach vs {0.0 0.45} {
+        for {set vg 0.35} {$vg < 1.8} {set vg [expr {$vg + 0.05}]} {
+            set reference_vd [expr {$vs + 0.9}]
+            set reference [expr {[isabias::ekv_current $figures 5 1 $vg $vs $reference_vd] * 0.98}]
+            foreach vds {0.1 0.4 1.8} {
+                set vd [expr {$vs + $vds}]
+                set measured [expr {[isabias::ekv_current $figures 5 1 $vg $vs $vd] * (1.0 + 0.1 * sin(7.0 * $vg))}]
+                lappend points [list $vg $vs $vd $measured]
+                lappend ratio_points [list $vg $vs $vd $measured $reference_vd $reference]
+            }
+        }
+    }
+    set results {}
+    set general [general_cost $points 5 1 $kelvin $fast_values]
+    foreach free {{vt0 log_kp n gamma theta sigma lambda} {vt0 log_kp n}} {
+        set fast [fast_cost cost $points 5 1 $kelvin $fast_values $free]
+        lappend results [expr {$fast == $general && $fast > 0 && $fast < 1e9}]
+    }
+    set general [general_ratio_cost $ratio_points 5 1 $kelvin $fast_values]
+    set fast [fast_cost ratio_cost $ratio_points 5 1 $kelvin $fast_values {sigma delta knee lambda}]
+    lappend results [expr {$fast == $general && $fast > 0 && $fast < 1e9}]
+    lappend results [fast_cost cost $points 5 1 $kelvin [dict replace $fast_values n 0.99] {vt0 n}]
+} -result {1 1 1 1e9}
+
+test fast-4 {a current not above zero ends the loop after its group and gives the penalty in either order; a current just above zero does not} -body {
+    set figures [isabias::fit_at [isabias::load_fit sky130] nmos 5 1 27]
+    set kelvin [dict get $figures kelvin]
+    # VD on VS gives no current, VD just above it a small one.
+    set none {0.7 0.1 0.1}
+    set small {0.7 0.1 0.100000000001}
+    set good {0.7 0.1 1.0}
+    set results {}
+    foreach {group points} [list 1 [list $none $good] 2 [list $none $good $good $good] 1 [list $small $good]] {
+        set currents [isabias::char::model_currents $figures 5 1 [isabias::char::model_points $points] $group]
+        lappend results [llength $currents] [expr {[lindex $currents 0] > 0}]
+    }
+    foreach order [list [list $none $good] [list $good $none]] {
+        set points [lmap point $order {list {*}$point 1e-6}]
+        lappend results [fast_cost cost $points 5 1 $kelvin $fast_values {vt0 log_kp n}]
+    }
+    set results
+} -result {1 0 2 0 2 1 1e9 1e9}
+
+test fast-5 {a garbled or missing point, figure or held value fails} -body {
+    set figures [isabias::fit_at [isabias::load_fit sky130] nmos 5 1 27]
+    set blend [isabias::fit_at [isabias::load_fit sky130] nmos 5 3 27]
+    set prepared [isabias::char::model_points {{0.7 0.0 0.9}}]
+    set calls [list \
+        [list isabias::char::model_points {{0.7 x 0.9}}] \
+        [list isabias::char::model_points {{0.7 0.0}}] \
+        [list isabias::char::model_points {{0.7 0.0 0.9}} {psi 0.8x}] \
+        [list isabias::char::model_currents [dict remove $figures knee] 5 1 $prepared] \
+        [list isabias::char::model_currents $blend 5 3 $prepared] \
+        [list isabias::char::model_currents [dict replace $figures kelvin warm] 5 1 $prepared] \
+        [list isabias::char::model_currents $figures 5 1 [isabias::char::model_points {{0.7 0.0 0.9}} {psi 0.7}]] \
+        [list isabias::char::cost_data {{0.7 0.0 0.9}} {}] \
+        [list isabias::char::ratio_cost_data {{0.7 0.0 0.9 1e-6 0.45 -}} {}]]
+    lmap call $calls {
+        list [catch $call message] $message
+    }
+} -result {{1 {cost point '0.7 x 0.9': 'x' is not a number}} {1 {cost point '0.7 0.0' has no gate, source and drain voltage}} {1 {held psi '0.8x' is not a number}} {1 {the cost loop's figures have no knee}} {1 {the cost loop takes the figures of one fitted length, not a blend}} {1 {temperature: 'warm' is not a number}} {1 {the cost loop's points hold psi at 0.7, not 0.8}} {1 {cost point '0.7 0.0 0.9' has no measured current}} {1 {ratio point '0.7 0.0 0.9 1e-6 0.45 -' has no measured current, reference drain voltage and reference current}}}
+
 test line-1 {a least-squares line through exact points} -body {
     lmap value [isabias::char::line {{0 1} {1 3} {2 5}}] {format %.6g $value}
 } -result {2 1}

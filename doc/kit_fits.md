@@ -6,7 +6,16 @@ MOS devices and its high-resistance poly resistor, fits the all-region model bel
 say so in their first line. `make fits` writes them again. `make fits-check` runs the command
 into `build/fits/` and fails when the output differs from the committed files, and `.ci/run` runs
 it for both kits at once. On this machine one characterisation took 6 min 0 s for SKY130 and
-3 min 27 s for SG13G2 (runs of 2026-12-25, both kits at once, one ngspice thread each).
+3 min 27 s for SG13G2 (runs of 2026-12-25, both kits at once, one ngspice thread each, before
+the fast path below).
+
+The fit's cost loop takes a fast path, `isabias::char::model_currents`, that evaluates the
+expressions of `isabias::ekv_current` inline in the same order, held equal to it to the bit by
+tests `fast-1` to `fast-5` of `tests/fit.test`. In back-to-back runs of
+`taskset -c 0,1 make -j2 fits-check` on 2026-12-26 (each kit's command timed with
+`/usr/bin/time`), both of which wrote the committed fit files again, the characterisation took
+314 CPU seconds (user and system) for SKY130 and 187 for SG13G2 before the fast path, and 127
+and 51 after it.
 
 ## Device model
 
