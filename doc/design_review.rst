@@ -422,7 +422,9 @@ Findings while building
        mismatch screen from 2.4% to 2.0% (``doc/sizing.md``).
      - ``spec:mismatch_sink1`` ... ``spec:mismatch_source4`` (30 samples); the 200-sample runs
        of ``doc/mismatch.md``; tcltest ``size-49`` and ``size-50``.
-     - Fixed: see ``doc/mismatch.md`` for the 200-sample figures at three corners.
+     - Fixed. After extraction the 30-sample rows read 1.34 to 1.79%, and 200 samples of seed
+       5150 read 1.17 to 1.60% at ``typical``, ``slow_0c`` and ``fast_85c``
+       (``doc/mismatch.md``). The block grew from 12606 to 13696 um2.
    * - B18
      - A mutation run left two single-device changes to the bank passing every row: without the
        ``gn`` pull-down MPD3 and without the ``vcp`` pull-up MPU2. Their outputs stay off in

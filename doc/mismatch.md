@@ -73,6 +73,31 @@ Every row is met; the tightest is sink 4, at 1.79% against 3%. tcltest `mc-8` ru
 of the bench on the schematic at `typical` and holds the samples' 3 sigma at sink 1 within a
 factor of 1.5 of the prediction either way.
 
+## 200 samples at three corners
+
+`signoff sim signoff/bias_generator_sky130.toml mc --samples 200 --seed 5150 --corner
+typical,slow_0c,fast_85c` on the extracted block with the 20/8 units (2026-12-26, 600 runs, a
+seed that sign-off's own draw does not use) gives each output's `3sigma` bound about the mean,
+the figure that the rows judge and that holds the 3 sigma itself:
+
+| Output | typical | slow_0c | fast_85c |
+| --- | --- | --- | --- |
+| sink 1 | 1.47% | 1.58% | 1.25% |
+| sink 2 | 1.37% | 1.48% | 1.17% |
+| sink 3 | 1.40% | 1.51% | 1.19% |
+| sink 4 | 1.40% | 1.51% | 1.20% |
+| source 1 | 1.48% | 1.60% | 1.27% |
+| source 2 | 1.48% | 1.60% | 1.27% |
+| source 3 | 1.46% | 1.57% | 1.25% |
+| source 4 | 1.47% | 1.59% | 1.26% |
+
+Every output stays within 2.0% at every corner, so no corner is a miss. The prediction is made
+at `typical` and reads 1.45% and 1.61% there, and the samples read 0.94 to 1.01 times it at the
+sinks and 0.91 to 0.92 times at the sources. In the same run every one of the 600 samples reached its trim target, and the outputs
+stayed between 3.65 uA (`slow_0c`) and 5.12 uA (`fast_85c`) over both ends of their windows.
+The 12/4 units read 2.27 to 2.52% at the sinks over 200 samples at `typical` and up to 2.74% at
+`slow_0c` (seed 2718, figures given with the issue that asked for this change, not rerun here).
+
 ## Trim under mismatch
 
 The search's resistor left the slow corners at the top of the trim range. Each attempt was run
