@@ -21,27 +21,29 @@ Least and greatest are over every corner (and sample) that the row names, each w
 | Row | About | Limit | Least | Greatest | Status |
 | --- | --- | --- | --- | --- | --- |
 | `iout_low` | least output current of the eight outputs after trim, over the compliance window | at least 3.25 uA | 3.81 uA (slow_0c) | 4.995 uA (fast_85c) | met |
-| `iout_high` | greatest output current of the eight outputs after trim, over the compliance window | at most 6.75 uA | 3.836 uA (slow_0c) | 5.009 uA (fast_85c) | met |
-| `supply_change` | largest output current change from vdd_min to vdd_max, relative to nominal supply | at most 3 % | 0.425 % (fast_hot) | 0.731 % (slow_cold) | met |
-| `compliance` | largest output current change across the compliance window, relative to mid-supply | at most 2 % | 0.2535 % (fast_hot) | 0.8499 % (slow_cold) | met |
-| `startup` | time from supply ramp end or power-down release until every output is within 5% of final | at most 20 us | 2.769 us (fast_hot) | 10.95 us (slow_cold) | met |
+| `iout_high` | greatest output current of the eight outputs after trim, over the compliance window | at most 6.75 uA | 3.836 uA (slow_0c) | 5.008 uA (fast_85c) | met |
+| `supply_change` | largest output current change from vdd_min to vdd_max, relative to nominal supply | at most 3 % | 0.4172 % (fast_hot) | 0.7184 % (slow_cold) | met |
+| `compliance` | largest output current change across the compliance window, relative to mid-supply | at most 2 % | 0.2288 % (fast_hot) | 0.85 % (slow_cold) | met |
+| `startup` | time from supply ramp end or power-down release until every output is within 5% of final | at most 20 us | 3.619 us (fast_hot) | 12.85 us (slow_cold) | met |
 | `supply_current` | current drawn from vdd less the current the four sources deliver | at most 30 uA | 8.525 uA (slow_cold) | 14 uA (fast_hot) | met |
-| `powerdown_current` | current drawn from vdd with pd high | at most 1000 nA | 0.09377 nA (slow_cold) | 47.15 nA (fast_hot) | met |
+| `powerdown_current` | current drawn from vdd with pd high | at most 1000 nA | 0.09422 nA (slow_cold) | 47.29 nA (fast_hot) | met |
 | `trim_monotonic` | 1 when every trim step moves the output current the same way | at least 1 | 1 (typical) | 1 (typical) | met |
-| `mismatch_sink1` | sink 1 deviation from the mean of all eight outputs | at least -3, at most 3 % | -2.704 % (typical, 3sigma of 30 samples) | 2.332 % (typical, 3sigma of 30 samples) | met |
-| `mismatch_sink2` | sink 2 deviation from the mean of all eight outputs | at least -3, at most 3 % | -2.653 % (typical, 3sigma of 30 samples) | 2.599 % (typical, 3sigma of 30 samples) | met |
-| `mismatch_sink3` | sink 3 deviation from the mean of all eight outputs | at least -3, at most 3 % | -2.365 % (typical, 3sigma of 30 samples) | 2.363 % (typical, 3sigma of 30 samples) | met |
-| `mismatch_sink4` | sink 4 deviation from the mean of all eight outputs | at least -3, at most 3 % | -2.597 % (typical, 3sigma of 30 samples) | 2.63 % (typical, 3sigma of 30 samples) | met |
-| `mismatch_source1` | source 1 deviation from the mean of all eight outputs | at least -3, at most 3 % | -1.583 % (typical, 3sigma of 30 samples) | 1.781 % (typical, 3sigma of 30 samples) | met |
-| `mismatch_source2` | source 2 deviation from the mean of all eight outputs | at least -3, at most 3 % | -2.078 % (typical, 3sigma of 30 samples) | 2.221 % (typical, 3sigma of 30 samples) | met |
-| `mismatch_source3` | source 3 deviation from the mean of all eight outputs | at least -3, at most 3 % | -2.107 % (typical, 3sigma of 30 samples) | 2.306 % (typical, 3sigma of 30 samples) | met |
-| `mismatch_source4` | source 4 deviation from the mean of all eight outputs | at least -3, at most 3 % | -2.04 % (typical, 3sigma of 30 samples) | 1.894 % (typical, 3sigma of 30 samples) | met |
-| `area` | bounding box of the laid-out block | at most 20000 um2 | 12606 um2 (the bounding box of bias_generator) | 12606 um2 (the bounding box of bias_generator) | met |
-| `drift` | box-method drift of the sink current from -40 to 125 C | at most 300 ppm/C | 2855 ppm/C (typical) | 2855 ppm/C (typical) | missed (stretch) |
-| `powerdown_output` | greatest output current with pd high, each output in the middle of its window | at most 125 nA | 0.006285 nA (slow_cold) | 0.9898 nA (fast_hot) | met |
+| `mismatch_sink1` | sink 1 deviation from the mean of all eight outputs | at least -3, at most 3 % | -1.493 % (typical, 3sigma of 30 samples) | 1.58 % (typical, 3sigma of 30 samples) | met |
+| `mismatch_sink2` | sink 2 deviation from the mean of all eight outputs | at least -3, at most 3 % | -1.321 % (typical, 3sigma of 30 samples) | 1.337 % (typical, 3sigma of 30 samples) | met |
+| `mismatch_sink3` | sink 3 deviation from the mean of all eight outputs | at least -3, at most 3 % | -1.492 % (typical, 3sigma of 30 samples) | 1.383 % (typical, 3sigma of 30 samples) | met |
+| `mismatch_sink4` | sink 4 deviation from the mean of all eight outputs | at least -3, at most 3 % | -1.64 % (typical, 3sigma of 30 samples) | 1.79 % (typical, 3sigma of 30 samples) | met |
+| `mismatch_source1` | source 1 deviation from the mean of all eight outputs | at least -3, at most 3 % | -1.427 % (typical, 3sigma of 30 samples) | 1.452 % (typical, 3sigma of 30 samples) | met |
+| `mismatch_source2` | source 2 deviation from the mean of all eight outputs | at least -3, at most 3 % | -1.314 % (typical, 3sigma of 30 samples) | 1.368 % (typical, 3sigma of 30 samples) | met |
+| `mismatch_source3` | source 3 deviation from the mean of all eight outputs | at least -3, at most 3 % | -1.595 % (typical, 3sigma of 30 samples) | 1.499 % (typical, 3sigma of 30 samples) | met |
+| `mismatch_source4` | source 4 deviation from the mean of all eight outputs | at least -3, at most 3 % | -1.548 % (typical, 3sigma of 30 samples) | 1.421 % (typical, 3sigma of 30 samples) | met |
+| `area` | bounding box of the laid-out block | at most 20000 um2 | 13696 um2 (the bounding box of bias_generator) | 13696 um2 (the bounding box of bias_generator) | met |
+| `drift` | box-method drift of the sink current from -40 to 125 C | at most 300 ppm/C | 2854 ppm/C (typical) | 2854 ppm/C (typical) | missed (stretch) |
+| `powerdown_output` | greatest output current with pd high, each output in the middle of its window | at most 125 nA | 0.00599 nA (slow_cold) | 1.15 nA (fast_hot) | met |
+| `powerdown_bank_gates` | greatest distance of a bank gate from its off rail (gn from vss, gp and vcp from vdd), 950 us into a power-down entered from a running block | at most 50 mV | 2.37e-05 mV (slow_cold) | 0.01 mV (fast_hot) | met |
+| `powerdown_entry_output` | greatest output current 950 us into a power-down entered from a running block, each output in the middle of its window | at most 125 nA | 0.004837 nA (slow_cold) | 1.177 nA (fast_hot) | met |
 | `mc_trim_reach` | 1 when the chosen code lies within half a step of the trim target, for every mismatch sample | at least 1 | 1 (slow_0c sample 1) | 1 (slow_0c sample 1) | met |
-| `mc_iout_low` | least output current after trim over the compliance window at vdd_nom, for every mismatch sample | at least 3.25 uA | 3.66 uA (slow_0c sample 25) | 5.007 uA (fast_85c sample 9) | met |
-| `mc_iout_high` | greatest output current after trim over the compliance window at vdd_nom, for every mismatch sample | at most 6.75 uA | 3.759 uA (slow_0c sample 15) | 5.101 uA (fast_85c sample 24) | met |
+| `mc_iout_low` | least output current after trim over the compliance window at vdd_nom, for every mismatch sample | at least 3.25 uA | 3.661 uA (slow_0c sample 15) | 4.996 uA (fast_85c sample 17) | met |
+| `mc_iout_high` | greatest output current after trim over the compliance window at vdd_nom, for every mismatch sample | at most 6.75 uA | 3.75 uA (slow_0c sample 10) | 5.049 uA (fast_85c sample 17) | met |
 | `startup_pull` | start-up pull-up current at the running point, code 4, read by a replica of the sense device | at most 0.2 uA | 0.0002876 uA (slow_cold) | 0.1597 uA (fast_hot) | met |
 | `core_current_low` | core branch current after trim, over the supply range | at least 1.71 uA | 1.923 uA (slow_0c) | 2.519 uA (fast_85c) | met |
 | `core_current_high` | core branch current after trim, over the supply range | at most 3.21 uA | 1.923 uA (slow_0c) | 2.519 uA (fast_85c) | met |
@@ -59,7 +61,7 @@ Least and greatest are over every corner (and sample) that the row names, each w
 
 ![Sink 1 against temperature](datasheet_sky130/temperature.svg)
 
-Bench `temp` at `typical`: box-method drift 2855 ppm/C as simulated, 5721 ppm/C with the model card's resistor coefficients (the plan's known model gap: ngspice applies none to res_xhigh_po).
+Bench `temp` at `typical`: box-method drift 2854 ppm/C as simulated, 5720 ppm/C with the model card's resistor coefficients (the plan's known model gap: ngspice applies none to res_xhigh_po).
 
 ![Sink 1 against supply](datasheet_sky130/supply.svg)
 

@@ -111,10 +111,10 @@ on the schematic with `signoff sim signoff/bias_generator_sky130.toml mc --corne
 | 2 (kept) | 7.49 um, half a segment's resistance shorter | every sample reached, codes 5 to 7 | every sample reached, codes 1 to 3 |
 
 RF is shortened in `designs/bias_generator_sky130.hand.tcl`. In the sign-off run of 2026-12-26,
-on the extracted block, every sample reached its target at both corners (`mc_trim_reach` 1 in
-all 60), with the codes at 5 (2 samples), 6 (26) and 7 (2) at `slow_0c` and at 0 (1), 1 (13) and
-2 (16) at `fast_85c`; the outputs stayed between 3.66 uA (`slow_0c`, sample 25) and 5.10 uA
-(`fast_85c`, sample 24). The range now spans the process corners with about one code to spare
+on the extracted block with the 20/8 sink units, every sample reached its target at both
+corners (`mc_trim_reach` 1 in all 60). The codes were 5 (2 samples), 6 (26) and 7 (2) at
+`slow_0c` and 1 (16), 2 (13) and 3 (1) at `fast_85c`, and the outputs stayed between 3.66 uA
+(`slow_0c`, sample 15) and 5.05 uA (`fast_85c`, sample 17). The range now spans the process corners with about one code to spare
 at each end for mismatch, which is all that a 3-bit trim of 5.7 to 8.5% steps gives (finding
 B15).
 
@@ -128,11 +128,11 @@ change, `(R_card(T) / R_card(27 C))^-alpha`, where the card's body gives tc1 = -
 tc2 = 2.7e-6/K2 about 25 C and `alpha = -d ln I / d ln R` is read at 27 C from the chosen code and
 its neighbour (the plan's known model gap: ngspice applies no coefficient to res_xhigh_po).
 
-From the sign-off run of 2026-12-26 on the extracted block: code 4, `alpha` 0.984, 2855 ppm/C as
-simulated and 5721 ppm/C with the card's coefficients, against the stretch row's 300 ppm/C. The
+From the sign-off run of 2026-12-26 on the extracted block: code 4, `alpha` 0.984, 2854 ppm/C as
+simulated and 5720 ppm/C with the card's coefficients, against the stretch row's 300 ppm/C. The
 row is missed by the block's nature: the beta multiplier's current is `n UT ln K / R` in weak
 inversion, so `d ln I / dT = 1/T - alpha tc1`, which is 1/300 K = 3333 ppm/C with the simulated
-resistor and 3333 + 0.984 x 2470 = 5764 ppm/C with the card's, beside the bench's 2855 and 5721
+resistor and 3333 + 0.984 x 2470 = 5764 ppm/C with the card's, beside the bench's 2854 and 5720
 ppm/C (the box figure of a curve that is not straight reads below its slope at 27 C). tcltest
 `temp-1` holds the bench's arithmetic on a stand-in whose outputs rise 0.3% a degree: 3000 ppm/C,
 and the card's figure against a hand calculation within 0.1%. A stretch row gates nothing;
