@@ -110,6 +110,7 @@ let blip = vector(2)*0
 let glitch = vector(2)*0
 let dip = vector(2)*0
 let attempt = 0
+let skipped = 0
 let retry = 0
 let step = 0
 let step_us = 0
@@ -191,6 +192,66 @@ while attempt < 2
   alter vb1 dc = $&level1
   alter vb2 dc = $&level2
   option temp=$&corner_temperature
+
+  * QUICK LOOK
+  * A block that the ramp leaves off can only read the run length, so its long run is not made.
+  * A first run of 110 us reads every output of the ramp copy 100 us after the ramp against the
+  * same output of the kicked copy, and one under half of it reads the run length at once. A
+  * block that starts from the ramp, or a first run in a false state, is run in full as before.
+  let first_step = const.steps[0]
+  tran 0.1u 110u 0 $&first_step uic
+  let started = 1
+  let look_clean = 1
+  meas tran look_peak_ramp max v(xramp.xcore.rs)
+  meas tran look_floor_ramp min v(xramp.xcore.rs)
+  meas tran look_peak_release max v(xrelease.xcore.rs)
+  meas tran look_floor_release min v(xrelease.xcore.rs)
+  meas tran look_peak_pulse max v(xpulse.xcore.rs)
+  meas tran look_floor_pulse min v(xpulse.xcore.rs)
+  meas tran look_peak_kicked max v(xkicked.xcore.rs)
+  meas tran look_floor_kicked min v(xkicked.xcore.rs)
+  foreach copy ramp release pulse kicked
+    let found = 0
+    meas tran look_drawn_$copy min i(v$copy)
+    let found = look_peak_$copy*0 + look_floor_$copy*0 + look_drawn_$copy*0 + 1
+    if found eq 0
+      let look_clean = 0
+    else
+      if look_peak_$copy > vdd_level
+        let look_clean = 0
+      end
+      if look_floor_$copy < -vdd_level
+        let look_clean = 0
+      end
+      if look_drawn_$copy < -1e-3
+        let look_clean = 0
+      end
+    end
+  end
+  foreach output vs1 vs2 vs3 vs4 vr1 vr2 vr3 vr4
+    let found = 0
+    meas tran look_{$output}_$&code find i({$output}_ramp) at=110u
+    meas tran look_reference_{$output}_$&code find i({$output}_kicked) at=110u
+    let found = look_{$output}_$&code*0 + look_reference_{$output}_$&code*0 + 1
+    if found eq 1
+      let ramp_level = abs(look_{$output}_$&code)
+      let reference_level = abs(look_reference_{$output}_$&code)
+      if ramp_level lt 0.5*reference_level
+        let started = 0
+      end
+    end
+  end
+  if look_clean eq 0
+    let started = 1
+  end
+  if started eq 0
+    echo "not_started_code$&code = 1"
+    let const.worst[attempt] = run_length
+    let const.skipped = 1
+    let attempt = attempt + 1
+    continue
+  end
+
   let retry = 0
   let clean = 0
   while retry < 3
@@ -316,19 +377,25 @@ if complete eq 1
   echo "startup_code = $&chosen"
   echo "time_us = $&chosen_us"
   echo "time_us = $&least_us"
-  * The short power-downs' own worst at each code, within the times above
-  let blip_chosen_us = const.blip[0]*1e6
-  let blip_least_us = const.blip[1]*1e6
-  echo "blip_us = $&blip_chosen_us"
-  echo "blip_us = $&blip_least_us"
-  let glitch_chosen_us = const.glitch[0]*1e6
-  let glitch_least_us = const.glitch[1]*1e6
-  echo "glitch_us = $&glitch_chosen_us"
-  echo "glitch_us = $&glitch_least_us"
-  let dip_chosen_us = const.dip[0]*1e6
-  let dip_least_us = const.dip[1]*1e6
-  echo "dip_us = $&dip_chosen_us"
-  echo "dip_us = $&dip_least_us"
+end
+
+* The short power-downs' own worst at each code, within the times above, where both codes ran
+* in full
+if complete eq 1
+  if skipped eq 0
+    let blip_chosen_us = const.blip[0]*1e6
+    let blip_least_us = const.blip[1]*1e6
+    echo "blip_us = $&blip_chosen_us"
+    echo "blip_us = $&blip_least_us"
+    let glitch_chosen_us = const.glitch[0]*1e6
+    let glitch_least_us = const.glitch[1]*1e6
+    echo "glitch_us = $&glitch_chosen_us"
+    echo "glitch_us = $&glitch_least_us"
+    let dip_chosen_us = const.dip[0]*1e6
+    let dip_least_us = const.dip[1]*1e6
+    echo "dip_us = $&dip_chosen_us"
+    echo "dip_us = $&dip_least_us"
+  end
 end
 .endc
 .end

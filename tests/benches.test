@@ -375,6 +375,22 @@ test block-startup-17 {after a stepped trim search, a copy in a false state is r
     list [figures $output false_state_code3] [figures $output false_state_code0] [figures $output time_us]
 } -result {{0.1 0.07 0.13} {0.1 0.07 0.13} {}}
 
+# The quick look: an output of the ramp copy under half of the kicked copy's at 110 us skips the
+# long run at both codes, just over half does not.
+proc block_quick_look {level} {
+    set output [block_startup_run {1 1 1} [list vr2_ramp [list 1 $level]]]
+    list [lmap value [figures $output time_us] {format %.2f $value}] \
+        [concat [figures $output not_started_code0]] [llength [figures $output blip_us]]
+}
+
+test block-startup-18 {a ramp copy's output just under half of the kicked copy's reads the run length at once} -body {
+    block_quick_look 2.09
+} -result {{100.00 100.00} {1 1} 0}
+
+test block-startup-19 {just over half, the block is run in full and reads the run length from the long run} -body {
+    block_quick_look 2.11
+} -result {{100.00 100.00} {} 2}
+
 test block-startup-1 {the worst output of the three copies is the start-up time, at both codes} -body {
     block_startup_figures {5 2 3} {vr3_release {7 4.2}}
 } -result {{7.00 7.00} {}}

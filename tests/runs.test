@@ -123,4 +123,14 @@ test runs-9 {a run folder without its faults fails} -body {
 } -match glob -result {1 {*faults: no such folder
 TIMES UNREAD}}
 
+test runs-10 {a fault that runs a command has no simulation, and one with neither fails} -body {
+    set folder [timed_run command {dc/typical {10 20}} {block/run/spec/dc/typical {0 40}}]
+    write_file [file join $folder faults rails command.log] "every PMOS on pg\n"
+    set listed [lindex [split [lindex [project_tool run_times $folder] 1] \n] end]
+    file delete [file join $folder faults rails command.log]
+    write_file [file join $folder faults rails patch.log] "patching file\n"
+    list $listed [project_tool run_times $folder]
+} -match glob -result {{| rails | 0 | * | a command | |} {1 {*faults/rails: no simulation and no command
+TIMES UNREAD}}}
+
 cleanupTests

@@ -112,7 +112,8 @@ chosen point (areas in um2, estimates before layout):
   copy mismatch 3 sigma 2.36% (worst sink2)
 ```
 
-With the mismatch limit at 2.0% (run of 2026-12-26, search 275.1 s) the search keeps the same core
+With the mismatch limit at 2.0% (run of 2026-12-26, search 275.1 s; a second run of the
+committed code wrote the committed file again byte for byte) the search keeps the same core
 point and the same resistor, and its least-area point changes only where the bank reaches:
 
 ```
