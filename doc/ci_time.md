@@ -35,6 +35,14 @@ RESULTS
   each with all four copies of the block. It now steps them within one run of 115 us, as the mc
   bench does, and reads each code 0.5 us before the next. The start-up runs that follow are
   unchanged.
+- **Start-up bench, a block that does not start.** Before its long runs at each code the bench
+  runs 110 us and reads every output of the ramp copy 100 us after the ramp against the same
+  output of the kicked copy. One under half of it can only read the run length in the long run,
+  so the bench prints the run length at once and leaves the long runs out. A block that starts
+  from the ramp, or a first run in a false state, is run in full as before. This serves the
+  fault `block_startup_removed`, whose start-up bench ran two long runs at each of five corners
+  on one core, the longest chain of the sign-off. Without MS2 the ramp leaves the block off at
+  four corners; at `fast_hot` it starts from leakage after 32 us and is run in full.
 - **Fault order.** Where the machine has fewer cores than faults, sign-off gives each fault one
   core and starts them in the order of the configuration. The block's start-up fault runs the
   start-up bench at all five corners, the longest chain of the faults, so it is listed first.
