@@ -465,6 +465,19 @@ Findings while building
        before and after.
      - Fixed for metal 2 of the channels. Metal 1 hookup against other nets' metal 1, and
        router metal 2 against metal 2 drawn elsewhere, are not checked by it.
+   * - B21
+     - Extracted with wire resistance (parasitics ``rc``) the block's output currents fall by 1
+       to 1.5% and the core's by about 1%: ``iout_low`` moves from 3.810 to 3.751 uA at
+       ``slow_0c``, 10.5% of its room to the limit, where every other row moves by under a
+       tenth of its room. Sign-off extracts capacitance only.
+     - medium
+     - None yet. A sign-off with ``rc`` needs the block's start-up bench on the ``rc`` netlist,
+       whose first 115 us run alone had not ended after 23 min at one corner, so it cannot end
+       within CI's hour. The wiring of the trim chain's nodes to their switches is the first
+       place to look.
+     - The comparison of every row but the block's start-up in ``doc/layout.md``; the open
+       row ``roadmap:sky130_rc_signoff``.
+     - Open.
 
 Findings on the SG13G2 core
 ---------------------------

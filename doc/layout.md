@@ -129,3 +129,42 @@ the other. With the trapezoidal rule the same run read the
 extracted outputs up to 0.7% apart from the schematic's, from ringing of the wiring
 capacitance in the leads of the output sources (review finding B12); the block's dc bench now
 reads its holds with Gear integration as the core's does.
+
+## Wire resistance
+
+Sign-off extracts wiring capacitance only (parasitics `c`). To see what the wires' resistance
+does, the block and the core were extracted with parasitics `rc` on both cells and the benches
+run on them: `signoff sim` of a copy of `signoff/bias_generator_sky130.toml` with
+`parasitics = "rc"` on both cells, benches dc, powerdown, temp, mc, core_dc, core_op and
+core_startup, at each row's corners and samples, on the layout of commit e21c37b (2026-12-26).
+The capacitance-only figures are those of the sign-off run of the same commit. Each row's worst
+figure, and its move as a share of the room that the capacitance-only figure leaves to the
+limit:
+
+| Row | `c` | `rc` | Move / room |
+| --- | --- | --- | --- |
+| `iout_low` | 3.810 uA | 3.751 uA | 10.5% |
+| `iout_high` | 5.008 uA | 4.947 uA | 3.5% |
+| `supply_change` | 0.718% | 0.714% | 0.2% |
+| `compliance` | 0.850% | 0.857% | 0.6% |
+| `supply_current` | 14.00 uA | 13.84 uA | 1.0% |
+| `powerdown_current` | 47.29 nA | 47.28 nA | under 0.1% |
+| copy mismatch, the eight rows | 1.34 to 1.79% | 1.34 to 1.73% | 4.6% at most |
+| `mc_iout_low`, `mc_iout_high` | 3.661, 5.049 uA | 3.669, 5.062 uA | 1.9%, 0.8% |
+| `powerdown_output`, `powerdown_entry_output`, `powerdown_bank_gates` | 1.150 nA, 1.177 nA, 0.010 mV | 1.149 nA, 1.177 nA, 0.011 mV | under 0.1% |
+| `core_current_low`, `core_current_high` | 1.923, 2.520 uA | 1.905, 2.504 uA | 8.4%, 2.2% |
+| `startup_pull` | 0.160 uA | 0.162 uA | 5.1% |
+| `core_supply_change` | 0.491% | 0.486% | 0.5% |
+| `core_startup` | 3.34 us | 3.35 us | 0.1% |
+| core power-down rows, `core_startup_off`, `core_hold_settled` | | | under 0.1% |
+| `drift` (stretch) | 2854 ppm/C | 2857 ppm/C | missed either way |
+| `trim_monotonic`, the trim reach rows | 1 | 1 | |
+
+The output and core currents fall by 1 to 1.5% with resistance, and `iout_low` moves by just
+over a tenth of its room. The resistor chain's nodes `r1` to `r7` carry tens of ohms of wiring
+to each trim switch, in series with the switch that shorts each segment. That wiring was not
+isolated as the cause of the fall. The block's start-up bench was not run with `rc`: its first run of 115 us
+alone had not ended after 23 min at one corner on the `rc` netlist of four copies of the block
+(5696 resistors and 1555 capacitors in each), where the whole bench takes about 2 min with
+capacitance only, so a sign-off with `rc` cannot end within CI's hour. The block stays signed
+off with `c`, and a sign-off with `rc` is on the open list (`roadmap:sky130_rc_signoff`).
