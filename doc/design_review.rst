@@ -469,15 +469,21 @@ Findings while building
      - Extracted with wire resistance (parasitics ``rc``) the block's output currents fall by 1
        to 1.5% and the core's by about 1%: ``iout_low`` moves from 3.810 to 3.751 uA at
        ``slow_0c``, 10.5% of its room to the limit, where every other row moves by under a
-       tenth of its room. Sign-off extracts capacitance only.
+       tenth of its room. Sign-off extracts capacitance only. The resistor chain's lower end,
+       ``vsr``, met ``vss`` on the strap that carries the bank's return current to the vss
+       port, and sat 0.27 mV above MN1's source at typical, which the loop of MN1, MN2 and the
+       chain reads as part of the chain's 61.5 mV.
      - medium
-     - None yet. A sign-off with ``rc`` needs the block's start-up bench on the ``rc`` netlist,
-       whose first 115 us run alone had not ended after 23 min at one corner, so it cannot end
-       within CI's hour. The wiring of the trim chain's nodes to their switches is the first
-       place to look.
-     - The comparison of every row but the block's start-up in ``doc/layout.md``; the open
-       row ``roadmap:sky130_rc_signoff``.
-     - Open.
+     - ``vsr`` meets ``vss`` only at the foot of MN1's source strip, on a metal 3 wire of its
+       own (a Kelvin connection); the capacitance-only figures and the core's layout are
+       unchanged. With it ``iout_low`` moves by 7.9% of its room and no row by more
+       than a tenth, so the block stays signed off with ``c``. The wire resistance on the
+       chain's nodes (``rs``, ``r1`` to ``r7``) still takes 0.75% of the output current at
+       typical.
+     - The comparison of every row but the block's start-up, before and after, in
+       ``doc/layout.md``; tcltest ``layout-23`` to ``layout-26`` (the wire drawn, apart from
+       the strap; a join to the strap, a missing GDS and the core alone fail).
+     - Fixed.
 
 Findings on the SG13G2 core
 ---------------------------

@@ -346,4 +346,69 @@ test layout-22 {pull-ups at 0.42/1.65 build, and Magic's extraction holds sm, vc
     list [lsort [string map [list $shared sm] $pulls]] $diodes
 } -result {{{vcn vdd {sm su}} {vcn vdd {sm vsw}}} {{vcn vss {vcn vss}}}}
 
+# KELVIN GROUND OF THE RESISTOR CHAIN
+# The chain's lower end, vsr, meets vss only at the foot of MN1's source strip, on a metal 3 wire
+# of its own (review finding B21). In the block's GDS: one piece of metal 3 between two via2 cuts,
+# each over a via cut; under the first the metal 1 of vsr's track, apart from every other piece,
+# under the second the metal 1 of vss, within MN1's unit in x. Prints the via2 cuts, the metal 3
+# pieces, whether the two pieces of metal 1 are apart, and whether the second cut stands on MN1.
+# With join the program first adds 1 um of metal 1 from the first cut to the right, where the vss
+# strap runs, as the layout drew it before; the pieces are then joined.
+set kelvin {
+import sys
+import klayout.db as db
+gds, arrays, join = sys.argv[1], sys.argv[2], sys.argv[3] == "join"
+layout = db.Layout()
+layout.read(gds)
+top = layout.top_cell()
+def region(layer, datatype):
+    return db.Region(top.begin_shapes_rec(layout.layer(layer, datatype))).merged()
+m1, via1, via2, m3 = region(68, 20), region(68, 44), region(69, 44), region(70, 20)
+cuts = sorted(via2.each(), key=lambda p: p.bbox().center().y)
+if len(cuts) != 2:
+    sys.exit(f"{len(cuts)} via2 cuts, where the Kelvin wire has 2")
+def probe(cut):
+    c = cut.bbox().center()
+    return db.Region(db.Box(c.x - 1, c.y - 1, c.x + 1, c.y + 1))
+if join:
+    c = cuts[0].bbox().center()
+    m1 = (m1 + db.Region(db.Box(c.x, c.y - 130, c.x + 1000, c.y + 130))).merged()
+for cut in cuts:
+    if via1.interacting(probe(cut)).count() != 1:
+        sys.exit("a via2 cut without a via cut under it")
+wires = m3.interacting(probe(cuts[0])).interacting(probe(cuts[1])).count()
+track = list(m1.interacting(probe(cuts[0])).each())
+ground = list(m1.interacting(probe(cuts[1])).each())
+if len(track) != 1 or len(ground) != 1:
+    sys.exit("a via2 cut off metal 1")
+apart = "apart" if track[0] != ground[0] else "joined"
+units = [line.split() for line in open(arrays) if line.startswith("unit MN1 ")]
+if len(units) != 1:
+    sys.exit(f"{len(units)} MN1 units in {arrays}")
+left, right = (round(float(units[0][k]) * 1000) for k in (2, 4))
+x = cuts[1].bbox().center().x
+print(len(cuts), wires, apart, "on MN1" if left <= x <= right else f"off MN1 at x {x / 1000} um")
+}
+
+proc kelvin_wire {gds {join keep}} {
+    global kelvin root
+    klayout_python - $gds [file join $root layout sky130 bias_generator.arrays] $join << $kelvin
+}
+
+test layout-23 {the chain's end meets vss on one metal 3 wire, at MN1's source and nowhere else} -body {
+    kelvin_wire [block_gds]
+} -result {2 1 apart on MN1}
+
+test layout-24 {metal 1 from the chain's end to the vss strap, as drawn before, joins the two pieces} -body {
+    kelvin_wire [block_gds] join
+} -result {2 1 joined on MN1}
+
+test layout-25 {a missing GDS fails} -body {
+    kelvin_wire [file join $root build test_runs no_such.gds]
+} -returnCodes error -match glob -result {*Unable to open file: */no_such.gds*}
+
+test layout-26 {the core alone, without the Kelvin wire, fails} -body {
+    kelvin_wire [arrays_gds]
+} -returnCodes error -result {0 via2 cuts, where the Kelvin wire has 2}
+
 cleanupTests

@@ -15,6 +15,8 @@ MET1 = (68, 20)
 MET1_LABEL = (68, 5)
 VIA = (68, 44)
 MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
 
 
 def fail(message):
@@ -52,6 +54,8 @@ def extract(layout, top):
     met1 = layer(MET1, "met1")
     via = layer(VIA, "via")
     met2 = layer(MET2, "met2")
+    via2 = layer(VIA2, "via2")
+    met3 = layer(MET3, "met3")
     labels = l2n.make_text_layer(layout.layer(*MET1_LABEL), "met1_label")
 
     # Devices
@@ -76,7 +80,7 @@ def extract(layout, top):
         l2n.register(region, name)
     for region in (poly, psd, nsd, ntap, ptap):
         l2n.connect(region, licon)
-    chain = (licon, li, mcon, met1, via, met2)
+    chain = (licon, li, mcon, met1, via, met2, via2, met3)
     for region in chain:
         l2n.connect(region)
     for lower, upper in zip(chain, chain[1:]):

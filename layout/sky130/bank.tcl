@@ -152,8 +152,16 @@ rect nwell [expr {$bank_left - [grid 0.3]}] [expr {$channel_top + [grid 0.3]}] \
 # RAILS TO THE CORE
 # vdd: from the right end of the core's n-well tap bar, along its height, then down or up the
 # gap left of the bank to the bank's bar. vss: from the right end of the core's substrate tap bar
-# down a strap right of the trim bank to the bank's bar; the resistor chain's lower end, vsr,
-# meets the strap on its own track.
+# down a strap right of the trim bank to the bank's bar.
+#
+# The resistor chain's lower end, vsr, meets vss only where MN1's source strip meets the core's
+# tap bar, on a wire of its own: its track runs on 0.3 um past its end, rises on metal 3 to the
+# tap bar's height and runs along it to MN1's source, where it drops onto the bar. The bank's
+# current comes up the strap and along the tap bar to the vss port in the bar's middle, so where
+# vsr met the strap it sat 0.27 mV above MN1's source at typical with wire resistance extracted,
+# which the loop of MN1, MN2 and the chain reads as part of the chain's voltage (doc/layout.md,
+# review finding B21).
+# The metal 3 wire carries only the chain's current.
 lassign [dict get $core supply] x1 y1 x2 y2
 set riser [expr {$bank_left - [grid 0.7]}]
 if {min($y1, $pmos_bar - $tap_half) < [tcl::mathfunc::max {*}[lmap jog $jogs {lindex $jog 2}]] + [grid 0.5]} {
@@ -169,7 +177,15 @@ set strap [expr {max($x2, $vsr_right) + [grid 0.6]}]
 set strap_low [expr {min($nmos_bar - $tap_half, $vsr_y - [grid 0.13])}]
 rect m1 [expr {$x2 - [grid 0.3]}] $y1 [expr {$strap + [grid 0.3]}] $y2
 rect m1 $strap $strap_low [expr {$strap + [grid 0.3]}] $y2
-rect m1 [expr {$vsr_right - [grid 0.3]}] [expr {$vsr_y - [grid 0.13]}] [expr {$strap + [grid 0.3]}] [expr {$vsr_y + [grid 0.13]}]
+set kelvin_end [expr {$vsr_right + [grid 0.3]}]
+set kelvin_x [dict get $core reference_source]
+rect m1 [expr {$vsr_right - [grid 0.3]}] [expr {$vsr_y - [grid 0.13]}] [expr {$kelvin_end + [grid 0.16]}] [expr {$vsr_y + [grid 0.13]}]
+via $kelvin_end $vsr_y h v
+via2 $kelvin_end $vsr_y
+rect m3 [expr {$kelvin_end - [grid 0.15]}] $vsr_y [expr {$kelvin_end + [grid 0.15]}] [grid 0.15]
+rect m3 $kelvin_x [grid -0.15] [expr {$kelvin_end + [grid 0.15]}] [grid 0.15]
+via2 $kelvin_x 0
+via $kelvin_x 0 h v
 rect m1 $strap [expr {$nmos_bar - $tap_half}] [expr {$bank_left + [grid 0.3]}] [expr {$nmos_bar + $tap_half}]
 
 # AREA OF THE ARRAYS

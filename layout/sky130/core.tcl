@@ -120,6 +120,7 @@ for {set i 0} {$i < $count} {incr i} {
         tie $device 0 $ring_top
     } elseif {$i == $middle} {
         lappend lower [list $reference_drain $c0 $drain_y v v MN1]
+        set reference_source $c1
         rect m1 [expr {$c1 - $strip}] 0 [expr {$c1 + $strip}] $strip_bottom
         lappend lower [list $unit_gate [finger $device 0] $gate_y h h MN1]
     } elseif {$i < $middle} {
@@ -434,8 +435,9 @@ label_inner $places {su x1 x2 rs}
 
 # JOINS FOR THE CELL ABOVE
 # exits: {y left right} of each exit's track, which ends at the cell's right edge; vsr: the same
-# for the resistor chain's lower end, the rightmost net of the trim channel; ground and supply:
-# the boxes of the tap bars; places: where each port's label sits.
+# for the resistor chain's lower end, the rightmost net of the trim channel; reference_source: the
+# x of MN1's source strip, which meets the ground tap bar at y 0; ground and supply: the boxes of
+# the tap bars; places: where each port's label sits.
 set core [dict create exits {} places $places]
 foreach name $exits {
     if {![dict exists $wires $name]} {
@@ -444,6 +446,7 @@ foreach name $exits {
     dict set core exits $name [dict get $wires $name]
 }
 dict set core vsr [dict get $trim_wires [lindex $junctions end]]
+dict set core reference_source $reference_source
 
 # Resistor area: the boxes of RF and the segments, heads included, in internal units squared
 set resistor_area 0

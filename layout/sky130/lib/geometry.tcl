@@ -29,6 +29,15 @@ proc via_pad {x y direction} {
     return [list [expr {$x - $long}] [expr {$y - $half}] [expr {$x + $long}] [expr {$y + $half}]]
 }
 
+# A via from metal 2 to metal 3: the cut 0.28 um square in Magic's terms, its metal 2 0.045 um
+# further along the y axis (via2.4a) and its metal 3 a square 0.33 um across (met3.4).
+proc via2 {x y} {
+    set half [grid 0.14]
+    rect m2 [expr {$x - $half}] [expr {$y - [grid 0.185]}] [expr {$x + $half}] [expr {$y + [grid 0.185]}]
+    rect m3 [expr {$x - [grid 0.165]}] [expr {$y - [grid 0.165]}] [expr {$x + [grid 0.165]}] [expr {$y + [grid 0.165]}]
+    rect m3c [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
 proc drop {x y1 y2} {
     rect m2 {*}[drop_box $x $y1 $y2]
 }

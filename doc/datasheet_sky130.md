@@ -24,9 +24,9 @@ Least and greatest are over every corner (and sample) that the row names, each w
 | `iout_high` | greatest output current of the eight outputs after trim, over the compliance window | at most 6.75 uA | 3.836 uA (slow_0c) | 5.008 uA (fast_85c) | met |
 | `supply_change` | largest output current change from vdd_min to vdd_max, relative to nominal supply | at most 3 % | 0.4172 % (fast_hot) | 0.7184 % (slow_cold) | met |
 | `compliance` | largest output current change across the compliance window, relative to mid-supply | at most 2 % | 0.2288 % (fast_hot) | 0.85 % (slow_cold) | met |
-| `startup` | time from supply ramp end or power-down release until every output is within 5% of final | at most 20 us | 3.619 us (fast_hot) | 12.85 us (slow_cold) | met |
+| `startup` | time from supply ramp end or power-down release until every output is within 5% of final | at most 20 us | 3.62 us (fast_hot) | 12.85 us (slow_cold) | met |
 | `supply_current` | current drawn from vdd less the current the four sources deliver | at most 30 uA | 8.525 uA (slow_cold) | 14 uA (fast_hot) | met |
-| `powerdown_current` | current drawn from vdd with pd high | at most 1000 nA | 0.09422 nA (slow_cold) | 47.29 nA (fast_hot) | met |
+| `powerdown_current` | current drawn from vdd with pd high | at most 1000 nA | 0.09422 nA (slow_cold) | 47.36 nA (fast_hot) | met |
 | `trim_monotonic` | 1 when every trim step moves the output current the same way | at least 1 | 1 (typical) | 1 (typical) | met |
 | `mismatch_sink1` | sink 1 deviation from the mean of all eight outputs | at least -3, at most 3 % | -1.493 % (typical, 3sigma of 30 samples) | 1.58 % (typical, 3sigma of 30 samples) | met |
 | `mismatch_sink2` | sink 2 deviation from the mean of all eight outputs | at least -3, at most 3 % | -1.321 % (typical, 3sigma of 30 samples) | 1.337 % (typical, 3sigma of 30 samples) | met |
@@ -38,7 +38,7 @@ Least and greatest are over every corner (and sample) that the row names, each w
 | `mismatch_source4` | source 4 deviation from the mean of all eight outputs | at least -3, at most 3 % | -1.548 % (typical, 3sigma of 30 samples) | 1.421 % (typical, 3sigma of 30 samples) | met |
 | `area` | bounding box of the laid-out block | at most 20000 um2 | 13696 um2 (the bounding box of bias_generator) | 13696 um2 (the bounding box of bias_generator) | met |
 | `drift` | box-method drift of the sink current from -40 to 125 C | at most 300 ppm/C | 2854 ppm/C (typical) | 2854 ppm/C (typical) | missed (stretch) |
-| `powerdown_output` | greatest output current with pd high, each output in the middle of its window | at most 125 nA | 0.00599 nA (slow_cold) | 1.15 nA (fast_hot) | met |
+| `powerdown_output` | greatest output current with pd high, each output in the middle of its window | at most 125 nA | 0.00599 nA (slow_cold) | 1.151 nA (fast_hot) | met |
 | `powerdown_bank_gates` | greatest distance of a bank gate from its off rail (gn from vss, gp and vcp from vdd), 950 us into a power-down entered from a running block | at most 50 mV | 2.37e-05 mV (slow_cold) | 0.01 mV (fast_hot) | met |
 | `powerdown_entry_output` | greatest output current 950 us into a power-down entered from a running block, each output in the middle of its window | at most 125 nA | 0.004837 nA (slow_cold) | 1.177 nA (fast_hot) | met |
 | `mc_trim_reach` | 1 when the chosen code lies within half a step of the trim target, for every mismatch sample | at least 1 | 1 (slow_0c sample 1) | 1 (slow_0c sample 1) | met |

@@ -41,8 +41,10 @@ The bank stands right of the core as one channel between two rows:
 The core's five exits run on from its edge on metal 1, each to a column of its own, and drop on
 metal 2 into the bank's channel, whose top lies 0.5 um under the lowest exit. `vdd` joins the
 two n-well tap bars on metal 1 beside the bank; `vss` runs from the core's substrate tap bar down
-a strap right of the trim bank to the bank's bar, and `vsr`, the lower end of the resistor chain,
-meets that strap on its own track. The eight outputs run on channel tracks and carry their
+a strap right of the trim bank to the bank's bar. `vsr`, the lower end of the resistor chain,
+meets `vss` only at the foot of MN1's source strip on the core's tap bar: its track runs on past
+its end, rises on metal 3 and runs along the tap bar to MN1's source, where it drops onto the bar
+(a Kelvin connection, under "Wire resistance" below). The eight outputs run on channel tracks and carry their
 labels there. No output's wire runs over another array's gates: the only metal over a gate is
 the metal 2 drop from a device's own contact column, which crosses its own array's gate bar on
 the way to the channel.
@@ -135,23 +137,74 @@ reads its holds with Gear integration as the core's does.
 Sign-off extracts wiring capacitance only (parasitics `c`). To see what the wires' resistance
 does, the block and the core were extracted with parasitics `rc` on both cells and the benches
 run on them: `signoff sim` of a copy of `signoff/bias_generator_sky130.toml` with
-`parasitics = "rc"` on both cells, benches dc, powerdown, temp, mc, core_dc, core_op and
-core_startup, at each row's corners and samples, on the layout of commit e21c37b (2026-12-26).
-The capacitance-only figures are those of the sign-off run of the same commit. Each row's worst
-figure, and its move as a share of the room that the capacitance-only figure leaves to the
-limit:
+`parasitics = "rc"` on both cells, at each row's corners and samples. The issue's rule: where a
+row moves by more than a tenth of its room to the limit, the block is signed off with `rc`.
+
+### First comparison, and its cause
+
+On the layout of commit e21c37b (2026-12-26), with the benches dc, powerdown, temp, mc, core_dc,
+core_op and core_startup, every row moved by under a tenth of its room but `iout_low`, which fell
+from 3.810 to 3.751 uA at `slow_0c`, 10.5% of its room to 3.25 uA. The output currents fell by 1
+to 1.5% with resistance, the core's by about 1%.
+
+To find where, `studies/sky130_wire_resistance/zero_nets.py` takes the op bench's run at typical
+(code 4) on the `rc` netlist, sets the wire resistors of one group of nets at a time to 1 mOhm,
+and reads sink and source output 1 (layout of commit 7e0707d, built from the same layout
+scripts, description and sizes as at e21c37b):
+
+| Wire resistors set to 1 mOhm | Sink 1 | Source 1 |
+| --- | --- | --- |
+| none (`rc` as extracted) | 4.05177 uA | 4.04927 uA |
+| all (as `c`) | 4.10777 uA | 4.10374 uA |
+| the chain's nodes `rs`, `r1` to `r7` | 4.08212 uA | 4.07962 uA |
+| `vss` | 4.07594 uA | 4.06999 uA |
+| `vsw` | 4.05507 uA | 4.05257 uA |
+| `vdd` | 4.04948 uA | 4.04896 uA |
+| the bias nets `gn gp vcn vcp ng pg` | 4.05173 uA | 4.04922 uA |
+| the outputs' inner nodes `sn sp fp fn rn rp` | 4.05188 uA | 4.04933 uA |
+
+The chain's own wiring and `vss` took nearly all of it. The chain's lower end, `vsr`, met `vss`
+on the strap that carries the bank's return current up to the core's tap bar and along it to the
+vss port in the bar's middle. In the same run the node at R7's lower end stood at 298.7 uV and
+MN1's source at 25.7 uV: the loop of MN1, MN2 and the chain read those 0.27 mV as part of the
+chain's 61.5 mV, and the current fell to match.
+
+### The Kelvin connection
+
+`vsr` now meets `vss` only at the foot of MN1's source strip, on a metal 3 wire that carries only
+the chain's current (`layout/sky130/bank.tcl`, tcltest `layout-23` to `layout-26`). The core's
+layout is the same on every layer as before; the block differs only in the wire on metal 1,
+via, metal 2, via2 and metal 3. With it the same study reads:
+
+| Wire resistors set to 1 mOhm | Sink 1 | Source 1 |
+| --- | --- | --- |
+| none (`rc` as extracted) | 4.06761 uA | 4.06512 uA |
+| all (as `c`) | 4.10777 uA | 4.10375 uA |
+| the chain's nodes | 4.09820 uA | 4.09570 uA |
+| `vss` | 4.07594 uA | 4.06999 uA |
+
+so the outputs fall by 1.0% in place of 1.4%, and the chain's own wiring, the drops from the
+trim switches' fingers to the trim channel and the route from RF's head, holds 0.75% of it.
+
+### Second comparison
+
+On the layout with the Kelvin connection: the capacitance-only figures from its sign-off run
+(`signoff run signoff/bias_generator_sky130.toml -j 2`, SIGNOFF PASS, 2026-12-26), the `rc`
+figures from `signoff sim` of the copy with the block benches dc, powerdown, temp and mc. The
+core's rows come from the first comparison, as its layout did not change. Each row's worst
+figure, and its move as a share of the room that the capacitance-only figure leaves:
 
 | Row | `c` | `rc` | Move / room |
 | --- | --- | --- | --- |
-| `iout_low` | 3.810 uA | 3.751 uA | 10.5% |
-| `iout_high` | 5.008 uA | 4.947 uA | 3.5% |
-| `supply_change` | 0.718% | 0.714% | 0.2% |
-| `compliance` | 0.850% | 0.857% | 0.6% |
-| `supply_current` | 14.00 uA | 13.84 uA | 1.0% |
-| `powerdown_current` | 47.29 nA | 47.28 nA | under 0.1% |
-| copy mismatch, the eight rows | 1.34 to 1.79% | 1.34 to 1.73% | 4.6% at most |
-| `mc_iout_low`, `mc_iout_high` | 3.661, 5.049 uA | 3.669, 5.062 uA | 1.9%, 0.8% |
-| `powerdown_output`, `powerdown_entry_output`, `powerdown_bank_gates` | 1.150 nA, 1.177 nA, 0.010 mV | 1.149 nA, 1.177 nA, 0.011 mV | under 0.1% |
+| `iout_low` | 3.810 uA | 3.766 uA | 7.9% |
+| `iout_high` | 5.008 uA | 4.967 uA | 2.4% |
+| `supply_change` | 0.718% | 0.716% | 0.1% |
+| `compliance` | 0.850% | 0.855% | 0.5% |
+| `supply_current` | 14.00 uA | 13.90 uA | 0.6% |
+| `powerdown_current` | 47.36 nA | 47.34 nA | under 0.1% |
+| copy mismatch, the eight rows | 1.34 to 1.79% | 1.34 to 1.74% | 4.3% at most (`mismatch_sink4`) |
+| `mc_iout_low`, `mc_iout_high` | 3.661, 5.049 uA | 3.675, 5.074 uA | 3.2%, 1.5% |
+| `powerdown_output`, `powerdown_entry_output`, `powerdown_bank_gates` | 1.151 nA, 1.177 nA, 0.010 mV | 1.151 nA, 1.177 nA, 0.011 mV | under 0.1% |
 | `core_current_low`, `core_current_high` | 1.923, 2.520 uA | 1.905, 2.504 uA | 8.4%, 2.2% |
 | `startup_pull` | 0.160 uA | 0.162 uA | 5.1% |
 | `core_supply_change` | 0.491% | 0.486% | 0.5% |
@@ -160,11 +213,12 @@ limit:
 | `drift` (stretch) | 2854 ppm/C | 2857 ppm/C | missed either way |
 | `trim_monotonic`, the trim reach rows | 1 | 1 | |
 
-The output and core currents fall by 1 to 1.5% with resistance, and `iout_low` moves by just
-over a tenth of its room. The resistor chain's nodes `r1` to `r7` carry tens of ohms of wiring
-to each trim switch, in series with the switch that shorts each segment. That wiring was not
-isolated as the cause of the fall. The block's start-up bench was not run with `rc`: its first run of 115 us
-alone had not ended after 23 min at one corner on the `rc` netlist of four copies of the block
-(5696 resistors and 1555 capacitors in each), where the whole bench takes about 2 min with
-capacitance only, so a sign-off with `rc` cannot end within CI's hour. The block stays signed
-off with `c`, and a sign-off with `rc` is on the open list (`roadmap:sky130_rc_signoff`).
+Every row moves by under a tenth of its room, so the block stays signed off with `c`. The
+block's start-up bench was not run with `rc`: its first run of 115 us alone had not ended after
+23 min at one corner on the `rc` netlist of four copies of the block (5696 resistors and 1555
+capacitors in each), where the whole bench takes about 2 min with capacitance only. The
+capacitance-only figures before the wire (the sign-off step of a CI run of commit 7e0707d on a
+clean clone) and after it differ, by `bin/compare_figures`, in 26 of 322 figures: the start-up
+bench's times by up to 1.3% (7.66 to 7.56 us at `slow_0c`),
+the `startup` row's worst from 12.8501 to 12.8548 us at `slow_cold`, and the power-down
+leakage figures in their third to sixth digits; every row is met in both.
