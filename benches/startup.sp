@@ -111,6 +111,8 @@ let glitch = vector(2)*0
 let dip = vector(2)*0
 let attempt = 0
 let skipped = 0
+let started = 1
+let look = 0
 let retry = 0
 let step = 0
 let step_us = 0
@@ -193,70 +195,90 @@ while attempt < 2
   alter vb2 dc = $&level2
   option temp=$&corner_temperature
 
-  * QUICK LOOK
-  * A block that the ramp leaves off can only read the run length, so its long run is not made.
-  * A first run of 110 us reads every output of the ramp copy 100 us after the ramp against the
-  * same output of the kicked copy, and one under half of it reads the run length at once. A
-  * block that starts from the ramp, or a first run in a false state, is run in full as before.
-  let first_step = const.steps[0]
-  tran 0.1u 110u 0 $&first_step uic
-  let started = 1
-  let look_clean = 1
-  meas tran look_peak_ramp max v(xramp.xcore.rs)
-  meas tran look_floor_ramp min v(xramp.xcore.rs)
-  meas tran look_peak_release max v(xrelease.xcore.rs)
-  meas tran look_floor_release min v(xrelease.xcore.rs)
-  meas tran look_peak_pulse max v(xpulse.xcore.rs)
-  meas tran look_floor_pulse min v(xpulse.xcore.rs)
-  meas tran look_peak_kicked max v(xkicked.xcore.rs)
-  meas tran look_floor_kicked min v(xkicked.xcore.rs)
-  foreach copy ramp release pulse kicked
-    let found = 0
-    meas tran look_drawn_$copy min i(v$copy)
-    let found = look_peak_$copy*0 + look_floor_$copy*0 + look_drawn_$copy*0 + 1
-    if found eq 0
-      let look_clean = 0
-    else
-      if look_peak_$copy > vdd_level
-        let look_clean = 0
-      end
-      if look_floor_$copy < -vdd_level
-        let look_clean = 0
-      end
-      if look_drawn_$copy < -1e-3
-        let look_clean = 0
-      end
-    end
-  end
-  foreach output vs1 vs2 vs3 vs4 vr1 vr2 vr3 vr4
-    let found = 0
-    meas tran look_{$output}_$&code find i({$output}_ramp) at=110u
-    meas tran look_reference_{$output}_$&code find i({$output}_kicked) at=110u
-    let found = look_{$output}_$&code*0 + look_reference_{$output}_$&code*0 + 1
-    if found eq 1
-      let ramp_level = abs(look_{$output}_$&code)
-      let reference_level = abs(look_reference_{$output}_$&code)
-      if ramp_level lt 0.5*reference_level
-        let started = 0
-      end
-    end
-  end
-  if look_clean eq 0
-    let started = 1
-  end
-  if started eq 0
-    echo "not_started_code$&code = 1"
-    let const.worst[attempt] = run_length
-    let const.skipped = 1
-    let attempt = attempt + 1
-    continue
-  end
-
+  * LOOKS ON THE WAY
+  * A block that the ramp or the release leaves off can only read the run length, so the rest
+  * of its long run is not made. The first run of each code pauses 100 us after the ramp (at
+  * 110 us) and reads every output of the ramp copy against the same output of the kicked copy,
+  * and pauses again 100 us after the release (at 310 us) and reads the release copy the same
+  * way. One under half of it can only read the run length at the end of the run, so the bench
+  * prints the run length at once and leaves the rest of the run out. A copy that starts, or a
+  * first run whose part so far is in a false state, runs on to the end. The pauses only halt
+  * and resume the one transient.
+  let const.started = 1
   let retry = 0
   let clean = 0
   while retry < 3
     let step = const.steps[retry]
-    tran 0.1u 1150u 0 $&step uic
+    if retry eq 0
+      stop when time > 110u
+      tran 0.1u 1150u 0 $&step uic
+      let look = 0
+      while look < 2
+        let look_clean = 1
+        meas tran look_peak_ramp max v(xramp.xcore.rs)
+        meas tran look_floor_ramp min v(xramp.xcore.rs)
+        meas tran look_peak_release max v(xrelease.xcore.rs)
+        meas tran look_floor_release min v(xrelease.xcore.rs)
+        meas tran look_peak_pulse max v(xpulse.xcore.rs)
+        meas tran look_floor_pulse min v(xpulse.xcore.rs)
+        meas tran look_peak_kicked max v(xkicked.xcore.rs)
+        meas tran look_floor_kicked min v(xkicked.xcore.rs)
+        foreach copy ramp release pulse kicked
+          let found = 0
+          meas tran look_drawn_$copy min i(v$copy)
+          let found = look_peak_$copy*0 + look_floor_$copy*0 + look_drawn_$copy*0 + 1
+          if found eq 0
+            let look_clean = 0
+          else
+            if look_peak_$copy > vdd_level
+              let look_clean = 0
+            end
+            if look_floor_$copy < -vdd_level
+              let look_clean = 0
+            end
+            if look_drawn_$copy < -1e-3
+              let look_clean = 0
+            end
+          end
+        end
+        * Look 0 reads copy ramp at 110 us, look 1 copy release at 310 us.
+        set copy = ramp
+        let look_at = 110e-6
+        if look eq 1
+          set copy = release
+          let look_at = 310e-6
+        end
+        foreach output vs1 vs2 vs3 vs4 vr1 vr2 vr3 vr4
+          let found = 0
+          meas tran look_{$output}_$&look find i({$output}_{$copy}) at=$&look_at
+          meas tran look_reference_{$output}_$&look find i({$output}_kicked) at=$&look_at
+          let found = look_{$output}_$&look*0 + look_reference_{$output}_$&look*0 + 1
+          if found eq 1
+            let copy_level = abs(look_{$output}_$&look)
+            let reference_level = abs(look_reference_{$output}_$&look)
+            if copy_level lt 0.5*reference_level
+              if look_clean eq 1
+                let const.started = 0
+              end
+            end
+          end
+        end
+        delete all
+        if const.started eq 0
+          break
+        end
+        if look eq 0
+          stop when time > 310u
+        end
+        resume
+        let look = look + 1
+      end
+      if const.started eq 0
+        break
+      end
+    else
+      tran 0.1u 1150u 0 $&step uic
+    end
     let clean = 1
     * The inner net rs of each copy is written out, so that sign-off finds it in the extracted
     * netlist.
@@ -293,6 +315,13 @@ while attempt < 2
     end
     echo "false_state_code$&code = $&step_us"
     let retry = retry + 1
+  end
+  if const.started eq 0
+    echo "not_started_code$&code = 1"
+    let const.worst[attempt] = run_length
+    let const.skipped = 1
+    let attempt = attempt + 1
+    continue
   end
   if clean eq 0
     let complete = 0

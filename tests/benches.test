@@ -375,10 +375,11 @@ test block-startup-17 {after a stepped trim search, a copy in a false state is r
     list [figures $output false_state_code3] [figures $output false_state_code0] [figures $output time_us]
 } -result {{0.1 0.07 0.13} {0.1 0.07 0.13} {}}
 
-# The quick look: an output of the ramp copy under half of the kicked copy's at 110 us skips the
-# long run at both codes, just over half does not.
-proc block_quick_look {level} {
-    set output [block_startup_run {1 1 1} [list vr2_ramp [list 1 $level]]]
+# The looks on the way: an output of the ramp copy under half of the kicked copy's at 110 us, or
+# of the release copy at 310 us, leaves the rest of the run out at both codes; just over half
+# does not.
+proc block_quick_look {level {copy ramp}} {
+    set output [block_startup_run {1 1 1} [list vr2_$copy [list 1 $level]]]
     list [lmap value [figures $output time_us] {format %.2f $value}] \
         [concat [figures $output not_started_code0]] [llength [figures $output blip_us]]
 }
@@ -389,6 +390,14 @@ test block-startup-18 {a ramp copy's output just under half of the kicked copy's
 
 test block-startup-19 {just over half, the block is run in full and reads the run length from the long run} -body {
     block_quick_look 2.11
+} -result {{100.00 100.00} {} 2}
+
+test block-startup-20 {a release copy's output just under half of the kicked copy's at 310 us reads the run length at once} -body {
+    block_quick_look 2.09 release
+} -result {{100.00 100.00} {1 1} 0}
+
+test block-startup-21 {just over half at 310 us, the block is run in full and reads the run length from the long run} -body {
+    block_quick_look 2.11 release
 } -result {{100.00 100.00} {} 2}
 
 test block-startup-1 {the worst output of the three copies is the start-up time, at both codes} -body {

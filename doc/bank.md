@@ -179,10 +179,11 @@ power-down (the glitch), each judged from its end. The bench runs at the code th
 search picks at `trim_temp` and at code 0, and prints the blip's, the dip's and the glitch's
 own times beside the worst. The trim lines of every copy come from one decoder on the kicked
 copy's supply, so they do not dip. The trim search steps the codes within one run of 115 us, as
-the mc bench does, in place of one 42 us run for each code. Before the long runs at each code
-a run of 110 us reads the ramp copy 100 us after the ramp, and a block whose ramp copy has any
-output under half of the kicked copy's reads the run length (100 us) at once, without its long
-runs and without the blip's, dip's and glitch's figures (`doc/ci_time.md`).
+the mc bench does, in place of one 42 us run for each code. The first long run at each code
+pauses 100 us after the ramp and 100 us after the release, and a block whose ramp copy, or
+release copy, has any output under half of the kicked copy's there reads the run length
+(100 us) at once, without the rest of the run and without the blip's, dip's and glitch's
+figures (`doc/ci_time.md`).
 
 A step of the transient can carry the solution onto the res_xhigh_po false state (review
 finding B5). A run in which any copy's `rs` leaves the rails or its supply passes 1 mA is run

@@ -35,14 +35,19 @@ RESULTS
   each with all four copies of the block. It now steps them within one run of 115 us, as the mc
   bench does, and reads each code 0.5 us before the next. The start-up runs that follow are
   unchanged.
-- **Start-up bench, a block that does not start.** Before its long runs at each code the bench
-  runs 110 us and reads every output of the ramp copy 100 us after the ramp against the same
-  output of the kicked copy. One under half of it can only read the run length in the long run,
-  so the bench prints the run length at once and leaves the long runs out. A block that starts
-  from the ramp, or a first run in a false state, is run in full as before. This serves the
-  fault `block_startup_removed`, whose start-up bench ran two long runs at each of five corners
-  on one core, the longest chain of the sign-off. Without MS2 the ramp leaves the block off at
-  four corners; at `fast_hot` it starts from leakage after 32 us and is run in full.
+- **Start-up bench, a block that does not start.** The first run at each code pauses 100 us
+  after the ramp (110 us) and again 100 us after the release (310 us), and at each pause reads
+  every output of the copy whose event has passed against the same output of the kicked copy.
+  One under half of it can only read the run length at the end of the run, so the bench prints
+  the run length at once and leaves the rest of the run out. A block that starts, or a run whose
+  part so far is in a false state, runs on to the end of the same transient: the pauses only
+  halt and resume it (`stop when`, `resume`). This serves the fault `block_startup_removed`,
+  whose start-up bench ran two long runs at each of five corners on one core, the longest chain
+  of the sign-off. Without MS2 the ramp leaves the block off at three corners; at `fast_85c`
+  the ramp copy starts from leakage but the release copy does not, and at `fast_hot` both start
+  from leakage, some 32 us late, and that corner alone is run in full. An earlier form ran a
+  separate first run of 110 us before each long run and looked at the ramp copy only; it cost a
+  healthy block that run twice at each corner.
 - **Fault order.** Where the machine has fewer cores than faults, sign-off gives each fault one
   core and starts them in the order of the configuration. The block's start-up fault runs the
   start-up bench at all five corners, the longest chain of the faults, so it is listed first.
@@ -63,3 +68,16 @@ chose the same code at every corner, and every start-up figure that a row judges
 to the digit. Of the bench's own diagnostic figures, the glitch's time at `slow_cold` (8.71964
 against 8.71962 us) and the dip's at `slow_cold` and `fast_85c` moved by one or two units in
 the sixth digit.
+
+Between the sign-off run with the start-up bench's separate first run of 110 us (commit 09713b6)
+and the run with the pauses in its long run (both `signoff run signoff/bias_generator_sky130.toml
+-j 6` on 2026-12-26), it found 318 of the 322 figures the same. The four that moved are start-up
+times, by one or two units in the sixth digit, at most 0.2 ns: 7.55993 against 7.55996 us at
+`slow_0c`, 10.2818 against 10.2817 and the row's worst 12.8548 against 12.8546 us at `slow_cold`,
+and 6.15069 against 6.1507 us at `typical`. A pause moves the time points that the solver picks
+after it, and a start-up time is the last time point outside the band, so it moves by up to
+the run's 0.1 us step. Of the bench's own diagnostic figures, which `bin/compare_figures` does
+not read, the blip's and the glitch's moved by under 0.1 ns and the dip's by up to 52 ns (5.56989
+against 5.62202 us at `slow_cold`, code 0); the dip sets no figure of the `startup` row, being
+under the blip at every corner and code in both runs. Every corner chose the same code.
+
