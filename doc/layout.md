@@ -44,8 +44,8 @@ two n-well tap bars on metal 1 beside the bank; `vss` runs from the core's subst
 a strap right of the trim bank to the bank's bar. `vsr`, the lower end of the resistor chain,
 meets `vss` only at the foot of MN1's source strip on the core's tap bar: its track runs on past
 its end, rises on metal 3 and runs along the tap bar to MN1's source, where it drops onto the bar
-(a Kelvin connection, under "Wire resistance" below). The eight outputs run on channel tracks and carry their
-labels there. No output's wire runs over another array's gates: the only metal over a gate is
+(a Kelvin connection, under "Wire resistance" below). The eight outputs run on channel tracks
+and carry their labels there. No output's wire runs over another array's gates: the only metal over a gate is
 the metal 2 drop from a device's own contact column, which crosses its own array's gate bar on
 the way to the channel.
 
@@ -188,11 +188,11 @@ trim switches' fingers to the trim channel and the route from RF's head, holds 0
 
 ### Second comparison
 
-On the layout with the Kelvin connection: the capacitance-only figures from its sign-off run
-(`signoff run signoff/bias_generator_sky130.toml -j 2`, SIGNOFF PASS, 2026-12-26), the `rc`
-figures from `signoff sim` of the copy with the block benches dc, powerdown, temp and mc. The
-core's rows come from the first comparison, as its layout did not change. Each row's worst
-figure, and its move as a share of the room that the capacitance-only figure leaves:
+On the layout with the Kelvin connection (commit 09713b6): the capacitance-only figures from its
+sign-off run (`signoff run signoff/bias_generator_sky130.toml -j 2`, SIGNOFF PASS, 2026-12-26),
+the `rc` figures from `signoff sim` of the copy with the block benches dc, powerdown, temp and
+mc. The core's rows come from the first comparison, as its layout did not change. Each row's
+worst figure, and its move as a share of the room that the capacitance-only figure leaves:
 
 | Row | `c` | `rc` | Move / room |
 | --- | --- | --- | --- |
@@ -213,12 +213,13 @@ figure, and its move as a share of the room that the capacitance-only figure lea
 | `drift` (stretch) | 2854 ppm/C | 2857 ppm/C | missed either way |
 | `trim_monotonic`, the trim reach rows | 1 | 1 | |
 
-Every row moves by under a tenth of its room, so the block stays signed off with `c`. The
-block's start-up bench was not run with `rc`: its first run of 115 us alone had not ended after
-23 min at one corner on the `rc` netlist of four copies of the block (5696 resistors and 1555
-capacitors in each), where the whole bench takes about 2 min with capacitance only. The
+Every row compared moves by under a tenth of its room, so the block stays signed off with `c`.
+The block's `startup` row was not compared: its bench was not run with `rc`, as its first run of
+115 us alone had not ended after 23 min at one corner on the `rc` netlist of four copies of the
+block (5696 resistors and 1555 capacitors in each), where the whole bench takes about 2 min with
+capacitance only. The core's own start-up row, `core_startup`, moves by 0.1% of its room. The
 capacitance-only figures before the wire (the sign-off step of a CI run of commit 7e0707d on a
 clean clone) and after it differ, by `bin/compare_figures`, in 26 of 322 figures: the start-up
-bench's times by up to 1.3% (7.66 to 7.56 us at `slow_0c`),
-the `startup` row's worst from 12.8501 to 12.8548 us at `slow_cold`, and the power-down
-leakage figures in their third to sixth digits; every row is met in both.
+bench's times by up to 1.3% (7.66 to 7.56 us at `slow_0c`), the `startup` row's worst from
+12.8501 to 12.8548 us at `slow_cold`, and the power-down leakage figures in their third to sixth
+digits; every row is met in both.
