@@ -159,9 +159,8 @@ rect nwell [expr {$bank_left - [grid 0.3]}] [expr {$channel_top + [grid 0.3]}] \
 # tap bar's height and runs along it to MN1's source, where it drops onto the bar. The bank's
 # current comes up the strap and along the tap bar to the vss port in the bar's middle, so where
 # vsr met the strap it sat 0.27 mV above MN1's source at typical with wire resistance extracted,
-# which the loop of MN1, MN2 and the chain reads as part of the chain's voltage (doc/layout.md,
-# review finding B21).
-# The metal 3 wire carries only the chain's current.
+# which the loop of MN1, MN2 and the chain reads as part of the chain's voltage. The metal 3 wire
+# carries only the chain's current (doc/layout.md, review finding B21).
 lassign [dict get $core supply] x1 y1 x2 y2
 set riser [expr {$bank_left - [grid 0.7]}]
 if {min($y1, $pmos_bar - $tap_half) < [tcl::mathfunc::max {*}[lmap jog $jogs {lindex $jog 2}]] + [grid 0.5]} {
