@@ -484,6 +484,13 @@ Findings while building
        ``doc/layout.md``; tcltest ``layout-23`` to ``layout-26`` (the wire drawn, apart from
        the strap; a join to the strap, a missing GDS and the core alone fail).
      - Fixed.
+   * - B22
+     - The datasheet gave the supply and power-down currents and the supply change without the
+       conditions they are read at.
+     - low
+     - Named: at ``vdd_nom``, outputs mid-window.
+     - ``bin/datasheet``; ``doc/bank.md``.
+     - Fixed.
 
 Findings on the SG13G2 core
 ---------------------------
