@@ -57,6 +57,9 @@ Least and greatest are over every corner (and sample) that the row names, each w
 | `core_startup_off` | start-up node su at the running point, which keeps the injector MS2 off | at most 100 mV | 0.01619 mV (slow_cold) | 0.3163 mV (fast_hot) | met |
 | `core_startup` | time from supply ramp end or power-down release until the core current stays within 5% of its running value | at most 20 us | 0.1256 us (fast_85c) | 3.34 us (slow_cold) | met |
 
+`supply_current`, `powerdown_current` and `powerdown_output` are read at `vdd_nom` at every corner,
+and `supply_change` with each output in the middle of its window.
+
 ## Plots
 
 ![Sink 1 against temperature](datasheet_sky130/temperature.svg)
