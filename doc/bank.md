@@ -105,14 +105,14 @@ references at `fast_85c` (67 mV). The core's own devices are in `doc/core_operat
 ## Figures after extraction
 
 `benches/dc.sp` trims the block in production order: each code at `trim_temp` and `vdd_nom`,
-judged on the mean of the eight outputs in the middle of their windows, the nearest to the 4.18
-uA target taken. At the corner's temperature it then holds `vdd_min`, `vdd_nom` with the outputs
-at the middle, the bottom and the top of their windows, and `vdd_max`, and last reads the supply
-current with `pd` high. `supply_current`, `powerdown_current` and `powerdown_output` are read at
-`vdd_nom` at every corner, and `supply_change` with each output in the middle of its window. Its
-holds are read with Gear integration (review finding B12). The table sets the sign-off run of
-2026-12-26 on the extracted block with the 20/8 sink units (every row met, SIGNOFF PASS) beside
-the extracted block of the same day's earlier run with the 12/4 units:
+judged on the mean of the eight outputs in the middle of their windows, the nearest to the
+4.18 uA target taken. At the corner's temperature it then holds `vdd_min`, `vdd_nom` with the
+outputs at the middle, the bottom and the top of their windows, and `vdd_max`, and last reads
+the supply current with `pd` high. `supply_current`, `powerdown_current` and `powerdown_output`
+are read at `vdd_nom` at every corner, and `supply_change` with each output in the middle of its
+window. Its holds are read with Gear integration (review finding B12). The table sets the
+sign-off run of 2026-12-26 on the extracted block with the 20/8 sink units (every row met,
+SIGNOFF PASS) beside the extracted block of the same day's earlier run with the 12/4 units:
 
 | Row | Limit | Worst, extracted | Where | 12/4 sink units |
 | --- | --- | --- | --- | --- |
